@@ -1,0 +1,141 @@
+* mult_dc: operating point of mult alone, output current, offsets and headroom
+.param vset = 0.3
+.param vlift = 0.3
+.param tri = 0.9
+
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+vcm cm 0 0.9
+vxp xp_src 0 {0.9 + vlift + 0.15}
+vxn xn_src 0 {0.9 + vlift - 0.15}
+rxp xp_src xp 1k
+rxn xn_src xn 1k
+vyp yp_src 0 {0.9 + vset/2}
+vyn yn_src 0 {0.9 - vset/2}
+ryp yp_src yp 10k
+ryn yn_src yn 10k
+ib vdd ib 2u
+vout out 0 {tri}
+
+xdut vdd 0 xp xn yp yn out ib mult
+
+.control
+set num_threads=1
+let xhi = 0.9 + 0.3 + 0.15
+let xlo = 0.9 + 0.3 - 0.15
+
+* output current, both X states, at three values of Vset
+let vs = vector(3)
+let vs[0] = 0
+let vs[1] = 0.15
+let vs[2] = 0.3
+let ipos = vector(3)
+let ineg = vector(3)
+let k = 0
+while k < 3
+  alter vyp dc = 0.9 + vs[k]/2
+  alter vyn dc = 0.9 - vs[k]/2
+  alter vxp dc = xhi
+  alter vxn dc = xlo
+  op
+  let ipos[k] = i(vout)
+  alter vxp dc = xlo
+  alter vxn dc = xhi
+  op
+  let ineg[k] = i(vout)
+  let k = k + 1
+end
+
+let io03 = (ipos[2] - ineg[2]) / 2
+let ios = (ipos[1] + ineg[1]) / 2
+let odd0 = (ipos[0] - ineg[0]) / 2
+let odd15 = (ipos[1] - ineg[1]) / 2
+let slope = (odd15 - odd0) / 0.15
+let yos = odd0 / slope
+let lin = (io03 / (2 * odd15) - 1) * 100
+let io_ua = io03 * 1e6
+let ios_na = ios * 1e9
+let ios_abs_na = abs(ios) * 1e9
+let yos_mv = yos * 1e3
+let yos_abs_mv = abs(yos) * 1e3
+let ipos_ua = ipos[2] * 1e6
+let ineg_ua = ineg[2] * 1e6
+echo "io_ua = $&io_ua"
+echo "ipos_ua = $&ipos_ua"
+echo "ineg_ua = $&ineg_ua"
+echo "ios_na = $&ios_na"
+echo "ios_abs_na = $&ios_abs_na"
+echo "yos_mv = $&yos_mv"
+echo "yos_abs_mv = $&yos_abs_mv"
+echo "y_curve_pct = $&lin"
+
+* headroom: Vds - Vdsat of every device, worst over both X states and TRI at 0.70 and 1.10 V
+alter vyp dc = 1.05
+alter vyn dc = 0.75
+setplot const
+let worst = 10 * unitvec(50)
+let j = 0
+while j < 4
+  if j = 0
+    alter vxp dc = xhi
+    alter vxn dc = xlo
+    alter vout dc = 0.7
+  end
+  if j = 1
+    alter vout dc = 1.1
+  end
+  if j = 2
+    alter vxp dc = xlo
+    alter vxn dc = xhi
+    alter vout dc = 0.7
+  end
+  if j = 3
+    alter vout dc = 1.1
+  end
+  op
+  if j = 0
+    let idd = -i(vsup) * 1e6
+    echo "idd_ua = $&idd"
+  end
+  let n = 0
+  let n = 0
+  foreach dev m1 m2 m3 m4 mr1 mr2 mr3 mr4 mf1 mf2 mls1 mls2
+    set vds = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
+    set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let margin = abs($vds) - abs($vdsat)
+    if margin < worst[n]
+      let worst[n] = margin
+    end
+    let n = n + 1
+  end
+  foreach dev ms1 ms2 mb1 mb2 mb4 mb7 mb8 mb9 mb10 mn0c mn0 mn1c mn1
+    set vds = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8[vds]
+    set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin = abs($vds) - abs($vdsat)
+    if margin < worst[n]
+      let worst[n] = margin
+    end
+    let n = n + 1
+  end
+  foreach dev mif1 mif2 mb3 mb5 mb6 mp0a mp0b mp0c mpa1 mpa2 mpa3 mpa4 mpa5 mpb1 mpb2 mpb3 mpb4 mpb5 mca mcb
+    set vds = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
+    set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let margin = abs($vds) - abs($vdsat)
+    if margin < worst[n]
+      let worst[n] = margin
+    end
+    let n = n + 1
+  end
+  let j = j + 1
+end
+
+let n = 0
+foreach dev m1 m2 m3 m4 mr1 mr2 mr3 mr4 mf1 mf2 mls1 mls2 ms1 ms2 mb1 mb2 mb4 mb7 mb8 mb9 mb10 mn0c mn0 mn1c mn1 mif1 mif2 mb3 mb5 mb6 mp0a mp0b mp0c mpa1 mpa2 mpa3 mpa4 mpa5 mpb1 mpb2 mpb3 mpb4 mpb5 mca mcb
+  let mv = worst[n] * 1e3
+  echo "margin_{$dev}_mv = $&mv"
+  let n = n + 1
+end
+let least = vecmin(worst) * 1e3
+echo "margin_min_mv = $&least"
+.endc
+.end
