@@ -137,5 +137,29 @@ foreach dev m1 m2 m3 m4 mr1 mr2 mr3 mr4 mf1 mf2 mls1 mls2 ms1 ms2 mb1 mb2 mb4 mb
 end
 let least = vecmin(worst) * 1e3
 echo "margin_min_mv = $&least"
+
+* recovery current where the output stage runs out of headroom, at Vset = 0.02 V
+alter vyp dc = 0.91
+alter vyn dc = 0.89
+alter vxp dc = xhi
+alter vxn dc = xlo
+alter vout dc = 0.15
+op
+let rec_low = i(vout) * 1e6
+echo "i_low_ua = $&rec_low"
+alter vxp dc = xlo
+alter vxn dc = xhi
+alter vout dc = vdd - 0.15
+op
+let rec_high = -i(vout) * 1e6
+echo "i_high_ua = $&rec_high"
+
+* X input capacitance, one line
+alter vout dc = 0.9
+alter vxp ac = 1
+ac lin 1 1meg 1meg
+let cx = imag(i(vxp)) / (2 * 3.14159265 * 1e6) * 1e15
+let cx_ff = abs(cx)
+echo "cx_ff = $&cx_ff"
 .endc
 .end

@@ -1,0 +1,252 @@
+#!/usr/bin/env tclsh
+# Waveform measurements for the oscillator benches.
+#   tclsh benches/measure.tcl osc FILE
+#   tclsh benches/measure.tcl startup FILE
+#   tclsh benches/measure.tcl supply FILE FILE FILE
+#   tclsh benches/measure.tcl linearity VSET:FILE ...
+# FILE is written by ngspice's wrdata with wr_singlescale and wr_vecnames set,
+# holding the columns time, v(vdd), v(tri), v(sq) and i(vsup), in any order.
+
+namespace eval measure {
+    variable level 0.9
+    variable window 4
+    variable least_periods 8
+}
+
+# wrdata file
+proc measure::read {file} {
+    if {![file readable $file]} { error "no waveform file $file" }
+    set handle [open $file r]
+    set header [gets $handle]
+    set names [regexp -all -inline {\S+} $header]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        close $handle
+        error "$file: header is not a wrdata header: $header"
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set count 0
+    while {[gets $handle line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != [llength $names]} {
+            close $handle
+            error "$file: line [expr {$count + 2}] has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names value $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                close $handle
+                error "$file: line [expr {$count + 2}] holds '$value'"
+            }
+            dict lappend columns $name $value
+        }
+        incr count
+    }
+    close $handle
+    if {$count < 2} { error "$file: fewer than two samples" }
+    return $columns
+}
+
+proc measure::column {columns name} {
+    if {![dict exists $columns $name]} { error "no column $name" }
+    return [dict get $columns $name]
+}
+
+# interpolated times where v crosses level, rising or falling
+proc measure::crossings {time values level direction} {
+    set result {}
+    set previous_t [lindex $time 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $time 1 end] v [lrange $values 1 end] {
+        set up [expr {$previous_v < $level && $v >= $level}]
+        set down [expr {$previous_v > $level && $v <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            lappend result [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $result
+}
+
+proc measure::extremes {time values from to} {
+    set low Inf
+    set high -Inf
+    foreach t $time v $values {
+        if {$t < $from || $t > $to} { continue }
+        if {$v < $low} { set low $v }
+        if {$v > $high} { set high $v }
+    }
+    if {$low == Inf} { error "no samples between $from and $to" }
+    return [list $low $high]
+}
+
+# trapezoidal mean over [from, to]
+proc measure::mean {time values from to} {
+    set area 0.0
+    set previous_t {}
+    foreach t $time v $values {
+        if {$previous_t ne "" && $t > $from && $previous_t < $to} {
+            set t0 [expr {max($previous_t, $from)}]
+            set t1 [expr {min($t, $to)}]
+            set slope [expr {($v - $previous_v) / ($t - $previous_t)}]
+            set v0 [expr {$previous_v + $slope * ($t0 - $previous_t)}]
+            set v1 [expr {$previous_v + $slope * ($t1 - $previous_t)}]
+            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# frequency, duty, triangle swing and supply current over the last whole periods
+proc measure::oscillation {columns} {
+    variable level
+    variable window
+    variable least_periods
+    set time [column $columns time]
+    set sq [column $columns v(sq)]
+    set rises [crossings $time $sq $level rise]
+    set falls [crossings $time $sq $level fall]
+    if {[llength $rises] < $least_periods + 1} {
+        error "[expr {max([llength $rises] - 1, 0)}] whole periods, fewer than $least_periods"
+    }
+    set last [expr {[llength $rises] - 1}]
+    set start [lindex $rises [expr {$last - $window}]]
+    set stop [lindex $rises $last]
+    set high 0.0
+    for {set k [expr {$last - $window}]} {$k < $last} {incr k} {
+        set rise [lindex $rises $k]
+        set next [lindex $rises [expr {$k + 1}]]
+        set fall {}
+        foreach candidate $falls {
+            if {$candidate > $rise && $candidate < $next} { set fall $candidate; break }
+        }
+        if {$fall eq ""} { error "no falling edge between [format %.4g $rise] and [format %.4g $next]" }
+        set high [expr {$high + $fall - $rise}]
+    }
+    set span [expr {$stop - $start}]
+    lassign [extremes $time [column $columns v(tri)] $start $stop] low top
+    set result [dict create \
+        freq_mhz [expr {$window / $span / 1e6}] \
+        duty_pct [expr {100.0 * $high / $span}] \
+        tri_pp_v [expr {$top - $low}]]
+    if {[dict exists $columns i(vsup)]} {
+        dict set result idd_ua [expr {-1e6 * [mean $time [dict get $columns i(vsup)] $start $stop]}]
+    }
+    return $result
+}
+
+# time from the supply at 90% to the end of the second period within
+# 10% of the final frequency and 20% of the final swing
+proc measure::startup {columns} {
+    variable level
+    set time [column $columns time]
+    set supply [column $columns v(vdd)]
+    set tri [column $columns v(tri)]
+    lassign [extremes $time $supply [lindex $time 0] [lindex $time end]] low top
+    set t90 [lindex [crossings $time $supply [expr {0.9 * $top}] rise] 0]
+    if {$t90 eq ""} { error "the supply never reaches 90%" }
+    set rises [crossings $time [column $columns v(sq)] $level rise]
+    if {[llength $rises] < 4} { error "[llength $rises] rising edges, too few to judge start-up" }
+    set periods {}
+    for {set k 0} {$k < [llength $rises] - 1} {incr k} {
+        set from [lindex $rises $k]
+        set to [lindex $rises [expr {$k + 1}]]
+        lassign [extremes $time $tri $from $to] low high
+        lappend periods [list $to [expr {1.0 / ($to - $from)}] [expr {$high - $low}]]
+    }
+    lassign [lindex $periods end] - final_f final_swing
+    set good 0
+    foreach period $periods {
+        lassign $period end f swing
+        if {abs($f - $final_f) <= 0.1 * $final_f && abs($swing - $final_swing) <= 0.2 * $final_swing} {
+            incr good
+            if {$good == 2} { return [expr {($end - $t90) * 1e6}] }
+        }
+    }
+    error "no two periods settle"
+}
+
+proc measure::spread_pct {values} {
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + $v}] }
+    return [expr {100.0 * ($high - $low) / ($sum / [llength $values])}]
+}
+
+# least-squares line with intercept; largest departure in % of reading
+proc measure::line_error_pct {xs ys} {
+    set n [llength $xs]
+    if {$n < 3 || $n != [llength $ys]} { error "a line fit needs three or more pairs" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det == 0} { error "all points at one abscissa" }
+    set slope [expr {($n * $sxy - $sx * $sy) / $det}]
+    set intercept [expr {($sy - $slope * $sx) / $n}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        if {$y == 0} { error "a reading of zero" }
+        set error [expr {100.0 * abs($y - ($intercept + $slope * $x)) / abs($y)}]
+        if {$error > $worst} { set worst $error }
+    }
+    return [list $worst $slope $intercept]
+}
+
+proc measure::print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc measure::main {arguments} {
+    set mode [lindex $arguments 0]
+    set files [lrange $arguments 1 end]
+    switch -- $mode {
+        osc {
+            dict for {name value} [oscillation [read [lindex $files 0]]] { print $name $value }
+        }
+        startup {
+            print t_osc_us [startup [read [lindex $files 0]]]
+        }
+        supply {
+            if {[llength $files] != 3} { error "supply takes three files" }
+            set frequencies {}
+            foreach file $files {
+                set f [dict get [oscillation [read $file]] freq_mhz]
+                print "f_[file rootname [file tail $file]]_mhz" $f
+                lappend frequencies $f
+            }
+            print df_pct [spread_pct $frequencies]
+        }
+        linearity {
+            set xs {}
+            set ys {}
+            foreach pair $files {
+                if {![regexp {^([0-9.]+):(.+)$} $pair - vset file]} { error "expected VSET:FILE, got $pair" }
+                set f [dict get [oscillation [read $file]] freq_mhz]
+                print "f_[string map {. p} $vset]_mhz" $f
+                lappend xs $vset
+                lappend ys $f
+            }
+            lassign [line_error_pct $xs $ys] worst slope intercept
+            print slope_mhz_per_v $slope
+            print intercept_mhz $intercept
+            print err_pct $worst
+        }
+        default { error "usage: measure.tcl osc|startup|supply|linearity FILE ..." }
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
+    if {[catch {measure::main $argv} message]} {
+        puts stderr "measure: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,110 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches measure.tcl]
+set cases [file join $here cases]
+set scratch [makeDirectory measure_scratch]
+
+# square wave of frequency f and duty (high share), triangle of swing pp
+# peaking at each falling edge, supply current -idd, written as wrdata does
+proc synthetic {file f duty pp idd periods {t0 0}} {
+    set handle [open $file w]
+    puts $handle " time v(vdd) v(tri) v(sq) i(vsup)"
+    set period [expr {1.0 / $f}]
+    set steps 200
+    for {set p 0} {$p < $periods} {incr p} {
+        for {set k 0} {$k < $steps} {incr k} {
+            set phase [expr {double($k) / $steps}]
+            set t [expr {$t0 + ($p + $phase) * $period}]
+            if {$phase < $duty} {
+                set sq 1.05
+                set tri [expr {0.9 - $pp / 2 + $pp * $phase / $duty}]
+            } else {
+                set sq 0.75
+                set tri [expr {0.9 + $pp / 2 - $pp * ($phase - $duty) / (1 - $duty)}]
+            }
+            puts $handle [format "%.12e 1.8 %.9e %.6e %.6e" $t $tri $sq [expr {-$idd}]]
+        }
+    }
+    close $handle
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+test osc-1 {frequency, duty, swing and current of a known square} -body {
+    set file [file join $::scratch known.dat]
+    synthetic $file 2e6 0.3 0.3 50e-6 10
+    set r [measure::oscillation [measure::read $file]]
+    list [near [dict get $r freq_mhz] 2.0 1e-3] [near [dict get $r duty_pct] 30.0 1e-2] \
+         [near [dict get $r tri_pp_v] 0.3 1e-2] [near [dict get $r idd_ua] 50.0 1e-3]
+} -result {1 1 1 1}
+
+test osc-2 {duty is the high share, not the low one} -body {
+    set file [file join $::scratch low.dat]
+    synthetic $file 1e6 0.7 0.3 50e-6 10
+    set r [measure::oscillation [measure::read $file]]
+    list [near [dict get $r freq_mhz] 1.0 1e-3] [near [dict get $r duty_pct] 70.0 1e-2]
+} -result {1 1}
+
+test osc-3 {fewer than eight whole periods fail} -body {
+    set file [file join $::scratch short.dat]
+    synthetic $file 2e6 0.5 0.3 50e-6 6
+    measure::oscillation [measure::read $file]
+} -returnCodes error -match glob -result {*fewer than 8}
+
+test read-1 {a missing file fails} -body {
+    measure::read [file join $::scratch none.dat]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test read-2 {a garbled sample fails} -body {
+    measure::read [file join $::cases garbled.dat]
+} -returnCodes error -match glob -result {*line 3*}
+
+test read-3 {a file without a header fails} -body {
+    measure::read [file join $::cases noheader.dat]
+} -returnCodes error -match glob -result {*not a wrdata header*}
+
+test line-1 {departure from a fitted line, worst at the first point} -body {
+    lassign [measure::line_error_pct {0 1 2 3} {10.2 10.8 11.8 13.2}] worst slope intercept
+    list [near $worst [expr {100 * 0.2 / 10.2}] 1e-9] [near $slope 1.0 1e-9] [near $intercept 10.0 1e-9]
+} -result {1 1 1}
+
+test line-2 {the same, worst at the last point} -body {
+    lassign [measure::line_error_pct {0 1 2 3} {13.2 11.8 10.8 10.2}] worst slope intercept
+    list [near $worst [expr {100 * 0.2 / 10.2}] 1e-9] [near $slope -1.0 1e-9] [near $intercept 13.0 1e-9]
+} -result {1 1 1}
+
+test line-3 {too few points fail} -body {
+    measure::line_error_pct {0 1} {1 2}
+} -returnCodes error -match glob -result {*three or more*}
+
+test spread-1 {spread over the mean, in both orders} -body {
+    list [near [measure::spread_pct {1.0 1.02 0.99}] [expr {100 * 0.03 / (3.01 / 3)}] 1e-9] \
+         [near [measure::spread_pct {0.99 1.0 1.02}] [expr {100 * 0.03 / (3.01 / 3)}] 1e-9]
+} -result {1 1}
+
+test startup-1 {second settled period after the supply ramp} -body {
+    set file [file join $::scratch start.dat]
+    set handle [open $file w]
+    puts $handle " time v(vdd) v(tri) v(sq) i(vsup)"
+    # supply ramps to 1.8 V in 1 us; edges at 5, 7, 8, 9, 10 and 11 us
+    foreach t {0 0.5e-6 1e-6 4.9e-6} v {0 0.9 1.8 1.8} {
+        puts $handle "$t $v 0.75 0.75 0"
+    }
+    set edges {5e-6 7e-6 8e-6 9e-6 10e-6 11e-6}
+    foreach rise [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        set mid [expr {($rise + $next) / 2}]
+        puts $handle "$rise 1.8 0.75 0.9 0"
+        puts $handle "[expr {$rise + 1e-9}] 1.8 0.76 1.05 0"
+        puts $handle "$mid 1.8 1.05 1.05 0"
+        puts $handle "[expr {$mid + 1e-9}] 1.8 1.04 0.75 0"
+        puts $handle "[expr {$next - 2e-9}] 1.8 0.75 0.75 0"
+    }
+    close $handle
+    near [measure::startup [measure::read $file]] 8.1 1e-6
+} -result 1
+
+cleanupTests
