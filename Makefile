@@ -7,7 +7,7 @@ CONFIG   := signoff/sentry_ramp.toml
 SCH      := $(CELLS:%=design/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlist sim test clean
+.PHONY: all schematics netlist sim test check clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -24,6 +24,22 @@ build/xschem/%.spice: design/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
+
+# frequency, duty and swing at typical, Vset = 0.02 and 0.3 V
+sim: netlist
+	signoff sim $(CONFIG) osc --corner tt --at vset=0.02,0.3
+
+# unit tests of the project's own measurement code
+test:
+	tclsh tests/all.tcl
+
+# everything that CI runs
+check: netlist test
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "pending:"; sed 's/^/  /' signoff/pending
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 # Waveform measurements for the oscillator benches.
 #   tclsh benches/measure.tcl osc FILE
 #   tclsh benches/measure.tcl startup FILE
+#   tclsh benches/measure.tcl restart NAME T0 FILE
 #   tclsh benches/measure.tcl supply FILE FILE FILE
 #   tclsh benches/measure.tcl linearity VSET:FILE ...
 # FILE is written by ngspice's wrdata with wr_singlescale and wr_vecnames set,
@@ -140,15 +141,23 @@ proc measure::oscillation {columns} {
 
 # time from the supply at 90% to the end of the second period within
 # 10% of the final frequency and 20% of the final swing
-proc measure::startup {columns} {
+# (or from t0, where the restart time is known)
+proc measure::startup {columns {t0 {}}} {
     variable level
     set time [column $columns time]
-    set supply [column $columns v(vdd)]
     set tri [column $columns v(tri)]
-    lassign [extremes $time $supply [lindex $time 0] [lindex $time end]] low top
-    set t90 [lindex [crossings $time $supply [expr {0.9 * $top}] rise] 0]
-    if {$t90 eq ""} { error "the supply never reaches 90%" }
-    set rises [crossings $time [column $columns v(sq)] $level rise]
+    if {$t0 ne ""} {
+        set t90 $t0
+    } else {
+        set supply [column $columns v(vdd)]
+        lassign [extremes $time $supply [lindex $time 0] [lindex $time end]] low top
+        set t90 [lindex [crossings $time $supply [expr {0.9 * $top}] rise] 0]
+        if {$t90 eq ""} { error "the supply never reaches 90%" }
+    }
+    set rises {}
+    foreach rise [crossings $time [column $columns v(sq)] $level rise] {
+        if {$rise > $t90} { lappend rises $rise }
+    }
     if {[llength $rises] < 4} { error "[llength $rises] rising edges, too few to judge start-up" }
     set periods {}
     for {set k 0} {$k < [llength $rises] - 1} {incr k} {
@@ -215,6 +224,11 @@ proc measure::main {arguments} {
         startup {
             print t_osc_us [startup [read [lindex $files 0]]]
         }
+        restart {
+            lassign $files name t0 file
+            if {![string is double -strict $t0]} { error "restart takes NAME T0 FILE" }
+            print $name [startup [read $file] $t0]
+        }
         supply {
             if {[llength $files] != 3} { error "supply takes three files" }
             set frequencies {}
@@ -240,7 +254,7 @@ proc measure::main {arguments} {
             print intercept_mhz $intercept
             print err_pct $worst
         }
-        default { error "usage: measure.tcl osc|startup|supply|linearity FILE ..." }
+        default { error "usage: measure.tcl osc|startup|restart|supply|linearity ..." }
     }
 }
 

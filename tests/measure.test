@@ -90,7 +90,7 @@ test startup-1 {second settled period after the supply ramp} -body {
     set file [file join $::scratch start.dat]
     set handle [open $file w]
     puts $handle " time v(vdd) v(tri) v(sq) i(vsup)"
-    # supply ramps to 1.8 V in 1 us; edges at 5, 7, 8, 9, 10 and 11 us
+    # supply ramps to 1.8 V in 1 us; rising edges at 5, 7, 8, 9 and 10 us
     foreach t {0 0.5e-6 1e-6 4.9e-6} v {0 0.9 1.8 1.8} {
         puts $handle "$t $v 0.75 0.75 0"
     }
@@ -106,5 +106,33 @@ test startup-1 {second settled period after the supply ramp} -body {
     close $handle
     near [measure::startup [measure::read $file]] 8.1 1e-6
 } -result 1
+
+test startup-2 {from a known restart time, edges before it ignored} -body {
+    set columns [measure::read [file join $::scratch start.dat]]
+    list [near [measure::startup $columns 2e-6] 7.0 1e-6] [near [measure::startup $columns 6e-6] 3.0 1e-6]
+} -result {1 1}
+
+test startup-3 {an oscillator that never settles fails} -body {
+    set file [file join $::scratch drift.dat]
+    set handle [open $file w]
+    puts $handle " time v(vdd) v(tri) v(sq) i(vsup)"
+    puts $handle "0 0 0.75 0.75 0"
+    puts $handle "1e-6 1.8 0.75 0.75 0"
+    # each period twice the one before
+    set t 2e-6
+    set period 0.1e-6
+    for {set k 0} {$k < 6} {incr k} {
+        puts $handle "$t 1.8 0.75 0.75 0"
+        puts $handle "[expr {$t + 1e-9}] 1.8 0.76 1.05 0"
+        puts $handle "[expr {$t + $period / 2}] 1.8 1.05 1.05 0"
+        puts $handle "[expr {$t + $period / 2 + 1e-9}] 1.8 1.04 0.75 0"
+        set t [expr {$t + $period}]
+        set period [expr {2 * $period}]
+    }
+    puts $handle "$t 1.8 0.75 0.75 0"
+    puts $handle "[expr {$t + 1e-9}] 1.8 0.76 1.05 0"
+    close $handle
+    measure::startup [measure::read $file]
+} -returnCodes error -result {no two periods settle}
 
 cleanupTests

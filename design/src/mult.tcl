@@ -24,12 +24,12 @@ nmos MR3 nfet_01v8_lvt {RP XP YSN VSS} 0.6 8 ""
 nmos MR4 nfet_01v8_lvt {RP XN YSN VSS} 0.6 8 ""
 
 # flipped followers for Y
-nmos MF1 nfet_01v8_lvt {FP YP YSP VSS} 14 8 "same type and L as the quad, so its body effect cancels the quad's"
-nmos MLS1 nfet_01v8_lvt {VDD FP GP VSS} 4 1 "level shift keeps the follower out of triode at ff_hot"
-nmos MS1 nfet_01v8 {YSP GP VSS VSS} 10 1 "shunt sinks the quad's half current at 0.1 V of drain"
-nmos MF2 nfet_01v8_lvt {FN YN YSN VSS} 14 8 ""
-nmos MLS2 nfet_01v8_lvt {VDD FN GN VSS} 4 1 ""
-nmos MS2 nfet_01v8 {YSN GN VSS VSS} 10 1 ""
+nmos MF1 nfet_01v8_lvt {FP YP YSP VSS} 8 8 "same type and L as the quad, so its body effect cancels the quad's"
+nmos MS1 nfet_01v8 {YSP FP VSS VSS} 1 1.5 "narrow shunt in triode: low gm for loop stability, and FP high enough for the follower"
+mim CF1 {FP VSS} 22 22 "1 pF makes FP the dominant pole of the follower loop"
+nmos MF2 nfet_01v8_lvt {FN YN YSN VSS} 8 8 ""
+nmos MS2 nfet_01v8 {YSN FN VSS VSS} 1 1.5 ""
+mim CF2 {FN VSS} 22 22 ""
 pmos MIF1 pfet_01v8_lvt {FP PB VDD VDD} 4 2 "2 uA follower current"
 pmos MIF2 pfet_01v8_lvt {FN PB VDD VDD} 4 2 ""
 
@@ -42,8 +42,6 @@ pmos MB5 pfet_01v8_lvt {VBC VBC VDD VDD} 0.42 2.6 "weak diode puts the pmos casc
 pmos MB6 pfet_01v8_lvt {VBN PB VDD VDD} 4 2 ""
 nmos MB7 nfet_01v8 {VBN VBN VSS VSS} 0.42 8 "weak diode for the nmos cascode gates"
 nmos MB8 nfet_01v8 {PIN IB VSS VSS} 2 4 "1 uA pulls the mirror input, the replica sets the rest"
-nmos MB9 nfet_01v8 {GP IB VSS VSS} 2 4 ""
-nmos MB10 nfet_01v8 {GN IB VSS VSS} 2 4 ""
 
 # pmos mirror, input from the replica
 pmos MP0A pfet_01v8_lvt {RP PIN VDD VDD} 4 4 "mirror unit; its drain sits where A and B sit, so the replica sees the quad's drain voltage"

@@ -1,0 +1,51 @@
+* modes: EN restart mid-cycle, Vset recovery from -20 mV, and EN low
+.include $ROOT/netlist/sentry_ramp.spice
+.include $ROOT/benches/harness.spice
+.param tramp = 0.2u
+
+* run 1 restarts EN, run 2 steps Vset, run 3 holds EN low
+.param en_start = 1
+.param t_off = 3u
+.param t_on = 4u
+.param vset_a = 0.3
+.param vset_b = 0.3
+.param t_step = 1
+
+ven en_drive 0 pwl(0 0 {tramp} {vdd * en_start} {t_off} {vdd * en_start} {t_off + 2n} 0 {t_on} 0 {t_on + 2n} {vdd})
+vsp vsetp_drive 0 pwl(0 0 {tramp} {0.9 + vset_a / 2} {t_step} {0.9 + vset_a / 2} {t_step + 10n} {0.9 + vset_b / 2})
+vsn vsetn_drive 0 pwl(0 0 {tramp} {0.9 - vset_a / 2} {t_step} {0.9 - vset_a / 2} {t_step + 10n} {0.9 - vset_b / 2})
+
+.ic v(tri) = 0.85
+.save v(vdd) v(tri) v(sq) i(vsup)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* EN low for 1 us in the middle of a ramp at Vset = 0.3 V
+tran 0.2n 12u
+wrdata modes_en.dat v(vdd) v(tri) v(sq)
+
+* Vset from -20 mV to 0.02 V; t_off and t_on beyond the run
+alterparam t_off = 1
+alterparam t_on = 2
+alterparam vset_a = -0.02
+alterparam vset_b = 0.02
+alterparam t_step = 4u
+reset
+tran 0.5n 40u
+wrdata modes_vset.dat v(vdd) v(tri) v(sq)
+
+* EN low from the start
+alterparam en_start = 0
+alterparam t_step = 1
+alterparam vset_a = 0.3
+alterparam vset_b = 0.3
+reset
+tran 1n 6u
+meas tran idd_off avg i(vsup) from=4u to=6u
+let idd_off_ua = -idd_off * 1e6
+echo "idd_off_ua = $&idd_off_ua"
+.endc
+.end
