@@ -21,7 +21,7 @@ foreach level 1.62 1.8 1.98
   alterparam vdd = $level
   reset
   tran 0.2n $&stop
-  wrdata supply_$level.dat v(vdd) v(tri) v(sq)
+  wrdata supply_{$level}.dat v(vdd) v(tri) v(sq)
 end
 .endc
 .end

@@ -64,7 +64,7 @@ C {lab_pin.sym} 1240 300 0 1 {name=l34 lab=YP}
 C {lab_pin.sym} 1280 330 0 0 {name=l35 lab=YSP}
 C {lab_pin.sym} 1280 300 0 0 {name=l36 lab=VSS}
 T {same type and L as the quad, so its body effect cancels the quad's} 1220 345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 300 0 0 {name=MS1 W=1 L=1.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 300 0 0 {name=MS1 W=1.3 L=1.5 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 270 0 0 {name=l37 lab=YSP}
 C {lab_pin.sym} 1660 300 0 1 {name=l38 lab=FP}
 C {lab_pin.sym} 1700 330 0 0 {name=l39 lab=VSS}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 440 470 0 0 {name=l43 lab=FN}
 C {lab_pin.sym} 400 500 0 1 {name=l44 lab=YN}
 C {lab_pin.sym} 440 530 0 0 {name=l45 lab=YSN}
 C {lab_pin.sym} 440 500 0 0 {name=l46 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 500 0 0 {name=MS2 W=1 L=1.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 500 0 0 {name=MS2 W=1.3 L=1.5 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 470 0 0 {name=l47 lab=YSN}
 C {lab_pin.sym} 820 500 0 1 {name=l48 lab=FN}
 C {lab_pin.sym} 860 530 0 0 {name=l49 lab=VSS}

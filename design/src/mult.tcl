@@ -25,10 +25,10 @@ nmos MR4 nfet_01v8_lvt {RP XN YSN VSS} 0.6 8 ""
 
 # flipped followers for Y
 nmos MF1 nfet_01v8_lvt {FP YP YSP VSS} 8 8 "same type and L as the quad, so its body effect cancels the quad's"
-nmos MS1 nfet_01v8 {YSP FP VSS VSS} 1 1.5 "narrow shunt in triode: low gm for loop stability, and FP high enough for the follower"
+nmos MS1 nfet_01v8 {YSP FP VSS VSS} 1.3 1.5 "narrow shunt in triode: low gm for loop stability, and FP high enough for the follower"
 mim CF1 {FP VSS} 22 22 "1 pF makes FP the dominant pole of the follower loop"
 nmos MF2 nfet_01v8_lvt {FN YN YSN VSS} 8 8 ""
-nmos MS2 nfet_01v8 {YSN FN VSS VSS} 1 1.5 ""
+nmos MS2 nfet_01v8 {YSN FN VSS VSS} 1.3 1.5 ""
 mim CF2 {FN VSS} 22 22 ""
 pmos MIF1 pfet_01v8_lvt {FP PB VDD VDD} 4 2 "2 uA follower current"
 pmos MIF2 pfet_01v8_lvt {FN PB VDD VDD} 4 2 ""
