@@ -2,6 +2,7 @@
 xdut vdd 0 d vrefh vrefl vcm sq xp xn clk ib en driver
 
 * supply and bias
+* the 2 uA reference has its own source, so idd_ua is the cell's own supply current
 vsup vsupply 0 pwl(0 0 0.2u {vdd})
 rsup vsupply vdd 1
 vbias vbias 0 {vdd}
@@ -29,6 +30,8 @@ cclk clk 0 20f
 .control
 set num_threads=1
 save v(d) v(sq) v(xp) v(xn) v(clk) i(vsup) v(vsupply)
+* figures come from the edges at 2.4 and 2.5 us because XL slews down at 8 uA
+* into about 24 pF after the ramp and settles near 2 us
 tran 5p 2.65u 2.3u 5p
 
 let half = v(vsupply)[length(v(vsupply))-1]/2

@@ -1,0 +1,81 @@
+# Design notes
+
+These notes keep the reasons behind the sizes and every design failure met so far, with its cause
+and fix. Figures are from the schematic (`signoff sim`), at the corner named.
+
+## mult
+
+The quad (M1 to M4, nfet_01v8_lvt 2.4/8) has XP and XN on its gates and the two Y levels on its
+sources. The output is the difference of the two drain sums, IB - IA = 2 K (XP - XN)(YP - YN), with
+K of one device (about 32 uA/V2). Because X is two-valued and differential, the sum IA + IB does not
+change at an edge. A quarter-size replica (MR1 to MR4) carries (IA + IB) / 4 into the pmos mirror
+input, and five mirror units against two give each quad drain a constant 2.5 (Ir + 1 uA), above its
+largest half current. The quad drains fold through MCA and MCB, so the only signal-carrying mirror
+is the nmos one on the B side, which runs at about half the quad current.
+
+The Y sources are flipped voltage followers. MF1 and MF2 are the same device and length as the
+quad, with their bodies on VSS like the quad's. The follower sets YS + Vt(YS) = Y - Vov_f, and the
+quad conducts with X - YS - Vt(YS), so the body effect of the quad cancels against the follower's
+and the product stays linear in Y without deep n-wells. The shunts MS1 and MS2 run in triode on
+purpose (see the failure notes), so the headroom row leaves them out.
+
+X reaches the gates lifted by 0.25 V (XH about 1.30 V, XL about 1.00 V at tt). The quad's smallest
+overdrive is then the lift - 0.3 V + Vov_f, and its largest the lift + 0.3 V + Vov_f.
+
+### Headroom
+
+Vds - Vdsat in mV, worst over both X states and TRI at 0.70 and 1.10 V, Vset = 0.3 V, from
+`signoff sim build/dev/mult.toml mult_dc --corner C` (schematic) with the MS1 and MS2 widths of
+1.0 um. The tt column was rerun at 1.3 um and its least margin is 91 mV. The ss_cold column fails
+and stays open for the corner work.
+
+| Device | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| quad M1, M2 | 604 | 229 | 604 |
+| quad M3, M4 | 523 | 20 | 555 |
+| replica MR1 to MR4 | 523 | 496 | 558 |
+| followers MF1, MF2 | 356 | 475 | 209 |
+| follower sources MIF1, MIF2 | -2 | -88 | 231 |
+| pmos sources MPA, MPB | 135 | 124 | 160 |
+| mirror input MP0A, MP0B, MP0C | 223 | 207 | -83 |
+| folded cascodes MCA, MCB | 96 | -15 | 176 |
+| nmos mirror MN0, MN1 | 158 | 167 | 164 |
+| nmos cascodes MN0C, MN1C | 95 | -201 | 28 |
+| bias devices MB1 to MB8 | 461 | 287 | 189 |
+
+Output current at Vset = 0.3 V is 5.6 uA at tt, 6.5 uA at ss_cold and 3.6 uA at ff_hot. The Y
+curvature, I(0.3 V) / 2 I(0.15 V) - 1, is -0.9% at tt, -18% at ss_cold and +0.3% at ff_hot.
+
+### Offsets
+
+From `signoff sim build/dev/mult.toml mult_dc --corner tt --samples 30` (schematic, 30 fixed
+seeds): output offset current from -245 to +193 nA (sigma 109 nA), Y offset from -5.9 to +6.5 mV
+(sigma 3.3 mV). The plan's budgets of 70 nA and 3 mV are missed. The duty limit at Vset = 0.15 V
+allows about 280 nA of output offset, which the worst sample meets.
+
+## Failures met
+
+| Block | What failed | Cause | Fix |
+|---|---|---|---|
+| mult | at ss_cold node B fell to 0.58 V and the B fold carried no current | the replica drains sat on the diode of the mirror input, 0.74 V, so the replica ran in triode and set too little pmos current | the replica drains moved to RP, the folded node of the mirror input, which sits where A and B sit |
+| mult | follower MF1 in triode at ff_hot | FP was one nmos Vgs above ground while YS rose with the low lvt threshold | first a level shifter, later a narrow shunt in triode whose gate sits higher |
+| mult | pmos sources in triode at tt, output current down 15% | a stronger cascode bias diode lifted VBC and the fold nodes | MB5 back to 0.42/2.6 |
+| mult | quad device cut off at ss_cold, Vset 0.3 V, Y curvature -14% | the smallest quad overdrive is the lift - 0.3 V + Vov_f, and Vov_f is near zero at ss_cold | lift raised from 0.25 to 0.30 V as a trial; still short, so the lift stays at 0.25 V and ss_cold is open |
+| mult | worst output offset 479 nA in 30 samples | pmos source units of 4/2 and nmos mirror of 4/2 carry the standing current with 1% mismatch | pmos units 4/4, nmos mirror 4/6: 245 nA worst |
+| mult | the Y followers oscillated in the whole oscillator and the multiplier gave no current | the follower loop had three poles (FP, the level-shifted shunt gate and YS, about 1 pF of quad and follower source) and a loop gain near 1000 | the level shifter removed, the shunt narrowed into triode so its gm is low, MF1 halved in width, and 1 pF of MIM on FP as the dominant pole |
+| mult | follower source MIF2 out of saturation at tt | a 1.0 um shunt needed its gate near VDD to sink the quad half current at 0.2 V of drain | shunts widened to 1.3 um |
+| bias | pfet_01v8 0.42/20 had no model at ss | no bin for that length | devices at L = 8 |
+| bias | start-up pull-up drew 1 uA at tt | an always-on long pmos | pull-up gated by vn, 0.14 uA after start-up |
+| bias | copies differed by up to 5.6% in 30 samples | weak-inversion mirror W/L 1 at L = 4 | W/L 1/4 at L = 8: 3.0% |
+| comp | offset split the two delays (2.07 and 1.19 ns at tt) | a systematic 1.1 mV offset moves one edge later and the other earlier by offset / slope | the pull-down of the push-pull node trimmed to 0.85 of its mirror |
+| comp | EN-low current of 3 uA at ff_hot | short lvt pmos conduct at Vgs = 0 at 125 C | a pfet_01v8 header of L = 0.3 over the second stage |
+| comp | cross-coupled loads made the first stage slower | more gain but more lag | diode loads only |
+
+## Open for the corner work
+
+- ss_cold headroom in mult: the quad's smallest overdrive and the nmos cascodes. A lift that
+  follows the nmos threshold would keep the overdrive, because the follower's overdrive collapses
+  at the cold corner.
+- The comparator's random offset has a sigma of about 8 to 13 mV. It moves both thresholds alike,
+  so the amplitude and duty do not follow it, but it shifts the triangle's centre.
+- mult takes about 48 uA at tt against its 45 uA budget.
