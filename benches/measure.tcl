@@ -101,38 +101,62 @@ proc measure::mean {time values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
-# frequency, duty, triangle swing and supply current over the last whole periods
+# frequency, duty, triangle swing and supply current over the last whole periods.
+# An oscillator that gives fewer whole periods is measured over the last half of
+# the record instead: edges counted, time above the level, swing and current,
+# so that a stalled loop reads as a low frequency and not as a missing figure.
 proc measure::oscillation {columns} {
     variable level
     variable window
     variable least_periods
     set time [column $columns time]
     set sq [column $columns v(sq)]
+    set tri [column $columns v(tri)]
     set rises [crossings $time $sq $level rise]
     set falls [crossings $time $sq $level fall]
-    if {[llength $rises] < $least_periods + 1} {
-        error "[expr {max([llength $rises] - 1, 0)}] whole periods, fewer than $least_periods"
-    }
-    set last [expr {[llength $rises] - 1}]
-    set start [lindex $rises [expr {$last - $window}]]
-    set stop [lindex $rises $last]
-    set high 0.0
-    for {set k [expr {$last - $window}]} {$k < $last} {incr k} {
-        set rise [lindex $rises $k]
-        set next [lindex $rises [expr {$k + 1}]]
-        set fall {}
-        foreach candidate $falls {
-            if {$candidate > $rise && $candidate < $next} { set fall $candidate; break }
+    set periods [expr {max([llength $rises] - 1, 0)}]
+    if {$periods < $least_periods} {
+        set stop [lindex $time end]
+        set start [expr {([lindex $time 0] + $stop) / 2}]
+        set span [expr {$stop - $start}]
+        if {$span <= 0} { error "the record has no duration" }
+        set edges {}
+        foreach rise $rises { if {$rise >= $start} { lappend edges $rise } }
+        if {[llength $edges] >= 2} {
+            set frequency [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+        } else {
+            set frequency [expr {[llength $edges] / $span}]
         }
-        if {$fall eq ""} { error "no falling edge between [format %.4g $rise] and [format %.4g $next]" }
-        set high [expr {$high + $fall - $rise}]
+        set high [mean $time [lmap v $sq {expr {$v > $level ? 1.0 : 0.0}}] $start $stop]
+        lassign [extremes $time $tri $start $stop] low top
+        set result [dict create \
+            freq_mhz [expr {$frequency / 1e6}] \
+            duty_pct [expr {100.0 * $high}] \
+            tri_pp_v [expr {$top - $low}] \
+            whole_periods $periods]
+    } else {
+        set last [expr {[llength $rises] - 1}]
+        set start [lindex $rises [expr {$last - $window}]]
+        set stop [lindex $rises $last]
+        set high 0.0
+        for {set k [expr {$last - $window}]} {$k < $last} {incr k} {
+            set rise [lindex $rises $k]
+            set next [lindex $rises [expr {$k + 1}]]
+            set fall {}
+            foreach candidate $falls {
+                if {$candidate > $rise && $candidate < $next} { set fall $candidate; break }
+            }
+            if {$fall eq ""} { error "no falling edge between [format %.4g $rise] and [format %.4g $next]" }
+            set high [expr {$high + $fall - $rise}]
+        }
+        set span [expr {$stop - $start}]
+        lassign [extremes $time $tri $start $stop] low top
+        set result [dict create \
+            freq_mhz [expr {$window / $span / 1e6}] \
+            duty_pct [expr {100.0 * $high / $span}] \
+            tri_pp_v [expr {$top - $low}] \
+            whole_periods $periods]
     }
-    set span [expr {$stop - $start}]
-    lassign [extremes $time [column $columns v(tri)] $start $stop] low top
-    set result [dict create \
-        freq_mhz [expr {$window / $span / 1e6}] \
-        duty_pct [expr {100.0 * $high / $span}] \
-        tri_pp_v [expr {$top - $low}]]
     if {[dict exists $columns i(vsup)]} {
         dict set result idd_ua [expr {-1e6 * [mean $time [dict get $columns i(vsup)] $start $stop]}]
     }

@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 
 * EN low for 1 us in the middle of a ramp at Vset = 0.3 V
-tran 0.2n 12u
+tran 0.2n 20u
 wrdata modes_en.dat v(vdd) v(tri) v(sq)
 
 * Vset from -20 mV to 0.02 V; t_off and t_on beyond the run
@@ -37,14 +37,14 @@ reset
 tran 0.5n 40u
 wrdata modes_vset.dat v(vdd) v(tri) v(sq)
 
-* EN low from the start
+* EN low from the start; the level capacitors of the driver take tens of us to settle
 alterparam en_start = 0
 alterparam t_step = 1
 alterparam vset_a = 0.3
 alterparam vset_b = 0.3
 reset
-tran 1n 6u
-meas tran idd_off avg i(vsup) from=4u to=6u
+tran 2n 40u
+meas tran idd_off avg i(vsup) from=35u to=40u
 let idd_off_ua = -idd_off * 1e6
 echo "idd_off_ua = $&idd_off_ua"
 .endc

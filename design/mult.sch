@@ -119,7 +119,7 @@ C {lab_pin.sym} 1700 670 0 0 {name=l73 lab=VBC}
 C {lab_pin.sym} 1660 700 0 1 {name=l74 lab=IB}
 C {lab_pin.sym} 1700 730 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1700 700 0 0 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MB5 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MB5 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l77 lab=VBC}
 C {lab_pin.sym} -20 900 0 1 {name=l78 lab=VBC}
 C {lab_pin.sym} 20 870 0 0 {name=l79 lab=VDD}
@@ -142,13 +142,13 @@ C {lab_pin.sym} 1240 900 0 1 {name=l90 lab=IB}
 C {lab_pin.sym} 1280 930 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1280 900 0 0 {name=l92 lab=VSS}
 T {1 uA pulls the mirror input, the replica sets the rest} 1220 945 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 900 0 0 {name=MP0A W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 900 0 0 {name=MP0A W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 930 0 0 {name=l93 lab=RP}
 C {lab_pin.sym} 1660 900 0 1 {name=l94 lab=PIN}
 C {lab_pin.sym} 1700 870 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 1700 900 0 0 {name=l96 lab=VDD}
 T {mirror unit; its drain sits where A and B sit, so the replica sees the quad's drain voltage} 1640 945 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MP0B W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MP0B W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l97 lab=RP}
 C {lab_pin.sym} -20 1100 0 1 {name=l98 lab=PIN}
 C {lab_pin.sym} 20 1070 0 0 {name=l99 lab=VDD}
@@ -158,53 +158,53 @@ C {lab_pin.sym} 440 1130 0 0 {name=l101 lab=PIN}
 C {lab_pin.sym} 400 1100 0 1 {name=l102 lab=VBC}
 C {lab_pin.sym} 440 1070 0 0 {name=l103 lab=RP}
 C {lab_pin.sym} 440 1100 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1100 0 0 {name=MPA1 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1100 0 0 {name=MPA1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1130 0 0 {name=l105 lab=A}
 C {lab_pin.sym} 820 1100 0 1 {name=l106 lab=PIN}
 C {lab_pin.sym} 860 1070 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 860 1100 0 0 {name=l108 lab=VDD}
 T {five units against two give I_P = 2.5 (Ir + 1 uA), above the largest half current} 800 1145 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1100 0 0 {name=MPA2 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1100 0 0 {name=MPA2 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1130 0 0 {name=l109 lab=A}
 C {lab_pin.sym} 1240 1100 0 1 {name=l110 lab=PIN}
 C {lab_pin.sym} 1280 1070 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 1280 1100 0 0 {name=l112 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1100 0 0 {name=MPA3 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1100 0 0 {name=MPA3 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1130 0 0 {name=l113 lab=A}
 C {lab_pin.sym} 1660 1100 0 1 {name=l114 lab=PIN}
 C {lab_pin.sym} 1700 1070 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 1700 1100 0 0 {name=l116 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MPA4 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MPA4 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 0 {name=l117 lab=A}
 C {lab_pin.sym} -20 1300 0 1 {name=l118 lab=PIN}
 C {lab_pin.sym} 20 1270 0 0 {name=l119 lab=VDD}
 C {lab_pin.sym} 20 1300 0 0 {name=l120 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPA5 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPA5 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1330 0 0 {name=l121 lab=A}
 C {lab_pin.sym} 400 1300 0 1 {name=l122 lab=PIN}
 C {lab_pin.sym} 440 1270 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 440 1300 0 0 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1300 0 0 {name=MPB1 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1300 0 0 {name=MPB1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1330 0 0 {name=l125 lab=B}
 C {lab_pin.sym} 820 1300 0 1 {name=l126 lab=PIN}
 C {lab_pin.sym} 860 1270 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 860 1300 0 0 {name=l128 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1300 0 0 {name=MPB2 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1300 0 0 {name=MPB2 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1330 0 0 {name=l129 lab=B}
 C {lab_pin.sym} 1240 1300 0 1 {name=l130 lab=PIN}
 C {lab_pin.sym} 1280 1270 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 1280 1300 0 0 {name=l132 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1300 0 0 {name=MPB3 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1300 0 0 {name=MPB3 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1330 0 0 {name=l133 lab=B}
 C {lab_pin.sym} 1660 1300 0 1 {name=l134 lab=PIN}
 C {lab_pin.sym} 1700 1270 0 0 {name=l135 lab=VDD}
 C {lab_pin.sym} 1700 1300 0 0 {name=l136 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MPB4 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MPB4 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l137 lab=B}
 C {lab_pin.sym} -20 1500 0 1 {name=l138 lab=PIN}
 C {lab_pin.sym} 20 1470 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 20 1500 0 0 {name=l140 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1500 0 0 {name=MPB5 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1500 0 0 {name=MPB5 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1530 0 0 {name=l141 lab=B}
 C {lab_pin.sym} 400 1500 0 1 {name=l142 lab=PIN}
 C {lab_pin.sym} 440 1470 0 0 {name=l143 lab=VDD}

@@ -49,11 +49,24 @@ test osc-2 {duty is the high share, not the low one} -body {
     list [near [dict get $r freq_mhz] 1.0 1e-3] [near [dict get $r duty_pct] 70.0 1e-2]
 } -result {1 1}
 
-test osc-3 {fewer than eight whole periods fail} -body {
+test osc-3 {fewer than eight whole periods: the last half of the record} -body {
     set file [file join $::scratch short.dat]
     synthetic $file 2e6 0.5 0.3 50e-6 6
-    measure::oscillation [measure::read $file]
-} -returnCodes error -match glob -result {*fewer than 8}
+    set r [measure::oscillation [measure::read $file]]
+    list [dict get $r whole_periods] [near [dict get $r freq_mhz] 2.0 0.05] [near [dict get $r duty_pct] 50.0 0.05]
+} -result {4 1 1}
+
+test osc-4 {a stalled loop reads as zero frequency with SQ held high} -body {
+    set file [file join $::scratch stalled.dat]
+    set handle [open $file w]
+    puts $handle " time v(vdd) v(tri) v(sq) i(vsup)"
+    foreach t {0 1e-6 2e-6 3e-6 4e-6} tri {0.2 0.4 0.6 0.8 1.0} {
+        puts $handle "$t 1.8 $tri 1.05 -1e-4"
+    }
+    close $handle
+    set r [measure::oscillation [measure::read $file]]
+    list [dict get $r freq_mhz] [near [dict get $r duty_pct] 100.0 1e-9] [near [dict get $r tri_pp_v] 0.4 1e-9] [near [dict get $r idd_ua] 100.0 1e-9]
+} -result {0.0 1 1 1}
 
 test read-1 {a missing file fails} -body {
     measure::read [file join $::scratch none.dat]
