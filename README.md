@@ -66,7 +66,46 @@ failure met so far are in `doc/design_notes.md`; the review of the plan is in
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), made by one run of
+`signoff run signoff/sentry_ramp.toml` over the five locked corners, with 30 fixed-seed mismatch
+samples at tt for duty and the multiplier offsets. "Worst" is the worst corner or sample.
+
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| startup (Vset 0.02 / 0.3 V) | 30 us | 13.1 / 1.28 us | 25.3 us | ss_hot, 0.02 V | met |
+| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.30 MHz | 2.11 MHz | ss_hot | missed |
+| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.318 V | 0.331 V | ss_cold | missed |
+| supply_sens (Vset 0.15 V) | 4% | 0.66% | 3.17% | ff_hot | met |
+| linearity (0.06 to 0.3 V) | 6% | 4.61% | 24.7% | ss_cold | missed |
+| duty (Vset 0.15 V, 30 samples) | 45 to 55% | 50.1% nominal | 45.2 to 55.7% | samples 20 and others | missed by one sample |
+| idd (Vset 0.3 V) | 150 uA | 108.5 uA | | tt only | met |
+| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.27 MHz | | tt only | met |
+| function (Vset 0.15 V) | 1.1 MHz min | 2.27 MHz | 1.15 MHz | ss_hot | met |
+| bias_loop | 0.8 | 0.48 | 0.49 | ff_hot | met |
+| bias_start (1 and 100 us ramps) | 10 us | 0.55 us | 0.69 us | ss_cold | met |
+| model_agreement | 3% | | | | not built |
+| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.318 V | 0.331 V | ss_cold | missed, gates nothing |
+| jitter (stretch, .noise estimate) | 0.1% | 0.21% | 0.29% | ff_hot | missed, gates nothing |
+
+The project's own rows:
+
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| driver_pm | 60 deg min | 62.6 deg | 60.6 deg | ff_hot | met |
+| restart_en | 30 us | 1.8 us | 2.6 us | ss_hot | met |
+| restart_vset (-20 mV to 0.02 V) | 30 us | 12.5 us | 23.3 us | ss_hot | met |
+| idd_off (EN low) | 1 uA | 0.007 uA | 1.22 uA | ff_hot | missed |
+| mult_ios (30 samples) | 70 nA | | 205 nA | sample 17 | missed |
+| mult_yos (30 samples) | 3 mV | | 6.5 mV | sample 15 | missed |
+| mult_headroom | 50 mV min | 75 mV | -110 mV | ss_cold | missed |
+| mult_cx | 300 fF | 247 fF | 255 fF | ff_cold | met |
+
+At tt the oscillator runs at 0.317 MHz, 2.27 MHz and 4.30 MHz for Vset of 0.02, 0.15 and 0.3 V,
+with a duty of 50.5%, 50.1% and 50.1% and a triangle of 0.301, 0.309 and 0.318 V (the 0.02 V point
+from `make sim`). The whole run takes about 9 minutes on 8 cores; the longest benches are
+linearity (220 s a corner), modes (110 s) and supply (85 s).
+
+The unmet rows have their reasons in `signoff/pending` and their causes in `doc/design_notes.md`.
 
 ## Use
 

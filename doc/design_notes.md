@@ -25,33 +25,37 @@ overdrive is then the lift - 0.3 V + Vov_f, and its largest the lift + 0.3 V + V
 ### Headroom
 
 Vds - Vdsat in mV, worst over both X states and TRI at 0.70 and 1.10 V, Vset = 0.3 V, from
-`signoff sim build/dev/mult.toml mult_dc --corner C` (schematic) with the MS1 and MS2 widths of
-1.0 um. The tt column was rerun at 1.3 um and its least margin is 91 mV. The ss_cold column fails
-and stays open for the corner work.
+`signoff sim build/dev/mult.toml mult_dc --corner C` (schematic, the configuration of
+`signoff/sentry_ramp.toml` reduced to mult). The tt column meets the 50 mV budget. The ss_cold and
+ff_hot columns do not and stay open for the corner work.
 
 | Device | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| quad M1, M2 | 604 | 229 | 604 |
-| quad M3, M4 | 523 | 20 | 555 |
-| replica MR1 to MR4 | 523 | 496 | 558 |
-| followers MF1, MF2 | 356 | 475 | 209 |
-| follower sources MIF1, MIF2 | -2 | -88 | 231 |
-| pmos sources MPA, MPB | 135 | 124 | 160 |
-| mirror input MP0A, MP0B, MP0C | 223 | 207 | -83 |
-| folded cascodes MCA, MCB | 96 | -15 | 176 |
-| nmos mirror MN0, MN1 | 158 | 167 | 164 |
-| nmos cascodes MN0C, MN1C | 95 | -201 | 28 |
-| bias devices MB1 to MB8 | 461 | 287 | 189 |
+| quad M1, M2 | 670 | 171 | 680 |
+| quad M3, M4 | 584 | -38 | 629 |
+| replica MR1 to MR4 | 587 | 552 | 594 |
+| followers MF1, MF2 | 308 | 428 | 162 |
+| follower sources MIF1, MIF2 | 201 | -13 | 453 |
+| pmos sources MPA, MPB | 75 | 71 | 84 |
+| mirror input MP0A, MP0B | 171 | 156 | 179 |
+| mirror cascode MP0C | 307 | 550 | -2 |
+| folded cascodes MCA, MCB | 159 | 43 | 252 |
+| nmos mirror MN0, MN1 | 129 | 130 | 133 |
+| nmos cascodes MN0C, MN1C | 178 | -110 | 98 |
+| bias devices MB1 to MB8 | 461 | 356 | 189 |
 
-Output current at Vset = 0.3 V is 5.6 uA at tt, 6.5 uA at ss_cold and 3.6 uA at ff_hot. The Y
-curvature, I(0.3 V) / 2 I(0.15 V) - 1, is -0.9% at tt, -18% at ss_cold and +0.3% at ff_hot.
+The shunts MS1 and MS2 are left out because they regulate in triode by design. Output current at
+Vset = 0.3 V is 5.6 uA at tt, 6.9 uA at ss_cold and 3.6 uA at ff_hot. The Y curvature,
+I(0.3 V) / 2 I(0.15 V) - 1, is -0.9% at tt, -16% at ss_cold and +0.5% at ff_hot. Each X input
+loads its line with 247 fF at tt. The supply current of mult alone, with its 2 uA bias, is 51 uA.
 
 ### Offsets
 
 From `signoff sim build/dev/mult.toml mult_dc --corner tt --samples 30` (schematic, 30 fixed
-seeds): output offset current from -245 to +193 nA (sigma 109 nA), Y offset from -5.9 to +6.5 mV
+seeds): output offset current from -205 to +175 nA (sigma 110 nA), Y offset from -5.9 to +6.5 mV
 (sigma 3.3 mV). The plan's budgets of 70 nA and 3 mV are missed. The duty limit at Vset = 0.15 V
-allows about 280 nA of output offset, which the worst sample meets.
+allows somewhat under 250 nA, because the measured duty moves about 1.2 times faster than
+Ios / 2 Io predicts.
 
 ## Failures met
 
@@ -64,6 +68,12 @@ allows about 280 nA of output offset, which the worst sample meets.
 | mult | worst output offset 479 nA in 30 samples | pmos source units of 4/2 and nmos mirror of 4/2 carry the standing current with 1% mismatch | pmos units 4/4, nmos mirror 4/6: 245 nA worst |
 | mult | the Y followers oscillated in the whole oscillator and the multiplier gave no current | the follower loop had three poles (FP, the level-shifted shunt gate and YS, about 1 pF of quad and follower source) and a loop gain near 1000 | the level shifter removed, the shunt narrowed into triode so its gm is low, MF1 halved in width, and 1 pF of MIM on FP as the dominant pole |
 | mult | follower source MIF2 out of saturation at tt | a 1.0 um shunt needed its gate near VDD to sink the quad half current at 0.2 V of drain | shunts widened to 1.3 um |
+| mult | linearity 7.9% at tt, and a constant 35 ns in every period (T = A / Vset + B) | the B half of the signal goes through the nmos mirror, whose 4/6 devices gave it a pole near 8 ns | mirror 8/2: B fell to 23 ns and the error to 4.5% |
+| mult | worst output offset back to 259 nA with the faster mirror | the pmos sources carry 14 uA each, so their mismatch dominates | pmos units 8/8, same Vdsat as 4/4 with four times the area: 205 nA |
+| mult | pmos sources or folded cascodes out of saturation at ss_hot, ss_cold or ff_cold for every VBC tried | a diode-connected bias for VBC does not follow the sum of two Vdsat over the corners, and 1.62 V leaves 0.52 V above TRI = 1.1 V | MB5 at 0.42/2 as the best compromise; a tracking cascode bias is open |
+| driver | supply current with EN low of 2.2 uA at ff_hot | the bench averaged over 4 to 6 us while 24 pF of level capacitance was still being charged by leakage of the lvt output stages | the off current is taken over 35 to 40 us: 1.22 uA, still over 1 uA and open |
+| driver | X levels 1.15 and 1.08 V at tt after a header pmos was put over the lvt output stage to cut its leakage | the header degenerates the output stage and the buffer lost its level | header removed; the leakage stays open |
+| driver | restart after EN of 6 us at tt | X levels pulled to ground with EN low must be recharged through 24 pF | pull-downs removed, restart 1.6 us |
 | bias | pfet_01v8 0.42/20 had no model at ss | no bin for that length | devices at L = 8 |
 | bias | start-up pull-up drew 1 uA at tt | an always-on long pmos | pull-up gated by vn, 0.14 uA after start-up |
 | bias | copies differed by up to 5.6% in 30 samples | weak-inversion mirror W/L 1 at L = 4 | W/L 1/4 at L = 8: 3.0% |
