@@ -100,9 +100,9 @@ The project's own rows:
 | mult_headroom | 50 mV min | 75 mV | -110 mV | ss_cold | missed |
 | mult_cx | 300 fF | 247 fF | 255 fF | ff_cold | met |
 
-At tt the oscillator runs at 0.317 MHz, 2.27 MHz and 4.30 MHz for Vset of 0.02, 0.15 and 0.3 V,
-with a duty of 50.5%, 50.1% and 50.1% and a triangle of 0.301, 0.309 and 0.318 V (the 0.02 V point
-from `make sim`). The whole run takes about 9 minutes on 8 cores; the longest benches are
+At tt the oscillator runs at 0.315 MHz, 2.27 MHz and 4.30 MHz for Vset of 0.02, 0.15 and 0.3 V,
+with a duty of 50.9%, 50.1% and 50.1% and a triangle of 0.301, 0.309 and 0.318 V (the 0.02 V point
+from `make sim`, schematic). The whole run takes about 9 minutes on 8 cores; the longest benches are
 linearity (220 s a corner), modes (110 s) and supply (85 s).
 
 The unmet rows have their reasons in `signoff/pending` and their causes in `doc/design_notes.md`.
