@@ -127,13 +127,7 @@ proc measure::oscillation {columns} {
         } else {
             set frequency [expr {[llength $edges] / $span}]
         }
-        set high [mean $time [lmap v $sq {expr {$v > $level ? 1.0 : 0.0}}] $start $stop]
-        lassign [extremes $time $tri $start $stop] low top
-        set result [dict create \
-            freq_mhz [expr {$frequency / 1e6}] \
-            duty_pct [expr {100.0 * $high}] \
-            tri_pp_v [expr {$top - $low}] \
-            whole_periods $periods]
+        set duty [mean $time [lmap v $sq {expr {$v > $level ? 1.0 : 0.0}}] $start $stop]
     } else {
         set last [expr {[llength $rises] - 1}]
         set start [lindex $rises [expr {$last - $window}]]
@@ -150,13 +144,15 @@ proc measure::oscillation {columns} {
             set high [expr {$high + $fall - $rise}]
         }
         set span [expr {$stop - $start}]
-        lassign [extremes $time $tri $start $stop] low top
-        set result [dict create \
-            freq_mhz [expr {$window / $span / 1e6}] \
-            duty_pct [expr {100.0 * $high / $span}] \
-            tri_pp_v [expr {$top - $low}] \
-            whole_periods $periods]
+        set frequency [expr {$window / $span}]
+        set duty [expr {$high / $span}]
     }
+    lassign [extremes $time $tri $start $stop] low top
+    set result [dict create \
+        freq_mhz [expr {$frequency / 1e6}] \
+        duty_pct [expr {100.0 * $duty}] \
+        tri_pp_v [expr {$top - $low}] \
+        whole_periods $periods]
     if {[dict exists $columns i(vsup)]} {
         dict set result idd_ua [expr {-1e6 * [mean $time [dict get $columns i(vsup)] $start $stop]}]
     }
