@@ -1,4 +1,5 @@
 * comp delay, kickback and current at the ramp slope of the corner
+* tt slope, ss_hot and ff_cold take 1.6 and 5.0 mV/ns through --at slope_mv_ns
 .param slope_mv_ns=2.9
 .param ctri=2p
 .param itri={slope_mv_ns*1e6*ctri}
@@ -7,11 +8,11 @@
 .param tcross={tsq + 0.1/(slope_mv_ns*1e6)}
 .param tloop=3n
 .param tturn={tcross + tloop}
-.param tend={tturn + (0.3 + tloop*slope_mv_ns*1e6)/(slope_mv_ns*1e6) + 20n}
+.param tend={tturn + (0.3 + tloop*slope_mv_ns*1e6)/(slope_mv_ns*1e6) + 60n}
 .param tstop={max(tend, 300n)}
 
 * supply
-vsup vsup 0 pwl(0 0 20n {vdd})
+vsup vsup 0 {vdd}
 rsup vsup vdd 1
 vmeas vdd vddc 0
 iib vdd ib 2u

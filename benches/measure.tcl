@@ -5,8 +5,10 @@
 #   tclsh benches/measure.tcl restart NAME T0 FILE
 #   tclsh benches/measure.tcl supply FILE FILE FILE
 #   tclsh benches/measure.tcl linearity VSET:FILE ...
+#   tclsh benches/measure.tcl loops FILE ...
 # FILE is written by ngspice's wrdata with wr_singlescale and wr_vecnames set,
 # holding the columns time, v(vdd), v(tri), v(sq) and i(vsup), in any order.
+# A loops FILE, loop_NAME.dat, holds one loop gain: frequency, real and imaginary part.
 
 namespace eval measure {
     variable level 0.9
@@ -230,6 +232,110 @@ proc measure::line_error_pct {xs ys} {
     return [list $worst $slope $intercept]
 }
 
+# wrdata file of one complex loop gain
+proc measure::read_loop {file} {
+    if {![file readable $file]} { error "no loop gain file $file" }
+    set handle [open $file r]
+    set names [regexp -all -inline {\S+} [gets $handle]]
+    if {[llength $names] != 3 || [lindex $names 0] ne "frequency"} {
+        close $handle
+        error "$file: header is not that of one complex vector over frequency: $names"
+    }
+    set frequency {}
+    set real {}
+    set imaginary {}
+    set count 0
+    while {[gets $handle line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        incr count
+        if {[llength $fields] != 3} {
+            close $handle
+            error "$file: line [expr {$count + 1}] has [llength $fields] fields, not 3"
+        }
+        foreach value $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                close $handle
+                error "$file: line [expr {$count + 1}] holds '$value'"
+            }
+        }
+        lassign $fields f re im
+        if {$f <= 0 || ($count > 1 && $f <= [lindex $frequency end])} {
+            close $handle
+            error "$file: line [expr {$count + 1}] does not raise the frequency"
+        }
+        lappend frequency $f
+        lappend real $re
+        lappend imaginary $im
+    }
+    close $handle
+    if {$count < 2} { error "$file: fewer than two frequencies" }
+    return [list $frequency $real $imaginary]
+}
+
+# phase margin and frequency at every fall of |T| through unity, log-interpolated,
+# and the least of them. T is the return ratio, positive at low frequency, so the
+# margin is 180 degrees plus its unwrapped phase.
+proc measure::margin {response} {
+    lassign $response frequency real imaginary
+    set magnitudes {}
+    set phases {}
+    foreach re $real im $imaginary {
+        set phase [expr {atan2($im, $re) * 180 / acos(-1)}]
+        if {[llength $phases] > 0} {
+            set previous [lindex $phases end]
+            set phase [expr {$phase - 360 * round(($phase - $previous) / 360)}]
+        }
+        lappend magnitudes [expr {hypot($re, $im)}]
+        lappend phases $phase
+    }
+    if {abs([lindex $phases 0]) >= 90} {
+        error "no negative feedback at [format %.4g [lindex $frequency 0]] Hz, phase [format %.1f [lindex $phases 0]] degrees"
+    }
+    if {[lindex $magnitudes end] >= 1} {
+        error "the loop gain is still [format %.3g [lindex $magnitudes end]] at [format %.4g [lindex $frequency end]] Hz"
+    }
+    set least {}
+    for {set k 0} {$k < [llength $magnitudes] - 1} {incr k} {
+        set m0 [lindex $magnitudes $k]
+        set m1 [lindex $magnitudes [expr {$k + 1}]]
+        if {$m0 < 1 || $m1 >= 1} { continue }
+        set w [expr {log($m0) / (log($m0) - log($m1))}]
+        set p0 [lindex $phases $k]
+        set p1 [lindex $phases [expr {$k + 1}]]
+        set f0 [lindex $frequency $k]
+        set f1 [lindex $frequency [expr {$k + 1}]]
+        set pm [expr {180 + $p0 + $w * ($p1 - $p0)}]
+        if {$least eq "" || $pm < [lindex $least 0]} {
+            set least [list $pm [expr {$f0 * pow($f1 / $f0, $w)}]]
+        }
+    }
+    if {$least eq ""} { error "the loop gain never falls through unity" }
+    return $least
+}
+
+# margins of every loop and the least; a loop that cannot be judged is listed
+# as a failure and leaves the least out
+proc measure::loops {files} {
+    if {[llength $files] == 0} { error "loops takes one or more files" }
+    set figures [dict create]
+    set failures {}
+    foreach file $files {
+        set name [regsub {^loop_} [file rootname [file tail $file]] {}]
+        if {[catch {margin [read_loop $file]} result]} {
+            lappend failures "$name: $result"
+            continue
+        }
+        lassign $result pm ugf
+        dict set figures pm_${name}_deg $pm
+        dict set figures ugf_${name}_mhz [expr {$ugf / 1e6}]
+    }
+    if {[llength $failures] == 0} {
+        dict set figures pm_min_deg [tcl::mathfunc::min {*}[dict values [dict filter $figures key pm_*]]]
+    }
+    return [list $figures $failures]
+}
+
 proc measure::print {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -274,7 +380,12 @@ proc measure::main {arguments} {
             print intercept_mhz $intercept
             print err_pct $worst
         }
-        default { error "usage: measure.tcl osc|startup|restart|supply|linearity ..." }
+        loops {
+            lassign [loops $files] figures failures
+            dict for {name value} $figures { print $name $value }
+            if {[llength $failures] > 0} { error [join $failures "\n"] }
+        }
+        default { error "usage: measure.tcl osc|startup|restart|supply|linearity|loops ..." }
     }
 }
 

@@ -21,8 +21,8 @@ xdut vdd 0 xp xn yp yn out ib mult
 
 .control
 set num_threads=1
-let xhi = 0.9 + 0.25 + 0.15
-let xlo = 0.9 + 0.25 - 0.15
+let xhi = @vxp[dc]
+let xlo = @vxn[dc]
 
 * output current, both X states, at three values of Vset
 let vs = vector(3)
@@ -99,7 +99,7 @@ while j < 4
   end
   let n = 0
   let n = 0
-  foreach dev m1 m2 m3 m4 mr1 mr2 mr3 mr4 mf1 mf2
+  foreach dev m1 m2 m3 m4 mr3 mr4 mf1 mf2
     set vds = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
     set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let margin = abs($vds) - abs($vdsat)
@@ -108,7 +108,7 @@ while j < 4
     end
     let n = n + 1
   end
-  foreach dev ms1 ms2 mb1 mb2 mb4 mb7 mb8 mn0c mn0 mn1c mn1
+  foreach dev ms1 ms2 mb1 mb2 mb4 mb7 mb8 mb10 mn0c mn0 mn1c mn1
     set vds = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8[vds]
     set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
     let margin = abs($vds) - abs($vdsat)
@@ -117,9 +117,18 @@ while j < 4
     end
     let n = n + 1
   end
-  foreach dev mif1 mif2 mb3 mb5 mb6 mp0a mp0b mp0c mpa1 mpa2 mpa3 mpa4 mpa5 mpb1 mpb2 mpb3 mpb4 mpb5 mca mcb
+  foreach dev mb5 mp0c mca mcb
     set vds = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
     set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let margin = abs($vds) - abs($vdsat)
+    if margin < worst[n]
+      let worst[n] = margin
+    end
+    let n = n + 1
+  end
+  foreach dev mif1 mif2 mb3 mb6 mb9 mp0a mp0b mpa1 mpa2 mpa3 mpa4 mpb1 mpb2 mpb3 mpb4
+    set vds = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8[vds]
+    set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
     let margin = abs($vds) - abs($vdsat)
     if margin < worst[n]
       let worst[n] = margin
@@ -130,14 +139,14 @@ while j < 4
 end
 
 let n = 0
-foreach dev m1 m2 m3 m4 mr1 mr2 mr3 mr4 mf1 mf2 ms1 ms2 mb1 mb2 mb4 mb7 mb8 mn0c mn0 mn1c mn1 mif1 mif2 mb3 mb5 mb6 mp0a mp0b mp0c mpa1 mpa2 mpa3 mpa4 mpa5 mpb1 mpb2 mpb3 mpb4 mpb5 mca mcb
+foreach dev m1 m2 m3 m4 mr3 mr4 mf1 mf2 ms1 ms2 mb1 mb2 mb4 mb7 mb8 mb10 mn0c mn0 mn1c mn1 mb5 mp0c mca mcb mif1 mif2 mb3 mb6 mb9 mp0a mp0b mpa1 mpa2 mpa3 mpa4 mpb1 mpb2 mpb3 mpb4
   let mv = worst[n] * 1e3
   echo "margin_{$dev}_mv = $&mv"
   let n = n + 1
 end
 * the shunts ms1 and ms2 regulate in triode by design
-let worst[10] = 10
-let worst[11] = 10
+let worst[8] = 10
+let worst[9] = 10
 let least = vecmin(worst) * 1e3
 echo "margin_min_mv = $&least"
 

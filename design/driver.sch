@@ -7,6 +7,7 @@ E {}
 T {driver: written by design/schgen.tcl from design/src/driver.tcl, not edited by hand} 0 -260 0 0 0.4 0.4 {}
 T {square driver: SQ switched from the reference pins, XP and XN from buffered copies lifted by 0.25 V} 0 -200 0 0 0.25 0.25 {}
 T {each buffer is a 5T OTA with a series RC across its mirror and a pmos output stage, the MIM on its output is the dominant pole} 0 -170 0 0 0.25 0.25 {}
+T {EN low opens the headers of both output stages and pulls XH and XL to VSS, which keeps the mult quad off} 0 -140 0 0 0.25 0.25 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=D}
@@ -225,142 +226,164 @@ T {1.1 pF, zero at 0.7 MHz, full gain at dc for the average line current} 1220 1
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1500 0 0 {name=M2H W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1530 0 0 {name=l151 lab=XH}
 C {lab_pin.sym} 1660 1500 0 1 {name=l152 lab=GH}
-C {lab_pin.sym} 1700 1470 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 1700 1470 0 0 {name=l153 lab=VH}
 C {lab_pin.sym} 1700 1500 0 0 {name=l154 lab=VDD}
 T {4x the mirror, about 8 uA} 1640 1545 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1700 0 0 {name=RSH W=0.35 L=31.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1670 0 0 {name=l155 lab=XH}
-C {lab_pin.sym} 0 1730 0 0 {name=l156 lab=FH}
-C {lab_pin.sym} -20 1700 0 1 {name=l157 lab=VSS}
-T {32 k at 7.7 uA, the 0.25 V lift} -40 1745 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1700 0 0 {name=MSH W=32 L=2 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1670 0 0 {name=l158 lab=SH}
-C {lab_pin.sym} 400 1700 0 1 {name=l159 lab=IB}
-C {lab_pin.sym} 440 1730 0 0 {name=l160 lab=VSS}
-C {lab_pin.sym} 440 1700 0 0 {name=l161 lab=VSS}
-T {8 uA} 380 1745 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1700 0 0 {name=MCH W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 1670 0 0 {name=l162 lab=FH}
-C {lab_pin.sym} 820 1700 0 1 {name=l163 lab=VCM}
-C {lab_pin.sym} 860 1730 0 0 {name=l164 lab=SH}
-C {lab_pin.sym} 860 1700 0 0 {name=l165 lab=VSS}
-T {cascode from VCM, so both lifts see the same sink drain voltage} 800 1745 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1700 0 0 {name=MUH W=0.42 L=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1730 0 0 {name=l166 lab=GH}
-C {lab_pin.sym} 1240 1700 0 1 {name=l167 lab=EN}
-C {lab_pin.sym} 1280 1670 0 0 {name=l168 lab=VDD}
-C {lab_pin.sym} 1280 1700 0 0 {name=l169 lab=VDD}
-T {output stage off while EN is low} 1220 1745 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 1700 0 0 {name=RFL W=0.35 L=90 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1680 1670 0 0 {name=l170 lab=VREFL}
-C {lab_pin.sym} 1680 1730 0 0 {name=l171 lab=RL}
-C {lab_pin.sym} 1660 1700 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1900 0 0 {name=CFL model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1870 0 0 {name=l173 lab=RL}
-C {lab_pin.sym} 0 1930 0 0 {name=l174 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1900 0 0 {name=MTL W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1870 0 0 {name=l175 lab=TL}
-C {lab_pin.sym} 400 1900 0 1 {name=l176 lab=IB}
-C {lab_pin.sym} 440 1930 0 0 {name=l177 lab=VSS}
-C {lab_pin.sym} 440 1900 0 0 {name=l178 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1900 0 0 {name=M1AL W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 1870 0 0 {name=l179 lab=DL}
-C {lab_pin.sym} 820 1900 0 1 {name=l180 lab=FL}
-C {lab_pin.sym} 860 1930 0 0 {name=l181 lab=TL}
-C {lab_pin.sym} 860 1900 0 0 {name=l182 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1900 0 0 {name=M1BL W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280 1870 0 0 {name=l183 lab=GL}
-C {lab_pin.sym} 1240 1900 0 1 {name=l184 lab=RL}
-C {lab_pin.sym} 1280 1930 0 0 {name=l185 lab=TL}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MEH W=64 L=0.25 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=l155 lab=VH}
+C {lab_pin.sym} -20 1700 0 1 {name=l156 lab=ENB}
+C {lab_pin.sym} 20 1670 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 20 1700 0 0 {name=l158 lab=VDD}
+T {cuts the 3 uA that M2H leaks at ff_hot with EN low, and is wide so that it barely degenerates M2H} -40 1745 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1700 0 0 {name=MDH W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1670 0 0 {name=l159 lab=XH}
+C {lab_pin.sym} 400 1700 0 1 {name=l160 lab=ENB}
+C {lab_pin.sym} 440 1730 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 440 1700 0 0 {name=l162 lab=VSS}
+T {holds XH low while EN is low, as a floating level drifts up and turns on the mult quad} 380 1745 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 1700 0 0 {name=RSH W=0.35 L=31.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1670 0 0 {name=l163 lab=XH}
+C {lab_pin.sym} 840 1730 0 0 {name=l164 lab=FH}
+C {lab_pin.sym} 820 1700 0 1 {name=l165 lab=VSS}
+T {32 k at 7.7 uA, the 0.25 V lift} 800 1745 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1700 0 0 {name=MSH W=32 L=2 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1670 0 0 {name=l166 lab=SH}
+C {lab_pin.sym} 1240 1700 0 1 {name=l167 lab=IB}
+C {lab_pin.sym} 1280 1730 0 0 {name=l168 lab=VSS}
+C {lab_pin.sym} 1280 1700 0 0 {name=l169 lab=VSS}
+T {8 uA} 1220 1745 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1700 0 0 {name=MCH W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 1670 0 0 {name=l170 lab=FH}
+C {lab_pin.sym} 1660 1700 0 1 {name=l171 lab=VCM}
+C {lab_pin.sym} 1700 1730 0 0 {name=l172 lab=SH}
+C {lab_pin.sym} 1700 1700 0 0 {name=l173 lab=VSS}
+T {cascode from VCM, so both lifts see the same sink drain voltage} 1640 1745 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MUH W=0.42 L=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1930 0 0 {name=l174 lab=GH}
+C {lab_pin.sym} -20 1900 0 1 {name=l175 lab=EN}
+C {lab_pin.sym} 20 1870 0 0 {name=l176 lab=VDD}
+C {lab_pin.sym} 20 1900 0 0 {name=l177 lab=VDD}
+T {output stage off while EN is low} -40 1945 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 1900 0 0 {name=RFL W=0.35 L=90 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1870 0 0 {name=l178 lab=VREFL}
+C {lab_pin.sym} 420 1930 0 0 {name=l179 lab=RL}
+C {lab_pin.sym} 400 1900 0 1 {name=l180 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1900 0 0 {name=CFL model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 1870 0 0 {name=l181 lab=RL}
+C {lab_pin.sym} 840 1930 0 0 {name=l182 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1900 0 0 {name=MTL W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1870 0 0 {name=l183 lab=TL}
+C {lab_pin.sym} 1240 1900 0 1 {name=l184 lab=IB}
+C {lab_pin.sym} 1280 1930 0 0 {name=l185 lab=VSS}
 C {lab_pin.sym} 1280 1900 0 0 {name=l186 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1900 0 0 {name=M3AL W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1700 1930 0 0 {name=l187 lab=DL}
-C {lab_pin.sym} 1660 1900 0 1 {name=l188 lab=DL}
-C {lab_pin.sym} 1700 1870 0 0 {name=l189 lab=VDD}
-C {lab_pin.sym} 1700 1900 0 0 {name=l190 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=M3BL W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 0 {name=l191 lab=GL}
-C {lab_pin.sym} -20 2100 0 1 {name=l192 lab=DL}
-C {lab_pin.sym} 20 2070 0 0 {name=l193 lab=VDD}
-C {lab_pin.sym} 20 2100 0 0 {name=l194 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 2100 0 0 {name=RGL W=0.35 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 2070 0 0 {name=l195 lab=GL}
-C {lab_pin.sym} 420 2130 0 0 {name=l196 lab=ZL}
-C {lab_pin.sym} 400 2100 0 1 {name=l197 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2100 0 0 {name=CZL model=cap_mim_m3_1 W=25 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 2070 0 0 {name=l198 lab=ZL}
-C {lab_pin.sym} 840 2130 0 0 {name=l199 lab=DL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 2100 0 0 {name=M2L W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280 2130 0 0 {name=l200 lab=XL}
-C {lab_pin.sym} 1240 2100 0 1 {name=l201 lab=GL}
-C {lab_pin.sym} 1280 2070 0 0 {name=l202 lab=VDD}
-C {lab_pin.sym} 1280 2100 0 0 {name=l203 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 2100 0 0 {name=RSL W=0.35 L=31.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1680 2070 0 0 {name=l204 lab=XL}
-C {lab_pin.sym} 1680 2130 0 0 {name=l205 lab=FL}
-C {lab_pin.sym} 1660 2100 0 1 {name=l206 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2300 0 0 {name=MSL W=32 L=2 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2270 0 0 {name=l207 lab=SL}
-C {lab_pin.sym} -20 2300 0 1 {name=l208 lab=IB}
-C {lab_pin.sym} 20 2330 0 0 {name=l209 lab=VSS}
-C {lab_pin.sym} 20 2300 0 0 {name=l210 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2300 0 0 {name=MCL W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 2270 0 0 {name=l211 lab=FL}
-C {lab_pin.sym} 400 2300 0 1 {name=l212 lab=VCM}
-C {lab_pin.sym} 440 2330 0 0 {name=l213 lab=SL}
-C {lab_pin.sym} 440 2300 0 0 {name=l214 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2300 0 0 {name=MUL W=0.42 L=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2330 0 0 {name=l215 lab=GL}
-C {lab_pin.sym} 820 2300 0 1 {name=l216 lab=EN}
-C {lab_pin.sym} 860 2270 0 0 {name=l217 lab=VDD}
-C {lab_pin.sym} 860 2300 0 0 {name=l218 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2300 0 0 {name=CXH1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 2270 0 0 {name=l219 lab=XH}
-C {lab_pin.sym} 1260 2330 0 0 {name=l220 lab=VSS}
-T {5.5 pF on each level, enough for the common mode loop} 1220 2345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2300 0 0 {name=CXH2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 2270 0 0 {name=l221 lab=XH}
-C {lab_pin.sym} 1680 2330 0 0 {name=l222 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2500 0 0 {name=CXH3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2470 0 0 {name=l223 lab=XH}
-C {lab_pin.sym} 0 2530 0 0 {name=l224 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2500 0 0 {name=CXL1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2470 0 0 {name=l225 lab=XL}
-C {lab_pin.sym} 420 2530 0 0 {name=l226 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2500 0 0 {name=CXL2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 2470 0 0 {name=l227 lab=XL}
-C {lab_pin.sym} 840 2530 0 0 {name=l228 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2500 0 0 {name=CXL3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 2470 0 0 {name=l229 lab=XL}
-C {lab_pin.sym} 1260 2530 0 0 {name=l230 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2500 0 0 {name=CXF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 2470 0 0 {name=l231 lab=XH}
-C {lab_pin.sym} 1680 2530 0 0 {name=l232 lab=XL}
-T {18 pF, holds the droop at each switch under 1% of XH - XL} 1640 2545 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2700 0 0 {name=CXF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2670 0 0 {name=l233 lab=XH}
-C {lab_pin.sym} 0 2730 0 0 {name=l234 lab=XL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2700 0 0 {name=CXF3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2670 0 0 {name=l235 lab=XH}
-C {lab_pin.sym} 420 2730 0 0 {name=l236 lab=XL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2700 0 0 {name=CXF4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 2670 0 0 {name=l237 lab=XH}
-C {lab_pin.sym} 840 2730 0 0 {name=l238 lab=XL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2700 0 0 {name=CXF5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 2670 0 0 {name=l239 lab=XH}
-C {lab_pin.sym} 1260 2730 0 0 {name=l240 lab=XL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2700 0 0 {name=CXF6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 2670 0 0 {name=l241 lab=XH}
-C {lab_pin.sym} 1680 2730 0 0 {name=l242 lab=XL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2900 0 0 {name=CXF7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2870 0 0 {name=l243 lab=XH}
-C {lab_pin.sym} 0 2930 0 0 {name=l244 lab=XL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2900 0 0 {name=CXF8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2870 0 0 {name=l245 lab=XH}
-C {lab_pin.sym} 420 2930 0 0 {name=l246 lab=XL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2900 0 0 {name=CXF9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 2870 0 0 {name=l247 lab=XH}
-C {lab_pin.sym} 840 2930 0 0 {name=l248 lab=XL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2900 0 0 {name=CXF10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 2870 0 0 {name=l249 lab=XH}
-C {lab_pin.sym} 1260 2930 0 0 {name=l250 lab=XL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1900 0 0 {name=M1AL W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 1870 0 0 {name=l187 lab=DL}
+C {lab_pin.sym} 1660 1900 0 1 {name=l188 lab=FL}
+C {lab_pin.sym} 1700 1930 0 0 {name=l189 lab=TL}
+C {lab_pin.sym} 1700 1900 0 0 {name=l190 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2100 0 0 {name=M1BL W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l191 lab=GL}
+C {lab_pin.sym} -20 2100 0 1 {name=l192 lab=RL}
+C {lab_pin.sym} 20 2130 0 0 {name=l193 lab=TL}
+C {lab_pin.sym} 20 2100 0 0 {name=l194 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2100 0 0 {name=M3AL W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2130 0 0 {name=l195 lab=DL}
+C {lab_pin.sym} 400 2100 0 1 {name=l196 lab=DL}
+C {lab_pin.sym} 440 2070 0 0 {name=l197 lab=VDD}
+C {lab_pin.sym} 440 2100 0 0 {name=l198 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 2100 0 0 {name=M3BL W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 2130 0 0 {name=l199 lab=GL}
+C {lab_pin.sym} 820 2100 0 1 {name=l200 lab=DL}
+C {lab_pin.sym} 860 2070 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 860 2100 0 0 {name=l202 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2100 0 0 {name=RGL W=0.35 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 2070 0 0 {name=l203 lab=GL}
+C {lab_pin.sym} 1260 2130 0 0 {name=l204 lab=ZL}
+C {lab_pin.sym} 1240 2100 0 1 {name=l205 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2100 0 0 {name=CZL model=cap_mim_m3_1 W=25 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2070 0 0 {name=l206 lab=ZL}
+C {lab_pin.sym} 1680 2130 0 0 {name=l207 lab=DL}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2300 0 0 {name=M2L W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2330 0 0 {name=l208 lab=XL}
+C {lab_pin.sym} -20 2300 0 1 {name=l209 lab=GL}
+C {lab_pin.sym} 20 2270 0 0 {name=l210 lab=VL}
+C {lab_pin.sym} 20 2300 0 0 {name=l211 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2300 0 0 {name=MEL W=64 L=0.25 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2330 0 0 {name=l212 lab=VL}
+C {lab_pin.sym} 400 2300 0 1 {name=l213 lab=ENB}
+C {lab_pin.sym} 440 2270 0 0 {name=l214 lab=VDD}
+C {lab_pin.sym} 440 2300 0 0 {name=l215 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2300 0 0 {name=MDL W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2270 0 0 {name=l216 lab=XL}
+C {lab_pin.sym} 820 2300 0 1 {name=l217 lab=ENB}
+C {lab_pin.sym} 860 2330 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 860 2300 0 0 {name=l219 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2300 0 0 {name=RSL W=0.35 L=31.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 2270 0 0 {name=l220 lab=XL}
+C {lab_pin.sym} 1260 2330 0 0 {name=l221 lab=FL}
+C {lab_pin.sym} 1240 2300 0 1 {name=l222 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2300 0 0 {name=MSL W=32 L=2 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2270 0 0 {name=l223 lab=SL}
+C {lab_pin.sym} 1660 2300 0 1 {name=l224 lab=IB}
+C {lab_pin.sym} 1700 2330 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 1700 2300 0 0 {name=l226 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2500 0 0 {name=MCL W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 0 {name=l227 lab=FL}
+C {lab_pin.sym} -20 2500 0 1 {name=l228 lab=VCM}
+C {lab_pin.sym} 20 2530 0 0 {name=l229 lab=SL}
+C {lab_pin.sym} 20 2500 0 0 {name=l230 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2500 0 0 {name=MUL W=0.42 L=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2530 0 0 {name=l231 lab=GL}
+C {lab_pin.sym} 400 2500 0 1 {name=l232 lab=EN}
+C {lab_pin.sym} 440 2470 0 0 {name=l233 lab=VDD}
+C {lab_pin.sym} 440 2500 0 0 {name=l234 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2500 0 0 {name=CXH1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2470 0 0 {name=l235 lab=XH}
+C {lab_pin.sym} 840 2530 0 0 {name=l236 lab=VSS}
+T {5.5 pF on each level, enough for the common mode loop} 800 2545 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2500 0 0 {name=CXH2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2470 0 0 {name=l237 lab=XH}
+C {lab_pin.sym} 1260 2530 0 0 {name=l238 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2500 0 0 {name=CXH3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2470 0 0 {name=l239 lab=XH}
+C {lab_pin.sym} 1680 2530 0 0 {name=l240 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2700 0 0 {name=CXL1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2670 0 0 {name=l241 lab=XL}
+C {lab_pin.sym} 0 2730 0 0 {name=l242 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2700 0 0 {name=CXL2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 0 {name=l243 lab=XL}
+C {lab_pin.sym} 420 2730 0 0 {name=l244 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2700 0 0 {name=CXL3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2670 0 0 {name=l245 lab=XL}
+C {lab_pin.sym} 840 2730 0 0 {name=l246 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2700 0 0 {name=CXF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2670 0 0 {name=l247 lab=XH}
+C {lab_pin.sym} 1260 2730 0 0 {name=l248 lab=XL}
+T {18 pF, holds the droop at each switch under 1% of XH - XL} 1220 2745 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2700 0 0 {name=CXF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2670 0 0 {name=l249 lab=XH}
+C {lab_pin.sym} 1680 2730 0 0 {name=l250 lab=XL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2900 0 0 {name=CXF3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2870 0 0 {name=l251 lab=XH}
+C {lab_pin.sym} 0 2930 0 0 {name=l252 lab=XL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2900 0 0 {name=CXF4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 2870 0 0 {name=l253 lab=XH}
+C {lab_pin.sym} 420 2930 0 0 {name=l254 lab=XL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2900 0 0 {name=CXF5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2870 0 0 {name=l255 lab=XH}
+C {lab_pin.sym} 840 2930 0 0 {name=l256 lab=XL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2900 0 0 {name=CXF6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2870 0 0 {name=l257 lab=XH}
+C {lab_pin.sym} 1260 2930 0 0 {name=l258 lab=XL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2900 0 0 {name=CXF7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2870 0 0 {name=l259 lab=XH}
+C {lab_pin.sym} 1680 2930 0 0 {name=l260 lab=XL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3100 0 0 {name=CXF8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3070 0 0 {name=l261 lab=XH}
+C {lab_pin.sym} 0 3130 0 0 {name=l262 lab=XL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3100 0 0 {name=CXF9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 3070 0 0 {name=l263 lab=XH}
+C {lab_pin.sym} 420 3130 0 0 {name=l264 lab=XL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3100 0 0 {name=CXF10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 3070 0 0 {name=l265 lab=XH}
+C {lab_pin.sym} 840 3130 0 0 {name=l266 lab=XL}

@@ -148,4 +148,83 @@ test startup-3 {an oscillator that never settles fails} -body {
     measure::startup [measure::read $file]
 } -returnCodes error -result {no two periods settle}
 
+# two-pole loop gain a0 / ((1 + jf/f1)(1 + jf/f2)) from 1 Hz to 1 GHz, 50 points a decade,
+# written as wrdata writes one complex vector
+proc two_pole {file a0 f1 f2 {sign 1}} {
+    set handle [open $file w]
+    puts $handle " frequency t t"
+    for {set k 0} {$k <= 450} {incr k} {
+        set f [expr {10 ** ($k / 50.0)}]
+        set x1 [expr {$f / $f1}]
+        set x2 [expr {$f / $f2}]
+        set re [expr {1 - $x1 * $x2}]
+        set im [expr {$x1 + $x2}]
+        set scale [expr {$sign * $a0 / ($re * $re + $im * $im)}]
+        puts $handle [format "%.10e %.10e %.10e" $f [expr {$scale * $re}] [expr {-$scale * $im}]]
+    }
+    close $handle
+}
+
+# gain that crosses unity at fc, with the margin 180 - atan(fc/f1) - atan(fc/f2)
+proc unity_at {fc f1 f2} {
+    expr {hypot(1, $fc / $f1) * hypot(1, $fc / $f2)}
+}
+
+proc known_margin {fc f1 f2} {
+    expr {180 - (atan($fc / $f1) + atan($fc / $f2)) * 180 / acos(-1)}
+}
+
+test loops-1 {margin and unity-gain frequency of a known two-pole loop} -body {
+    set file [file join $::scratch loop_known.dat]
+    two_pole $file [unity_at 3e6 1e3 5e6] 1e3 5e6
+    lassign [measure::margin [measure::read_loop $file]] pm ugf
+    list [expr {abs($pm - [known_margin 3e6 1e3 5e6]) < 0.2}] [near $ugf 3e6 5e-3]
+} -result {1 1}
+
+test loops-2 {the least margin is picked in either order} -body {
+    set low [file join $::scratch loop_low.dat]
+    set high [file join $::scratch loop_high.dat]
+    two_pole $low [unity_at 3e6 1e3 5e6] 1e3 5e6
+    two_pole $high [unity_at 1e6 1e3 5e6] 1e3 5e6
+    set expected [known_margin 3e6 1e3 5e6]
+    set result {}
+    foreach files [list [list $low $high] [list $high $low]] {
+        lassign [measure::loops $files] figures failures
+        lappend result [llength $failures] [expr {abs([dict get $figures pm_min_deg] - $expected) < 0.2}] \
+            [expr {abs([dict get $figures pm_high_deg] - [known_margin 1e6 1e3 5e6]) < 0.2}] \
+            [near [dict get $figures ugf_low_mhz] 3.0 5e-3]
+    }
+    set result
+} -result {0 1 1 1 0 1 1 1}
+
+test loops-3 {positive feedback fails} -body {
+    set file [file join $::scratch loop_positive.dat]
+    two_pole $file [unity_at 3e6 1e3 5e6] 1e3 5e6 -1
+    measure::margin [measure::read_loop $file]
+} -returnCodes error -match glob -result {no negative feedback*}
+
+test loops-4 {a loop gain that never falls through unity fails} -body {
+    set below [file join $::scratch loop_below.dat]
+    set above [file join $::scratch loop_above.dat]
+    two_pole $below 0.9 1e3 5e6
+    two_pole $above [unity_at 3e9 1e3 5e6] 1e3 5e6
+    list [catch {measure::margin [measure::read_loop $below]} message] $message \
+        [catch {measure::margin [measure::read_loop $above]} message] [string match {*still*} $message]
+} -result {1 {the loop gain never falls through unity} 1 1}
+
+test loops-5 {a missing or garbled file fails and leaves out the least margin} -body {
+    set good [file join $::scratch loop_known.dat]
+    set result {}
+    foreach bad [list [file join $::scratch loop_none.dat] [file join $::cases loop_garbled.dat]] {
+        lassign [measure::loops [list $good $bad]] figures failures
+        lappend result [dict exists $figures pm_known_deg] [dict exists $figures pm_min_deg] [llength $failures]
+    }
+    lappend result {*}[lmap failure $failures {string match {garbled:*line 3 has 2 fields*} $failure}]
+} -result {1 0 1 1 0 1 1}
+
+test loops-6 {the mode exits with an error after printing the loops it could judge} -body {
+    measure::main [list loops [file join $::scratch loop_known.dat] [file join $::scratch loop_none.dat]]
+} -returnCodes error -match regexp -result {^none: no loop gain file} \
+  -output {^pm_known_deg = 59\.0\d*\nugf_known_mhz = (2\.99|3\.00)\d*\n$}
+
 cleanupTests

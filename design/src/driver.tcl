@@ -13,6 +13,7 @@ port EN in
 
 note "square driver: SQ switched from the reference pins, XP and XN from buffered copies lifted by 0.25 V"
 note "each buffer is a 5T OTA with a series RC across its mirror and a pmos output stage, the MIM on its output is the dominant pole"
+note "EN low opens the headers of both output stages and pulls XH and XL to VSS, which keeps the mult quad off"
 
 # input and enable logic
 nmos MI1N nfet_01v8 {DN D VSS VSS} 0.42 0.15 "small, D drives 20 fF at most"
@@ -62,7 +63,9 @@ pmos M3AH pfet_01v8_lvt {DH DH VDD VDD} 4 0.5
 pmos M3BH pfet_01v8_lvt {GH DH VDD VDD} 4 0.5
 res RGH res_high_po_0p35 {GH ZH VSS} 0.35 180 "200 k, sets the first stage gain near crossover so the output pole dominates"
 mim CZH {ZH DH} 25 22 "1.1 pF, zero at 0.7 MHz, full gain at dc for the average line current"
-pmos M2H pfet_01v8_lvt {XH GH VDD VDD} 16 0.5 4 "4x the mirror, about 8 uA"
+pmos M2H pfet_01v8_lvt {XH GH VH VDD} 16 0.5 4 "4x the mirror, about 8 uA"
+pmos MEH pfet_01v8 {VH ENB VDD VDD} 64 0.25 8 "cuts the 3 uA that M2H leaks at ff_hot with EN low, and is wide so that it barely degenerates M2H"
+nmos MDH nfet_01v8 {XH ENB VSS VSS} 0.42 0.5 "holds XH low while EN is low, as a floating level drifts up and turns on the mult quad"
 res RSH res_high_po_0p35 {XH FH VSS} 0.35 31.5 "32 k at 7.7 uA, the 0.25 V lift"
 nmos MSH nfet_01v8 {SH IB VSS VSS} 32 2 4 "8 uA"
 nmos MCH nfet_01v8_lvt {FH VCM SH VSS} 8 0.5 2 "cascode from VCM, so both lifts see the same sink drain voltage"
@@ -78,7 +81,9 @@ pmos M3AL pfet_01v8_lvt {DL DL VDD VDD} 4 0.5
 pmos M3BL pfet_01v8_lvt {GL DL VDD VDD} 4 0.5
 res RGL res_high_po_0p35 {GL ZL VSS} 0.35 180 ""
 mim CZL {ZL DL} 25 22 ""
-pmos M2L pfet_01v8_lvt {XL GL VDD VDD} 16 0.5 4 ""
+pmos M2L pfet_01v8_lvt {XL GL VL VDD} 16 0.5 4 ""
+pmos MEL pfet_01v8 {VL ENB VDD VDD} 64 0.25 8 ""
+nmos MDL nfet_01v8 {XL ENB VSS VSS} 0.42 0.5 ""
 res RSL res_high_po_0p35 {XL FL VSS} 0.35 31.5 ""
 nmos MSL nfet_01v8 {SL IB VSS VSS} 32 2 4 ""
 nmos MCL nfet_01v8_lvt {FL VCM SL VSS} 8 0.5 2 ""

@@ -7,17 +7,33 @@ and fix. Figures are from the schematic (`signoff sim`), at the corner named.
 
 The quad (M1 to M4, nfet_01v8_lvt 2.4/8) has XP and XN on its gates and the two Y levels on its
 sources. The output is the difference of the two drain sums, IB - IA = 2 K (XP - XN)(YP - YN), with
-K of one device (about 32 uA/V2). Because X is two-valued and differential, the sum IA + IB does not
-change at an edge. A quarter-size replica (MR1 to MR4) carries (IA + IB) / 4 into the pmos mirror
-input, and five mirror units against two give each quad drain a constant 2.5 (Ir + 1 uA), above its
-largest half current. The quad drains fold through MCA and MCB, so the only signal-carrying mirror
-is the nmos one on the B side, which runs at about half the quad current.
+K of one device (about 32 uA/V2). Each drain sum is fed by four pfet_01v8 source units and folded
+through a pmos cascode (MCA, MCB). The A side folds straight into OUT. The B side folds into a
+wide-swing nmos mirror (MN0, MN1) whose output sinks from OUT, so OUT = (I_P - IA) - (I_P - IB).
+
+The source current I_P must exceed the larger drain sum in both X states at every corner, or that
+side of the fold starves and its node must slew by several hundred mV at the next X edge. The
+replica (MR3, MR4, half-size copies of M3 and M4) carries half the current of the YSN node, which
+is I3 + I4. While Vset is positive this sum exceeds either drain sum by 2 K (YSP - YSN)(2 Vov0 -
+(XP - XN)), with Vov0 the quad's mean overdrive, and it is the same in both X states, so the pmos
+mirror input never steps. Four source units against two in the mirror input give
+I_P = I3 + I4 + 2 uA. The 2 uA comes from MB8 and keeps the folds alive near Vset = 0. The sources
+are pfet_01v8, whose threshold mismatch is about half that of pfet_01v8_lvt; they run at W/L 4 so
+that their Vdsat stays near 0.2 V at ss_cold, where 1.62 V leaves only 0.52 V above TRI = 1.1 V
+for a source and a cascode. Their gate PIN carries about 8 pF, so MU1 to MU3 pull it down while
+the replica drain RP is still low after power-up, and let go once RP passes about 0.6 V.
+
+The nmos mirror carries the B half of every X step, so its speed and its offset trade against each
+other. At a fixed current and area both scale with its gm. A W/L of 0.5 (2/4) runs it near 0.3 V
+of overdrive, which halves its offset against the earlier 8/2 at about the same speed.
 
 The Y sources are flipped voltage followers. MF1 and MF2 are the same device and length as the
 quad, with their bodies on VSS like the quad's. The follower sets YS + Vt(YS) = Y - Vov_f, and the
 quad conducts with X - YS - Vt(YS), so the body effect of the quad cancels against the follower's
 and the product stays linear in Y without deep n-wells. The shunts MS1 and MS2 run in triode on
-purpose (see the failure notes), so the headroom row leaves them out.
+purpose, so the headroom row leaves them out. They are 3/1.5: at ss_cold and Vset = 0.3 V, MS2 must
+sink about 30 uA at 0.14 V of YSN, and the earlier 1.3/1.5 pulled FN up until MIF2 left saturation,
+which compressed Y by 16%.
 
 X reaches the gates lifted by 0.25 V (XH about 1.30 V, XL about 1.00 V at tt). The quad's smallest
 overdrive is then the lift - 0.3 V + Vov_f, and its largest the lift + 0.3 V + Vov_f.
@@ -89,3 +105,8 @@ Ios / 2 Io predicts.
 - The comparator's random offset has a sigma of about 8 to 13 mV. It moves both thresholds alike,
   so the amplitude and duty do not follow it, but it shifts the triangle's centre.
 - mult takes about 48 uA at tt against its 45 uA budget.
+
+## Crossings
+
+<!-- crossings begin -->
+<!-- crossings end -->
