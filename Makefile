@@ -3,11 +3,12 @@ CELLS    := bias mult integ comp driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG   := signoff/sentry_ramp.toml
+JOBS     ?= 2
 
 SCH      := $(CELLS:%=design/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlist sim test check clean
+.PHONY: all schematics netlist sim test check crossings startup-ss-hot clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -31,6 +32,24 @@ sim: netlist
 	@signoff sim $(CONFIG) osc --corner tt --at vset=0.02,0.3 --samples 0 > build/sim.log 2>&1; \
 	  grep '^osc ' build/sim.log; \
 	  test $$(grep -c '^osc .*freq_mhz=' build/sim.log) -eq 2
+
+# each block's shortest bench at the crossings of the ranges, tabled in the design notes
+# The table is written even when a row misses, and the target then fails with signoff's status.
+crossings: netlist
+	@mkdir -p build
+	@signoff run signoff/crossings.toml -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
+	  status=$$?; \
+	  grep -E '^ +fail ' build/crossings.log; tail -1 build/crossings.log; \
+	  tclsh scripts/crossings_table.tcl signoff/crossings.toml build/crossings/spec/values.csv \
+	    doc/design_notes.md "make crossings" || exit 1; \
+	  exit $$status
+
+# start-up at Vset = 0.02 V over 30 fixed seeds at ss_hot, recorded in the design notes
+startup-ss-hot: netlist
+	@mkdir -p build
+	@signoff sim $(CONFIG) startup --corner ss_hot --at vset=0.02 --samples 30 -j $(JOBS) \
+	  --out build/startup-ss-hot > build/startup-ss-hot.log 2>&1; \
+	  status=$$?; grep -E '^(startup|row)' build/startup-ss-hot.log; exit $$status
 
 # unit tests of the project's own measurement code
 test:

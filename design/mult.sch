@@ -126,12 +126,12 @@ C {lab_pin.sym} 20 870 0 0 {name=l77 lab=VBC}
 C {lab_pin.sym} -20 900 0 1 {name=l78 lab=CB}
 C {lab_pin.sym} 20 930 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 900 0 0 {name=MB5 W=1.0 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 900 0 0 {name=MB5 W=0.6 L=1.2 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 930 0 0 {name=l81 lab=VBC}
 C {lab_pin.sym} 400 900 0 1 {name=l82 lab=VBC}
 C {lab_pin.sym} 440 870 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 440 900 0 0 {name=l84 lab=VDD}
-T {diode of the cascode type: VBC tracks the cascode threshold and the source Vdsat together} 380 945 0 0 0.18 0.18 {}
+T {diode of the cascode type at a short L like it: VBC tracks the cascode threshold and the source Vdsat over 1.62 to 1.98 V and -40 to 125 C} 380 945 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 900 0 0 {name=MB6 W=10 L=5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 930 0 0 {name=l85 lab=VBN}
 C {lab_pin.sym} 820 900 0 1 {name=l86 lab=PIN}

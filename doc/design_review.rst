@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had the
-specification and the plan and nothing else. Each finding below is a failing
-case they worked through by hand, with its fix and the bench or row that now
-covers it. A second review of the revised plan added C1 and C2. Rows named here
+The plan was reviewed before any circuit was drawn, against the specification
+and the plan alone. Each finding below is a failing case worked through by
+hand, with its fix and the bench or row that now covers it. A second review of
+the revised plan added C1 and C2. The first landed circuit was then reviewed from
+its netlists and from the waveforms of a whole ``signoff run`` (D1 to D6), and
+the changed multiplier was reviewed from the specification, these documents and
+the new netlists alone, at the worst corners (V rows). Rows named here
 are in ``signoff/sentry_ramp.toml`` or in the locked limits it includes. Status
 is as of the last full ``signoff run`` recorded in the README.
 
@@ -124,3 +127,135 @@ Findings
        gives more only where its own stage runs out of headroom.
      - ``startup`` at Vset 0.02 V at every corner; ``mult_dc`` prints
        ``i_low_ua`` and ``i_high_ua`` 0.15 V from each rail.
+   * - D1
+     - serious
+     - Every corner: the mult output current took about 10 ns to reverse after
+       an X edge (ss_cold, Vset 0.3 V: TRI flat at 1.062 V for 10 ns), a
+       constant 23 ns in every period.
+     - Cause confirmed in ``mult_step``: at ss_cold the B fold starved (IB of
+       18.3 uA against 18.0 uA of source current), so node B sat at 0.62 V and
+       slewed back by 0.65 V after each edge; elsewhere the nmos mirror set
+       the lag. The sources now follow a replica of the YSN sum, which exceeds
+       either drain sum and does not step, plus 2 uA; the nmos mirror runs at
+       high overdrive. The suggested single-sided output against a DC sink was
+       not taken: with K doubled, the sensitivity run puts its quad offset
+       alone at about 88 nA sigma (M1 and M4 at twice the gm), plus the
+       replica's, against 61 nA for the differential output.
+     - ``mult_step`` (own row ``mult_reversal``, 1.4 ns, unmet and pending:
+       3.0 to 7.3 ns); ``tri_pp``, ``linearity`` and ``freq_min``.
+   * - D2
+     - serious
+     - tt, 30 samples: duty 55.7%, output offset -205 to +175 nA (sigma 110 nA)
+       against 70 nA; a 3-sigma part stalls a half period at Vset 0.02 V and
+       ss_hot.
+     - The signal mirror moved to W/L 0.5 (54 nA sigma from 79 nA at the same
+       speed), the sources to pfet_01v8 (68 nA from 73 nA), the Y follower
+       sources to pfet_01v8 8/8 (Y offset 1.7 mV sigma from 3.75 mV). The
+       quad sets a floor of 61 nA sigma inside the 300 fF of ``mult_cx``, so
+       ``mult_ios`` stays unmet; ``duty`` is met.
+     - ``duty`` (30 samples); ``mult_ios`` and ``mult_yos`` (30 samples,
+       pending); own row ``startup_mismatch`` (30 samples at tt, Vset 0.02 V);
+       ``make startup-ss-hot``, recorded in the design notes.
+   * - D3
+     - serious
+     - ss_cold: mult headroom -110 mV and Y curvature -16% (linearity 24.7%);
+       ff_hot: mirror cascode -2 mV.
+     - The Y compression came from the shunt MS2, which could not sink 30 uA
+       at 0.14 V of YSN and pulled FN up until MIF2 left saturation; it is
+       3/1.5 now. The quad's overdrive holds without a tracking lift, because
+       the follower cancels the quad's threshold. The cascode gates are biased
+       by copies of one source unit, so they follow the fold currents.
+     - ``mult_headroom`` at every corner and at the eight crossings; the Y
+       curvature printed by ``mult_dc``; ``linearity``.
+   * - D4
+     - serious
+     - ss_hot: 2.11 MHz against 2.2 MHz.
+     - Removing the fold starvation and the slow mirror brought it over the
+       limit. The 2.5 MHz aim was not reached: a smaller C_TRI would raise it,
+       but the triangle at ss_cold sits within 2 mV of its 0.33 V limit.
+     - ``freq_min`` at every corner.
+   * - D5
+     - minor
+     - ff_hot: off current 1.22 uA; supply sensitivity 3.17%; jitter estimate
+       0.21% against the 0.1% stretch.
+     - The off current came from the X levels, which floated up with EN low
+       and turned on the unbiased quad. The level buffers got an enable header
+       (pfet_01v8) and pull-downs on XH and XL. ``modes`` also measures the
+       off current after a running oscillator is disabled.
+     - ``idd_off`` at every corner; ``supply_sens``; ``jitter`` (stretch).
+   * - D6
+     - minor
+     - The comparator's input offset was 8 to 13 mV sigma, which moves the
+       triangle's centre.
+     - A resized comparator (resistor loads, a 12/1 lvt pair and a second
+       gain stage) reached 2.69 mV sigma inside the delay budgets, but its
+       2.5 mV of kickback made the decision chatter at slow ramps (V7). The
+       earlier comparator stays, at 12.9 mV sigma; a first stage with both a
+       large pair and little kickback (a cascode) is open.
+     - ``comp_offset`` (30 samples, no row); ``comp_delay`` at every corner
+       and crossing.
+   * - V1
+     - serious
+     - tt, Vset 0.3 V, TRI at 0.70 V: the nmos mirror (then 2/4 under a
+       fixed 2 uA cascode bias) ran in triode at every corner, -148 mV at tt,
+       because its fold current grows with I3 + I4.
+     - VBN now comes from half a source unit into MB7, so it follows the
+       mirror's current; the mirror is 2.5/4.
+     - ``mult_headroom`` at every corner and crossing (mirror 65 mV or more).
+   * - V2
+     - serious
+     - 1.62 V, TRI at 1.10 V: the sources kept 21 mV at ss_cold and MCA
+       -5 mV at ss_hot; no single diode could place VBC for both.
+     - VBC is the diode MB5 of the cascode's type and short length, fed by
+       half a source unit through MB10 and MB4.
+     - ``mult_headroom`` (64 mV or more at the corners, 53 mV or more at the
+       crossings).
+   * - V3
+     - serious
+     - tt, 30 samples of mult mismatch alone: one sample gave a duty of
+       44.73% at Vset 0.15 V; output offset -209 to +174 nA.
+     - Sources at 20/5 and the slower-gm nmos mirror cut the offset to about
+       106 nA sigma (sensitivity run). Larger sources lower it further but
+       load the fold nodes and slow the reversal; the quad's 61 nA floor stays.
+     - ``duty`` (30 samples, signoff's own draw); ``mult_ios`` (pending).
+   * - V4
+     - serious
+     - tt, 30 samples: Y offset -10.9 to +7.7 mV (sigma 4.3 mV), from the
+       follower sources MIF1 and MIF2 (pfet_01v8_lvt 4/2).
+     - MIF1, MIF2, MB3 and MB6 are pfet_01v8 8/8: 1.7 mV sigma.
+     - ``mult_yos`` (30 samples).
+   * - V5
+     - serious
+     - ff_hot and ss_hot, Vset 0.02 V, 1 us ramp, with mismatch: two of the
+       samples tried started in 38 and 61 us, because the slow direction kept
+       only 12 nA of the product current.
+     - Follows from the output offset (V3); not fixed further. The 30-sample
+       start-up at tt is an own row, and the 30-seed run at ss_hot is recorded
+       by ``make startup-ss-hot`` with its result in the design notes.
+     - ``startup_mismatch``; ``make startup-ss-hot``.
+   * - V6
+     - serious
+     - Linearity over Vset 0.06 to 0.3 V at the cold corners: 9.1% at ss_cold
+       and 7.6% at ff_cold; k at cold runs 2.3 times its ss_hot value, so the
+       constant loop delay weighs more.
+     - The Y curvature at ss_cold is now under 1% (wider shunt, tracking
+       cascode biases). A k flat over temperature was not tried.
+     - ``linearity`` at every corner.
+   * - V7
+     - serious
+     - tt, ff_cold and ff_hot at Vset 0.06 V, and at 0.02 V: the resized
+       comparator (2.7 mV offset) gave a double CLK edge at every top
+       turnover; at ff_cold the oscillator read 3.29 MHz instead of 1.67 MHz.
+       Its 2.5 mV of kickback exceeds the ramp's travel during its delay at
+       slow slopes, so TRI is pushed back across SQ before SQ switches.
+     - The resized comparator was withdrawn and the earlier one (0.3 mV of
+       kickback, 12.9 mV offset sigma) kept; a 5 kOhm input resistor did not
+       remove the double edge at ff_cold (2.20 MHz).
+     - ``linearity`` at every corner, whose 0.06 V point counts the edges.
+   * - V8
+     - minor
+     - mult draws 66 uA at tt and Vset 0.3 V against its 45 uA budget, because
+       the eight source units follow I3 + I4.
+     - The budget is moved from the unassigned 15 uA and from the comparator;
+       the whole oscillator stays under its 150 uA limit.
+     - ``idd``.

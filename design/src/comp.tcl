@@ -6,9 +6,8 @@ port OUT out
 port IB in
 port EN in
 
-note "lvt input pair with poly loads, a resistor-loaded gain stage, a pair with diode loads, push-pull mirrors into X, inverter and nor with EN"
-note "the poly loads have no threshold to mismatch and the gain ahead of the diode stage is near 20, so the input pair sets most of the offset"
-note "every node ahead of X stays below 0.5 ns, so the ramp is followed with little lag and X alone slews"
+note "lvt input pair with diode loads, second lvt pair, push-pull mirrors into X, inverter and nor with EN"
+note "every node ahead of X is low impedance, so the ramp is followed with little lag and X alone slews"
 note "EN low grounds NB and X, opens the header of the second stage and holds OUT low"
 
 # enable
@@ -21,23 +20,16 @@ nmos MBS nfet_01v8 {IB EN NB VSS} 0.42 0.15 "passes the diode gate to NB while E
 nmos MBO nfet_01v8 {NB ENB VSS VSS} 0.42 0.15 ""
 
 # input stage
-nmos MT1 nfet_01v8 {T1 NB VSS VSS} 12 1 6 "six fingers of the diode, 12 uA"
-nmos M1 nfet_01v8_lvt {A INP T1 VSS} 12 1 4 "lvt, so the tail keeps 75 mV at 0.75 V in and ss_cold, and 12 um2 for 1.6 mV of threshold sigma"
-nmos M2 nfet_01v8_lvt {B INN T1 VSS} 12 1 4 "wider raises the kickback into TRI, 2.8 mV at ss_hot against 3 mV"
-res R1 res_high_po_0p35 {A VDD VSS} 0.35 50 "about 47 kOhm, gain near 6 and 0.35 ns at A"
-res R2 res_high_po_0p35 {B VDD VSS} 0.35 50 ""
-
-# gain stage
-nmos MT3 nfet_01v8 {T3 NB VSS VSS} 8 1 4 "8 uA"
-nmos M9 nfet_01v8 {F A T3 VSS} 2 0.25 "nfet_01v8, as it matches better than lvt per area, and short, as its gate loads A"
-nmos M10 nfet_01v8 {G B T3 VSS} 2 0.25 ""
-res R3 res_high_po_0p35 {F VDD VSS} 0.35 50 "gain near 3"
-res R4 res_high_po_0p35 {G VDD VSS} 0.35 50 ""
+nmos MT1 nfet_01v8 {T1 NB VSS VSS} 8 1 4 "four fingers of the diode, 8 uA"
+nmos M1 nfet_01v8_lvt {A INP T1 VSS} 4 0.25 "lvt, so the tail keeps 0.1 V at 0.75 V in and ss_cold"
+nmos M2 nfet_01v8_lvt {B INN T1 VSS} 4 0.25 ""
+pmos MD1 pfet_01v8_lvt {A A VDD VDD} 0.6 0.35 "diode load, gain about 4 with little lag"
+pmos MD2 pfet_01v8_lvt {B B VDD VDD} 0.6 0.35 ""
 
 # second stage
 nmos MT2 nfet_01v8 {T2 NB VSS VSS} 8 1 4 "8 uA"
-nmos M3 nfet_01v8 {C G T2 VSS} 1 0.25 "on G, as the gain stage inverts, and small, as it loads F and G"
-nmos M4 nfet_01v8 {D F T2 VSS} 1 0.25 ""
+nmos M3 nfet_01v8_lvt {C A T2 VSS} 1 0.25 "small, as it loads A and B"
+nmos M4 nfet_01v8_lvt {D B T2 VSS} 1 0.25 ""
 pmos MH pfet_01v8 {VP ENB VDD VDD} 4 0.3 "L = 0.3, as at 0.15 it leaks 0.1 uA at ff_hot"
 pmos MD3 pfet_01v8_lvt {C C VP VDD} 1 0.35 ""
 pmos MD4 pfet_01v8_lvt {D D VP VDD} 1 0.35 ""

@@ -16,13 +16,9 @@ note "each buffer is a 5T OTA with a series RC across its mirror and a pmos outp
 note "EN low opens the headers of both output stages and pulls XH and XL to VSS, which keeps the mult quad off"
 
 # input and enable logic
-nmos MI1N nfet_01v8 {DN D VSS VSS} 0.42 0.15 "small, D drives 20 fF at most"
-pmos MI1P pfet_01v8 {DN D VDD VDD} 0.84 0.25 "L 0.25 on every logic pmos, at 0.15 one leaks 0.2 uA per um at ff_hot"
-nmos MI2N nfet_01v8 {DB DN VSS VSS} 0.84 0.15
-pmos MI2P pfet_01v8 {DB DN VDD VDD} 1.68 0.25
-nmos MNA1 nfet_01v8 {NAND DB NA VSS} 2 0.15
+nmos MNA1 nfet_01v8 {NAND D NA VSS} 2 0.15 "D straight into the nand, two inverters fewer between the decision and SQ"
 nmos MNA2 nfet_01v8 {NA EN VSS VSS} 2 0.15
-pmos MNA3 pfet_01v8 {NAND DB VDD VDD} 2 0.25
+pmos MNA3 pfet_01v8 {NAND D VDD VDD} 2 0.25 "L 0.25 on every logic pmos, at 0.15 one leaks 0.2 uA per um at ff_hot"
 pmos MNA4 pfet_01v8 {NAND EN VDD VDD} 2 0.25
 nmos MI3N nfet_01v8 {P NAND VSS VSS} 4 0.15 2 "drives every switch gate, about 0.25 pF"
 pmos MI3P pfet_01v8 {P NAND VDD VDD} 12 0.25 4 ""
@@ -61,8 +57,8 @@ nmos M1AH nfet_01v8_lvt {DH FH TH VSS} 8 1 2 "long L for offset"
 nmos M1BH nfet_01v8_lvt {GH RH TH VSS} 8 1 2 ""
 pmos M3AH pfet_01v8_lvt {DH DH VDD VDD} 4 0.5
 pmos M3BH pfet_01v8_lvt {GH DH VDD VDD} 4 0.5
-res RGH res_high_po_0p35 {GH ZH VSS} 0.35 180 "200 k, sets the first stage gain near crossover so the output pole dominates"
-mim CZH {ZH DH} 25 22 "1.1 pF, zero at 0.7 MHz, full gain at dc for the average line current"
+res RGH res_high_po_0p35 {GH ZH VSS} 0.35 250 "280 k, sets the first stage gain near crossover so the output pole dominates; at 200 k the lines in opposition had 56 deg with slow devices and low passives"
+mim CZH {ZH DH} 30 30 "1.8 pF, zero near 0.3 MHz, full gain at dc for the average line current"
 pmos M2H pfet_01v8_lvt {XH GH VH VDD} 16 0.5 4 "4x the mirror, about 8 uA"
 pmos MEH pfet_01v8 {VH ENB VDD VDD} 64 0.25 8 "cuts the 3 uA that M2H leaks at ff_hot with EN low, and is wide so that it barely degenerates M2H"
 nmos MDH nfet_01v8 {XH ENB VSS VSS} 0.42 0.5 "holds XH low while EN is low, as a floating level drifts up and turns on the mult quad"
@@ -79,8 +75,8 @@ nmos M1AL nfet_01v8_lvt {DL FL TL VSS} 8 1 2 ""
 nmos M1BL nfet_01v8_lvt {GL RL TL VSS} 8 1 2 ""
 pmos M3AL pfet_01v8_lvt {DL DL VDD VDD} 4 0.5
 pmos M3BL pfet_01v8_lvt {GL DL VDD VDD} 4 0.5
-res RGL res_high_po_0p35 {GL ZL VSS} 0.35 180 ""
-mim CZL {ZL DL} 25 22 ""
+res RGL res_high_po_0p35 {GL ZL VSS} 0.35 250 ""
+mim CZL {ZL DL} 30 30 ""
 pmos M2L pfet_01v8_lvt {XL GL VL VDD} 16 0.5 4 ""
 pmos MEL pfet_01v8 {VL ENB VDD VDD} 64 0.25 8 ""
 nmos MDL nfet_01v8 {XL ENB VSS VSS} 0.42 0.5 ""

@@ -41,7 +41,7 @@ nmos MB8 nfet_01v8 {PIN IB VSS VSS} 2 4 "1 uA on the mirror input: a fixed 2 uA 
 pmos MB9 pfet_01v8 {CB PIN VDD VDD} 10 5 "half a source unit, I_P / 8"
 nmos MB10 nfet_01v8 {CB CB VSS VSS} 2 2 ""
 nmos MB4 nfet_01v8 {VBC CB VSS VSS} 2 2 ""
-pmos MB5 pfet_01v8_lvt {VBC VBC VDD VDD} 1.0 2 "diode of the cascode type: VBC tracks the cascode threshold and the source Vdsat together"
+pmos MB5 pfet_01v8_lvt {VBC VBC VDD VDD} 0.6 1.2 "diode of the cascode type at a short L like it: VBC tracks the cascode threshold and the source Vdsat over 1.62 to 1.98 V and -40 to 125 C"
 pmos MB6 pfet_01v8 {VBN PIN VDD VDD} 10 5 "half a source unit, so VBN follows the scale of the nmos mirror current"
 nmos MB7 nfet_01v8 {VBN VBN VSS VSS} 0.42 6.5 "an eighth of the mirror W/L at half its current: VBN near Vt + 2 Vov of the mirror"
 
