@@ -59,7 +59,7 @@ C {lab_pin.sym} 860 270 0 0 {name=l29 lab=YSP}
 C {lab_pin.sym} 820 300 0 1 {name=l30 lab=FP}
 C {lab_pin.sym} 860 330 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 860 300 0 0 {name=l32 lab=VSS}
-T {shunt in triode; wide enough to sink the quad half at 0.14 V of YSN at ss_cold, narrow enough for the loop} 800 345 0 0 0.18 0.18 {}
+T {shunt in triode; narrower than MS2, so FP stays high enough for MF1 at ff_hot} 800 345 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 300 0 0 {name=CF1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 270 0 0 {name=l33 lab=FP}
 C {lab_pin.sym} 1260 330 0 0 {name=l34 lab=VSS}
@@ -74,6 +74,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l39 lab=YSN}
 C {lab_pin.sym} -20 500 0 1 {name=l40 lab=FN}
 C {lab_pin.sym} 20 530 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l42 lab=VSS}
+T {sinks the larger source sum and the replica, 30 uA at 0.14 V of YSN at ss_cold; narrow enough for the loop} -40 545 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 500 0 0 {name=CF2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l43 lab=FN}
 C {lab_pin.sym} 420 530 0 0 {name=l44 lab=VSS}

@@ -33,10 +33,8 @@ Findings
        followers of the quad's own device and length, whose body effect
        cancels the quad's, so no deep n-well is needed. The quad drains sit
        on folded cascodes near VDD - 0.25 V.
-     - ``mult_dc`` node table at tt, ss_cold and ff_hot (row
-       ``mult_headroom`` at every corner); ``linearity`` and ``freq_min`` at
-       every corner. The ss_cold corner is still short of headroom and
-       stands in ``signoff/pending``.
+     - ``mult_dc`` node table at every corner (row ``mult_headroom`` at every
+       corner and crossing); ``linearity`` and ``freq_min`` at every corner.
    * - R2
      - fatal
      - ss_hot, Vset 0.02 V, one sample with 180 nA of output offset: the loop
@@ -44,8 +42,9 @@ Findings
      - The mirror input carries a replica of the quad's constant total
        current, so the large pmos sources never carry the X step and can be
        long. Output offset and Y offset are own rows over 30 samples.
-     - ``mult_ios`` and ``mult_yos`` (30 samples at tt); ``duty`` (30
-       samples at tt). The 30-seed start-up run at ss_hot is not yet made.
+     - ``mult_ios`` and ``mult_yos`` (30 samples at tt, pending); ``duty``
+       (30 samples at tt); ``startup_mismatch`` (30 samples at tt);
+       ``make startup-ss-hot``, recorded in the design notes.
    * - R3
      - serious
      - tt, Vset 0.06 to 0.3 V: XN held at VCM moves the X common mode 0.15 V
@@ -142,14 +141,14 @@ Findings
        alone at about 88 nA sigma (M1 and M4 at twice the gm), plus the
        replica's, against 61 nA for the differential output.
      - ``mult_step`` (own row ``mult_reversal``, 1.4 ns, unmet and pending:
-       3.0 to 7.3 ns); ``tri_pp``, ``linearity`` and ``freq_min``.
+       3.2 to 6.9 ns); ``tri_pp``, ``linearity`` and ``freq_min``.
    * - D2
      - serious
      - tt, 30 samples: duty 55.7%, output offset -205 to +175 nA (sigma 110 nA)
        against 70 nA; a 3-sigma part stalls a half period at Vset 0.02 V and
        ss_hot.
-     - The signal mirror moved to W/L 0.5 (54 nA sigma from 79 nA at the same
-       speed), the sources to pfet_01v8 (68 nA from 73 nA), the Y follower
+     - The signal mirror moved to W/L 0.5 (53 nA sigma from 79 nA at the same
+       speed), the sources to pfet_01v8 (67 nA from 73 nA), the Y follower
        sources to pfet_01v8 8/8 (Y offset 1.7 mV sigma from 3.75 mV). The
        quad sets a floor of 61 nA sigma inside the 300 fF of ``mult_cx``, so
        ``mult_ios`` stays unmet; ``duty`` is met.
@@ -172,7 +171,8 @@ Findings
      - ss_hot: 2.11 MHz against 2.2 MHz.
      - Removing the fold starvation and the slow mirror brought it over the
        limit. The 2.5 MHz aim was not reached: a smaller C_TRI would raise it,
-       but the triangle at ss_cold sits within 2 mV of its 0.33 V limit.
+       but the triangle at ss_cold already misses its 0.33 V limit by
+       1.4 mV.
      - ``freq_min`` at every corner.
    * - D5
      - minor
@@ -201,14 +201,14 @@ Findings
        because its fold current grows with I3 + I4.
      - VBN now comes from half a source unit into MB7, so it follows the
        mirror's current; the mirror is 2.5/4.
-     - ``mult_headroom`` at every corner and crossing (mirror 65 mV or more).
+     - ``mult_headroom`` at every corner and crossing (mirror 67 mV or more).
    * - V2
      - serious
      - 1.62 V, TRI at 1.10 V: the sources kept 21 mV at ss_cold and MCA
        -5 mV at ss_hot; no single diode could place VBC for both.
      - VBC is the diode MB5 of the cascode's type and short length, fed by
        half a source unit through MB10 and MB4.
-     - ``mult_headroom`` (64 mV or more at the corners, 53 mV or more at the
+     - ``mult_headroom`` (57 mV or more at the corners, 53 mV or more at the
        crossings).
    * - V3
      - serious

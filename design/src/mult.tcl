@@ -23,10 +23,10 @@ nmos MR4 nfet_01v8_lvt {RP XN YSN VSS} 1.2 8 ""
 
 # flipped followers for Y
 nmos MF1 nfet_01v8_lvt {FP YP YSP VSS} 8 8 "same type and L as the quad, so its body effect cancels the quad's"
-nmos MS1 nfet_01v8 {YSP FP VSS VSS} 2 1.5 "shunt in triode; wide enough to sink the quad half at 0.14 V of YSN at ss_cold, narrow enough for the loop"
+nmos MS1 nfet_01v8 {YSP FP VSS VSS} 2 1.5 "shunt in triode; narrower than MS2, so FP stays high enough for MF1 at ff_hot"
 mim CF1 {FP VSS} 22 22 "1 pF makes FP the dominant pole of the follower loop"
 nmos MF2 nfet_01v8_lvt {FN YN YSN VSS} 8 8 ""
-nmos MS2 nfet_01v8 {YSN FN VSS VSS} 3 1.5 ""
+nmos MS2 nfet_01v8 {YSN FN VSS VSS} 3 1.5 "sinks the larger source sum and the replica, 30 uA at 0.14 V of YSN at ss_cold; narrow enough for the loop"
 mim CF2 {FN VSS} 22 22 ""
 pmos MIF1 pfet_01v8 {FP PB VDD VDD} 8 8 "2 uA follower current; pfet_01v8 and large, as a 1% mismatch here is 0.4 mV of Y offset"
 pmos MIF2 pfet_01v8 {FN PB VDD VDD} 8 8 ""

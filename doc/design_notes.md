@@ -41,23 +41,24 @@ overdrive is then the lift - 0.3 V + Vov_f, and its largest the lift + 0.3 V + V
 ### Headroom
 
 Vds - Vdsat in mV, worst over both X states and TRI at 0.70 and 1.10 V, Vset = 0.3 V, from
-`signoff sim signoff/sentry_ramp.toml mult_dc --corner C --samples 0` (schematic). Every device
-keeps the 50 mV of the row mult_headroom at every corner.
+`signoff sim signoff/sentry_ramp.toml mult_dc --corner C --samples 0` (schematic, the netlist of
+commit d9018f5). Every device keeps the 50 mV of the row mult_headroom at every corner, and at the
+eight crossings (see below).
 
 | Device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| quad M1 to M4 | 720 | 652 | 485 | 928 | 765 |
-| replica MR3, MR4 | 642 | 583 | 403 | 851 | 678 |
+| quad M1 to M4 | 745 | 666 | 501 | 960 | 803 |
+| replica MR3, MR4 | 667 | 597 | 419 | 883 | 715 |
 | followers MF1, MF2 | 222 | 346 | 139 | 282 | 73 |
-| follower sources MIF1, MIF2 | 576 | 326 | 404 | 751 | 815 |
-| pmos sources MPA1 to MPB4 | 105 | 71 | 97 | 115 | 141 |
-| mirror input MP0A, MP0B | 255 | 221 | 244 | 266 | 286 |
-| mirror cascode MP0C | 733 | 908 | 562 | 842 | 498 |
-| folded cascodes MCA, MCB | 257 | 139 | 64 | 436 | 363 |
-| nmos mirror MN0, MN1 | 110 | 160 | 132 | 93 | 65 |
-| nmos cascodes MN0C, MN1C | 144 | 143 | 81 | 191 | 129 |
-| bias and start-up MB1 to MB10 | 402 | 161 | 250 | 538 | 221 |
-| least (row mult_headroom) | 105 | 71 | 64 | 93 | 65 |
+| follower sources MIF1, MIF2 | 576 | 326 | 403 | 751 | 815 |
+| pmos sources MPA1 to MPB4 | 80 | 57 | 82 | 83 | 103 |
+| mirror input MP0A, MP0B | 230 | 206 | 228 | 234 | 248 |
+| mirror cascode MP0C | 758 | 922 | 578 | 874 | 536 |
+| folded cascodes MCA, MCB | 283 | 153 | 80 | 468 | 402 |
+| nmos mirror MN0, MN1 | 111 | 161 | 133 | 94 | 67 |
+| nmos cascodes MN0C, MN1C | 144 | 143 | 81 | 190 | 128 |
+| bias and start-up MB1 to MB10 | 402 | 161 | 250 | 507 | 173 |
+| least (row mult_headroom) | 80 | 57 | 80 | 83 | 67 |
 
 The shunts MS1 and MS2 are left out because they regulate in triode by design. The cascode gates
 follow the fold currents: VBC is the diode MB5 of the cascode's own type, fed by half a source unit
@@ -65,11 +66,11 @@ follow the fold currents: VBC is the diode MB5 of the cascode's own type, fed by
 bias could not hold both the source and the cascode margins, because the ss corners leave only
 0.52 V above TRI = 1.1 V and the Vdsat of the sources grows with the fold current.
 
-Output current at Vset = 0.3 V is 5.8 uA at tt, 8.3 uA at ss_cold, 3.4 uA at ss_hot, 9.0 uA at
-ff_cold and 3.7 uA at ff_hot. The Y curvature, I(0.3 V) / 2 I(0.15 V) - 1, lies within 1.2% at
-every corner (it was -16% at ss_cold). Each X input loads its line with 243 to 259 fF. The supply
-current of mult alone, with its 2 uA bias, is 66 uA at tt, over the 45 uA of the plan's budget; the
-whole oscillator stays under the 150 uA limit (see the README).
+Output current at Vset = 0.3 V is 5.7 uA at tt, 8.3 uA at ss_cold, 3.4 uA at ss_hot, 9.0 uA at
+ff_cold and 3.7 uA at ff_hot. The Y curvature, I(0.3 V) / 2 I(0.15 V) - 1, lies within 1% at every
+corner (it was -16% at ss_cold). Each X input loads its line with 243 to 259 fF. The supply current
+of mult alone, with its 2 uA bias, is 66 uA at tt, over the 45 uA of the plan's budget; the whole
+oscillator draws 123.5 uA against the 150 uA limit (see the README).
 
 ### Offsets
 
@@ -80,8 +81,8 @@ splits the output offset current as follows. The figures are sigmas.
 | Devices | Before | Now |
 |---|---|---|
 | quad M1 to M4 | 61 nA | 61 nA |
-| pmos sources, 10 (before) or 8 units | 73 nA | 68 nA |
-| nmos mirror MN0, MN1 | 79 nA | 54 nA |
+| pmos sources, 10 (before) or 8 units | 73 nA | 67 nA |
+| nmos mirror MN0, MN1 | 79 nA | 53 nA |
 | whole | 124 nA | 106 nA |
 
 The quad sets a floor. Its area is bound by the 300 fF of the row mult_cx, and square-law operation
@@ -94,13 +95,13 @@ current, because I_P must exceed the larger drain sum. The Y offset is now 1.7 m
 
 `benches/mult_step.sp` switches X through the driver itself (D from a 1 kOhm source with 0.2 ns
 edges, the references through 5 kOhm) with OUT held at 0.9 V, and prints the 10 to 90% time of the
-output current's reversal. Figures from `signoff sim signoff/sentry_ramp.toml mult_step --corner C`
-(schematic):
+output current's reversal (schematic; before from `signoff sim signoff/sentry_ramp.toml mult_step
+--corner C` on the landed netlist, now from the `.ci/run` of commit d9018f5):
 
-| | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| before | 4.3 ns | 11.5 ns | 8.1 ns | 4.0 ns |
-| now | 3.0 ns | 5.3 ns | 7.3 ns | 4.3 ns |
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| before | 4.3 ns | 11.5 ns | 8.1 ns | 4.0 ns | |
+| now | 4.7 ns | 3.9 ns | 6.9 ns | 3.2 ns | 6.2 ns |
 
 At ss_cold the old design starved the B fold (IB 18.3 uA against I_P of 18.0 uA), so node B sat at
 0.62 V and had to slew back by 0.65 V after every edge. That was the 10 ns plateau of TRI at
@@ -187,9 +188,9 @@ which leaves about 16 mV of overshoot a peak.
 | Attempt | Change | ss_cold tri_pp |
 |---|---|---|
 | landed design | | 0.331 V |
-| 1 | no fold starvation (YSN replica), shunt 3/1.5, tracking cascode biases | 0.3328 V (whole run, earlier comparator) |
+| 1 | no fold starvation (YSN replica), shunt 3/1.5, tracking cascode biases | 0.3328 V (whole run before the driver change) |
 | 2 | 1.5 uA on the mirror input, or the nmos mirror at 2.5/3 | 0.3317 to 0.3323 V, for 5 to 10% more offset |
-| 3 | D straight into the driver's nand, two inverters fewer | 0.3314 V |
+| 3 | D straight into the driver's nand, two inverters fewer | 0.3314 V (`.ci/run` of commit d9018f5) |
 | 3b | driver logic twice as wide | 0.3312 V |
 | withdrawn | comparator resized for 3 mV (its 2.5 mV kick pulls TRI back at the turnover) | 0.3286 V, but double CLK edges at slow ramps |
 
@@ -198,7 +199,8 @@ bias current, which is proportional to 1/mu), or a comparator with both a short 
 kickback.
 
 mult_reversal (limit 1.4 ns). The limit is what the ff_cold budgets of the plan leave for a linear
-reversal. The reversal is now 3.0 ns at tt and 7.3 ns at ss_hot, down from 4.3 and 8.1 ns.
+reversal. The reversal is now 3.2 to 6.9 ns (whole run of commit d9018f5), against 4.0 to 11.5 ns
+before; the attempts below were run on intermediate netlists.
 
 | Attempt | Change | tt / ss_cold / ss_hot / ff_cold |
 |---|---|---|
@@ -209,12 +211,12 @@ reversal. The reversal is now 3.0 ns at tt and 7.3 ns at ss_hot, down from 4.3 a
 The B half of each X step passes the nmos mirror, and the fold nodes A and B run at a few uA, so
 the reversal trades against the output offset (see the offsets above).
 
-mult_ios (budget 70 nA, worst of 30). From `signoff run signoff/sentry_ramp.toml` at commit 4734c9e
-and after: 315 nA worst, about 106 nA sigma (sensitivity run). The attempts were the 3:1 source
+mult_ios (budget 70 nA, worst of 30). From the `.ci/run` of commit d9018f5: 315 nA worst, about
+106 nA sigma (sensitivity run). The attempts were the 3:1 source
 ratio (151 to 190 nA sigma), pfet_01v8 32/8 sources (90 nA sigma, but the oscillator did not start
 and the reversal slowed to 6 ns), and the present 20/5 sources with the 2.5/4 mirror (106 nA). The
 quad alone gives 61 nA sigma inside the 300 fF X-line bound, which puts 70 nA worst of 30 out of
-reach of this topology. The duty row, which the offset serves, is met (45.4 to 53.3%).
+reach of this topology. The duty row, which the offset serves, is met (45.6 to 53.2%).
 
 mult_yos (budget 3 mV, worst of 30). 3.9 mV worst, 1.7 mV sigma, down from 6.5 mV. The follower
 sources were the largest part (2.4 mV sigma each as pfet_01v8_lvt 4/2) and are now pfet_01v8 8/8.
@@ -224,6 +226,17 @@ Stretch rows. tri_pp_stretch is missed at ss_cold as above. The jitter estimate 
 .noise) is 0.18 to 0.28% (ff_hot) against 0.1%. At tt the ramp part grew from 656 to 679 ps with the
 larger fold currents of mult, and the comparator part stayed near 820 ps (830 ps before), since the
 comparator is unchanged.
+
+## Start-up over mismatch
+
+Vset = 0.02 V is where the output offset of mult weighs most against the product current, about
+0.2 uA at 125 C. Over 30 fixed seeds at tt (row startup_mismatch, `.ci/run` of commit d9018f5) the
+oscillator starts within 10.0 to 15.8 us. At ss_hot, `make startup-ss-hot` (30 seeds, schematic)
+gave 20.4 to 29.5 us in 24 samples, 30.9 to 35.0 us in four (seeds 1, 13, 14 and 22), and in two
+(seeds 19 and 21) fewer than three periods within the 40 us of the bench, so those two stall or
+nearly stall. The nominal ss_hot start-up is 22.0 us. This is the case that the plan's 70 nA
+offset budget was set for; with about 106 nA sigma the slow direction of a 2-sigma part keeps
+only a few tens of nA. It stays open with mult_ios.
 
 ## Crossings
 
