@@ -2,22 +2,19 @@
 CELLS    := bias mult integ comp driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := mult integ
 CONFIG   := signoff/sentry_ramp.toml
 JOBS     ?= 2
 
-SCH      := $(CELLS:%=design/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+GDS      := $(DRAWN:%=build/layout/%.gds)
+PICTURES := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all schematics netlist sim test check crossings startup-ss-hot clean
+.PHONY: all netlist layout layout-png sim test check crossings startup-ss-hot schematic-figures clean
 .DELETE_ON_ERROR:
 
-all: netlist
-
-# schematics are generated from the cell descriptions
-schematics: $(SCH)
-
-design/%.sch: design/src/%.tcl design/schgen.tcl
-	tclsh design/schgen.tcl $*
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -26,9 +23,25 @@ build/xschem/%.spice: design/%.sch
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
 
+# Magic stops at the first Tcl error and then reads stdin, so the GDS is removed first and
+# must exist at the end
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# pictures of the drawn cells for the documents
+layout-png: $(PICTURES)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 900
+
 # frequency, duty and swing at typical, Vset = 0.02 and 0.3 V
 # the rows printed there judge other Vset values, so only the figures are shown
-sim: netlist
+sim: netlist layout
 	@signoff sim $(CONFIG) osc --corner tt --at vset=0.02,0.3 --samples 0 > build/sim.log 2>&1; \
 	  grep '^osc ' build/sim.log; \
 	  test $$(grep -c '^osc .*freq_mhz=' build/sim.log) -eq 2
@@ -45,18 +58,28 @@ crossings: netlist
 	  exit $$status
 
 # start-up at Vset = 0.02 V over 30 fixed seeds at ss_hot, recorded in the design notes
-startup-ss-hot: netlist
+startup-ss-hot: netlist layout
 	@mkdir -p build
 	@signoff sim $(CONFIG) startup --corner ss_hot --at vset=0.02 --samples 30 -j $(JOBS) \
 	  --out build/startup-ss-hot > build/startup-ss-hot.log 2>&1; \
 	  status=$$?; grep -E '^(startup|row)' build/startup-ss-hot.log; exit $$status
+
+# the rows that the README compares, on the schematic at every corner, for the
+# extracted figures of the same rows from signoff run
+schematic-figures: netlist
+	@mkdir -p build
+	@signoff sim $(CONFIG) osc supply linearity startup --schematic --samples 0 -j $(JOBS) \
+	  --out build/schematic-corners > build/schematic-corners.log 2>&1; \
+	  signoff sim $(CONFIG) osc --schematic -j $(JOBS) \
+	  --out build/schematic-duty > build/schematic-duty.log 2>&1; \
+	  grep -h '^row' build/schematic-corners.log build/schematic-duty.log
 
 # unit tests of the project's own measurement code
 test:
 	tclsh tests/all.tcl
 
 # everything that CI runs
-check: netlist test
+check: netlist layout test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

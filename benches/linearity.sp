@@ -19,7 +19,7 @@ foreach point 0.06 0.10 0.14 0.18 0.22 0.26 0.30
   alterparam vset = $point
   reset
   let stop = 8e-6 * 0.15 / $point + 2e-6
-  tran 0.2n $&stop
+  tran 0.5n $&stop
   wrdata linearity_{$point}.dat v(vdd) v(tri) v(sq)
 end
 .endc

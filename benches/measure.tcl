@@ -12,6 +12,7 @@
 
 namespace eval measure {
     variable level 0.9
+    variable band 0.075
     variable window 4
     variable least_periods 8
 }
@@ -72,6 +73,33 @@ proc measure::crossings {time values level direction} {
     return $result
 }
 
+# times where v crosses level on a whole swing from below level - band to above
+# level + band (rise) or back; a wiggle about the level inside the band is one edge,
+# timed at its last crossing
+proc measure::edges {time values level band direction} {
+    set sign [expr {$direction eq "rise" ? 1.0 : -1.0}]
+    set result {}
+    set armed 0
+    set candidate {}
+    set previous_t {}
+    foreach t $time v $values {
+        set x [expr {$sign * ($v - $level)}]
+        if {$previous_t ne "" && $previous_x < 0 && $x >= 0} {
+            set candidate [expr {$previous_t + $previous_x * ($previous_t - $t) / ($x - $previous_x)}]
+        }
+        if {$x <= -$band} {
+            set armed 1
+            set candidate {}
+        } elseif {$x >= $band && $armed} {
+            lappend result $candidate
+            set armed 0
+        }
+        set previous_t $t
+        set previous_x $x
+    }
+    return $result
+}
+
 proc measure::extremes {time values from to} {
     set low Inf
     set high -Inf
@@ -109,13 +137,14 @@ proc measure::mean {time values from to} {
 # so that a stalled loop reads as a low frequency and not as a missing figure.
 proc measure::oscillation {columns} {
     variable level
+    variable band
     variable window
     variable least_periods
     set time [column $columns time]
     set sq [column $columns v(sq)]
     set tri [column $columns v(tri)]
-    set rises [crossings $time $sq $level rise]
-    set falls [crossings $time $sq $level fall]
+    set rises [edges $time $sq $level $band rise]
+    set falls [edges $time $sq $level $band fall]
     set periods [expr {max([llength $rises] - 1, 0)}]
     if {$periods < $least_periods} {
         set stop [lindex $time end]
@@ -166,6 +195,7 @@ proc measure::oscillation {columns} {
 # (or from t0, where the restart time is known)
 proc measure::startup {columns {t0 {}}} {
     variable level
+    variable band
     set time [column $columns time]
     set tri [column $columns v(tri)]
     if {$t0 ne ""} {
@@ -177,7 +207,7 @@ proc measure::startup {columns {t0 {}}} {
         if {$t90 eq ""} { error "the supply never reaches 90%" }
     }
     set rises {}
-    foreach rise [crossings $time [column $columns v(sq)] $level rise] {
+    foreach rise [edges $time [column $columns v(sq)] $level $band rise] {
         if {$rise > $t90} { lappend rises $rise }
     }
     if {[llength $rises] < 4} { error "[llength $rises] rising edges, too few to judge start-up" }

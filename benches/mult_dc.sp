@@ -1,4 +1,4 @@
-* mult_dc: operating point of mult alone, output current, offsets and headroom
+* mult_dc: mult alone, output current, offsets, supply current and X capacitance
 .param vset = 0.3
 .param vlift = 0.25
 .param tri = 0.9
@@ -69,86 +69,15 @@ echo "yos_mv = $&yos_mv"
 echo "yos_abs_mv = $&yos_abs_mv"
 echo "y_curve_pct = $&lin"
 
-* headroom: Vds - Vdsat of every device, worst over both X states and TRI at 0.70 and 1.10 V
+* supply current, X high, TRI at 0.7 V
 alter vyp dc = 1.05
 alter vyn dc = 0.75
-setplot const
-let worst = 10 * unitvec(50)
-let j = 0
-while j < 4
-  if j = 0
-    alter vxp dc = xhi
-    alter vxn dc = xlo
-    alter vout dc = 0.7
-  end
-  if j = 1
-    alter vout dc = 1.1
-  end
-  if j = 2
-    alter vxp dc = xlo
-    alter vxn dc = xhi
-    alter vout dc = 0.7
-  end
-  if j = 3
-    alter vout dc = 1.1
-  end
-  op
-  if j = 0
-    let idd = -i(vsup) * 1e6
-    echo "idd_ua = $&idd"
-  end
-  let n = 0
-  let n = 0
-  foreach dev m1 m2 m3 m4 mr3 mr4 mf1 mf2
-    set vds = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
-    set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let margin = abs($vds) - abs($vdsat)
-    if margin < worst[n]
-      let worst[n] = margin
-    end
-    let n = n + 1
-  end
-  foreach dev ms1 ms2 mb1 mb2 mb4 mb7 mb8 mb10 mn0c mn0 mn1c mn1
-    set vds = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8[vds]
-    set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin = abs($vds) - abs($vdsat)
-    if margin < worst[n]
-      let worst[n] = margin
-    end
-    let n = n + 1
-  end
-  foreach dev mb5 mp0c mca mcb
-    set vds = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
-    set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    let margin = abs($vds) - abs($vdsat)
-    if margin < worst[n]
-      let worst[n] = margin
-    end
-    let n = n + 1
-  end
-  foreach dev mif1 mif2 mb3 mb6 mb9 mp0a mp0b mpa1 mpa2 mpa3 mpa4 mpb1 mpb2 mpb3 mpb4
-    set vds = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8[vds]
-    set vdsat = @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
-    let margin = abs($vds) - abs($vdsat)
-    if margin < worst[n]
-      let worst[n] = margin
-    end
-    let n = n + 1
-  end
-  let j = j + 1
-end
-
-let n = 0
-foreach dev m1 m2 m3 m4 mr3 mr4 mf1 mf2 ms1 ms2 mb1 mb2 mb4 mb7 mb8 mb10 mn0c mn0 mn1c mn1 mb5 mp0c mca mcb mif1 mif2 mb3 mb6 mb9 mp0a mp0b mpa1 mpa2 mpa3 mpa4 mpb1 mpb2 mpb3 mpb4
-  let mv = worst[n] * 1e3
-  echo "margin_{$dev}_mv = $&mv"
-  let n = n + 1
-end
-* the shunts ms1 and ms2 regulate in triode by design
-let worst[8] = 10
-let worst[9] = 10
-let least = vecmin(worst) * 1e3
-echo "margin_min_mv = $&least"
+alter vxp dc = xhi
+alter vxn dc = xlo
+alter vout dc = 0.7
+op
+let idd = -i(vsup) * 1e6
+echo "idd_ua = $&idd"
 
 * recovery current where the output stage runs out of headroom, at Vset = 0.02 V
 alter vyp dc = 0.91

@@ -15,7 +15,7 @@ vsn vsetn_drive 0 pwl(0 0 {tramp} {0.9 - vset / 2})
 .ic v(tri) = 0.85
 
 .save v(vdd) v(tri) v(sq) i(vsup)
-.tran 0.2n {tstop}
+.tran 0.5n {tstop}
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ let stop = 10e-6
 foreach level 1.62 1.8 1.98
   alterparam vdd = $level
   reset
-  tran 0.2n $&stop
+  tran 0.5n $&stop
   wrdata supply_{$level}.dat v(vdd) v(tri) v(sq)
 end
 .endc

@@ -68,6 +68,44 @@ test osc-4 {a stalled loop reads as zero frequency with SQ held high} -body {
     list [dict get $r freq_mhz] [near [dict get $r duty_pct] 100.0 1e-9] [near [dict get $r tri_pp_v] 0.4 1e-9] [near [dict get $r idd_ua] 100.0 1e-9]
 } -result {0.0 1 1 1}
 
+test edges-1 {a wiggle about the level inside the band is one edge, timed at its last crossing} -body {
+    set time {0 1 2 3 4 5 6 7 8 9 10 11}
+    set sq {0.75 0.75 0.85 0.91 0.87 0.95 1.05 1.05 0.75 0.75 1.05 1.05}
+    list [lmap t [measure::edges $time $sq 0.9 0.075 rise] {format %.4f $t}] \
+         [lmap t [measure::edges $time $sq 0.9 0.075 fall] {format %.4f $t}]
+} -result {{4.3750 9.5000} 7.5000}
+
+test edges-2 {falls mirror rises, and a wiggle that stays inside the band is no edge} -body {
+    set time {0 1 2 3 4 5 6 7 8}
+    set sq {1.05 0.95 0.89 0.93 0.85 0.75 0.88 0.92 0.88}
+    list [lmap t [measure::edges $time $sq 0.9 0.075 fall] {format %.4f $t}] \
+         [measure::edges $time $sq 0.9 0.075 rise]
+} -result {3.3750 {}}
+
+test osc-5 {a glitch on every rising edge changes neither frequency nor duty} -body {
+    set clean [file join $::scratch clean.dat]
+    set file [file join $::scratch glitch.dat]
+    synthetic $clean 2e6 0.4 0.3 50e-6 10
+    set in [open $clean r]
+    set out [open $file w]
+    puts $out [gets $in]
+    set last_sq {}
+    while {[gets $in line] >= 0} {
+        lassign $line t vdd tri sq idd
+        if {$last_sq == 0.75 && $sq == 1.05} {
+            foreach dt {-2e-10 -1.5e-10 -1e-10} v {0.91 0.86 0.96} {
+                puts $out [format "%.12e 1.8 %.9e %.6e %.6e" [expr {$t + $dt}] $tri $v $idd]
+            }
+        }
+        puts $out $line
+        set last_sq $sq
+    }
+    close $in
+    close $out
+    set r [measure::oscillation [measure::read $file]]
+    list [near [dict get $r freq_mhz] 2.0 1e-3] [near [dict get $r duty_pct] 40.0 1e-2]
+} -result {1 1}
+
 test read-1 {a missing file fails} -body {
     measure::read [file join $::scratch none.dat]
 } -returnCodes error -match glob -result {no waveform file*}
