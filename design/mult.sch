@@ -19,7 +19,10 @@ T {half a source unit, I_P / 8} 870 160 0 0 0.2 0.2 {}
 T {diode of the cascode type at a short L
 like it: VBC tracks the cascode
 threshold and the source Vdsat over
-1.62 to 1.98 V and -40 to 125 C} 1070 160 0 0 0.2 0.2 {}
+1.62 to 1.98 V and -40 to 125 C; W sets
+the split of headroom between the
+sources at ss_cold and MCA at ff,
+1.62 V and 125 C (60 and 56 mV)} 1070 160 0 0 0.2 0.2 {}
 T {half a source unit, so VBN
 follows the scale of the
 nmos mirror current} 1310 160 0 0 0.2 0.2 {}
@@ -65,7 +68,8 @@ T {folded cascodes} 4100 165 0 0 0.3 0.3 {}
 T {folds I_P - IB into the nmos mirror} 4040 310 0 0 0.2 0.2 {}
 T {folds I_P - IA into the output;
 short, as its gate capacitance
-loads A} 4620 250 0 0 0.2 0.2 {}
+loads A; wide, two fingers, as its
+Vov comes out of the sources' headroom} 4620 250 0 0 0.2 0.2 {}
 T {nmos mirror} 4195 600 0 0 0.3 0.3 {}
 T {carries the signal of the B side: W/L 0.5
 runs it near 0.3 V of overdrive, which
@@ -344,7 +348,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 880 820 0 1 {name=MB10 W=2 L=2 nf=1 mult=1 ad=0.5
 C {lab_pin.sym} 830 820 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=MB4 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1090 820 0 1 {name=l9 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 60 0 0 {name=MB5 W=0.6 L=1.2 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 60 0 0 {name=MB5 W=0.68 L=1.2 nf=1 mult=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1090 60 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 60 0 0 {name=l11 lab=PIN}
 C {lab_wire.sym} 900 820 0 1 {name=l12 lab=CB}
@@ -393,7 +397,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 360 0 0 {name=MR3 W=1.2 L=7.5 nf=1 mult=
 C {lab_pin.sym} 1970 360 0 1 {name=l39 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 360 0 0 {name=MR4 W=1.2 L=7.5 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2250 360 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 210 0 1 {name=MP0C W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 210 0 1 {name=MP0C W=12 L=0.5 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2050 210 0 0 {name=l41 lab=VDD}
 C {lab_wire.sym} 2010 150 0 0 {name=l42 lab=RP}
 C {lab_pin.sym} 2120 210 0 1 {name=l43 lab=VBC}
@@ -438,9 +442,9 @@ C {lab_pin.sym} 3320 540 0 0 {name=l69 lab=PB}
 C {lab_pin.sym} 3320 650 0 0 {name=l70 lab=YP}
 C {lab_wire.sym} 3300 595 0 0 {name=l71 lab=FP}
 C {lab_wire.sym} 3460 710 0 0 {name=l72 lab=YSP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 270 0 0 {name=MCB W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 270 0 0 {name=MCB W=12 L=0.5 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4050 270 0 1 {name=l73 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 270 0 0 {name=MCA W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 270 0 0 {name=MCA W=12 L=0.5 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4550 270 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} 3980 270 0 0 {name=l75 lab=VBC}
 C {lab_pin.sym} 4480 270 0 0 {name=l76 lab=VBC}

@@ -270,12 +270,12 @@ array set track {pd,OUT 9.0 pd,NB 8.3 pd,VBC 7.6 pd,CB 6.9 pd,VBN 6.2 pd,PB 5.5 
 device MIF1 pfet_01v8 8 8 1 4.5 $yp3
 device MB3 pfet_01v8 8 8 1 15 $yp3
 device MIF2 pfet_01v8 8 8 1 25.5 $yp3
-device MCA pfet_01v8_lvt 8 0.5 1 31.5 $yp3
-device MP0C pfet_01v8_lvt 8 0.5 1 34 $yp3
-device MCB pfet_01v8_lvt 8 0.5 1 40.5 $yp3
+device MCA pfet_01v8_lvt 6 0.5 2 31.5 $yp3
+device MP0C pfet_01v8_lvt 6 0.5 2 34 $yp3
+device MCB pfet_01v8_lvt 6 0.5 2 40.5 $yp3
 device MB9 pfet_01v8 10 5 1 46 $yp3
 device MB6 pfet_01v8 10 5 1 54 $yp3
-device MB5 pfet_01v8_lvt 0.6 1.2 1 59 $yp3
+device MB5 pfet_01v8_lvt 0.68 1.2 1 59 $yp3
 device MU2 pfet_01v8 0.42 4 1 65.5 $yp3
 foreach {n d g gch dx} {MIF1 FP PB pd 0  MB3 PB PB pd 0  MIF2 FN PB pd 0  MB9 CB PIN pc 0
                         MB6 VBN PIN pc 0  MB5 VBC VBC pd 0  MU2 UP RP pc 0} {
@@ -283,14 +283,17 @@ foreach {n d g gch dx} {MIF1 FP PB pd 0  MB3 PB PB pd 0  MIF2 FN PB pd 0  MB9 CB
     strip $n 1 $d pd -0.5
     gate $n [expr {$gch eq "pc" ? "top" : "bottom"}] $g $gch $dx
 }
+# cascodes: outer strips are sources, the middle strip the drain
 foreach {n s d} {MCA A OUT  MCB B NB} {
     strip $n 0 $s pc 0.5
+    strip $n 2 $s pc 0.5
     strip $n 1 $d pd -0.5
-    gate $n bottom VBC pd -1.0
+    gate $n bottom VBC pd -1.2
 }
 strip MP0C 0 RP pc 0.5
+strip MP0C 2 RP pc 0.5
 strip MP0C 1 PIN pc 0.5
-gate MP0C bottom VBC pd -1.0
+gate MP0C bottom VBC pd -1.2
 
 set ring_p {-7.2 9.6 79.2 55.6}
 ring nsubdiff nsubdiffcont {*}$ring_p
