@@ -64,10 +64,12 @@ Findings
      - serious
      - ss_hot, Vset 0.3 V, core extracted: f fell to 2.18 to 2.22 MHz once
        the whole TRI node was counted.
-     - The frequency budget uses C_TRI of the whole node; the MIM is 1.84 pF
-       for 2.0 pF at tt.
-     - ``freq_min`` at every corner; extracted once the core is drawn
-       (pending).
+     - The frequency budget uses C_TRI of the whole node. With the core
+       drawn, the MIM units went to 14.5 um (1.73 pF) because the extraction
+       adds about 0.1 pF of plate fringe, and the quad to L 7.5 to restore the
+       K of its 1.2 um fingers.
+     - ``freq_min`` at every corner with mult and integ extracted: 2.31 MHz
+       at ss_hot (``.ci/run`` of commit 8babb03).
    * - R6
      - serious
      - ss_hot, Vset 0.02 V, 1 us ramp: 34.5 us to start.

@@ -20,16 +20,17 @@ voltage-tunable integrator and the trigger thresholds equal the square's amplitu
 
 ## Status
 
-The whole oscillator runs at transistor level (schematic) at the five locked corners and over the
-fixed-seed mismatch run. It is not yet signed off: the last line of `signoff run
-signoff/sentry_ramp.toml` is SIGNOFF OPEN, and every open row, with its figure and reason, is in
-`signoff/pending`. Every binding row of the specification that the schematic can show is met
-except the triangle amplitude at ss_cold, which is 0.331 V against 0.33 V, and start-up at
-Vset 0.02 V over mismatch at ss_hot misses 30 us in 6 of 30 seeds. The multiplier's own
-offset and reversal rows stay open against budgets that this topology does not reach (see
-`doc/design_notes.md`). The block benches also pass at the eight crossings of the ranges
-(`signoff/crossings.toml`, SIGNOFF PASS). Nothing is drawn yet, and the Verilog-A model and the
-datasheet are not written.
+The whole oscillator runs at transistor level at the five locked corners and over the fixed-seed
+mismatch run, with the core (mult and integ) drawn in Magic, DRC and LVS clean, and simulated from
+its extraction. It is not yet signed off: the last line of `signoff run signoff/sentry_ramp.toml`
+is SIGNOFF OPEN, and every open row, with its figure and reason, is in `signoff/pending`. Every
+binding row of the specification is met with the core extracted except two. The triangle
+amplitude at ss_cold is 0.3307 V against 0.33 V. The duty cycle misses in one of the 30 samples
+(55.43%), because the multiplier's output offset leaves it only 2.2 to 2.7 sigma of margin. The
+multiplier's own offset and reversal rows stay open against budgets that this topology does not
+reach (see `doc/design_notes.md`). `signoff/core.toml` (DRC, LVS and extraction of the core),
+`signoff/headroom.toml` and the block benches at the eight crossings (`signoff/crossings.toml`)
+give SIGNOFF PASS. The Verilog-A model and the datasheet are not written yet.
 
 ## Block diagram
 
@@ -48,8 +49,8 @@ datasheet are not written.
 |---|---|---|
 | `sentry_ramp` | hand-written SPICE, `netlist/sentry_ramp.spice` | VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK |
 | `bias` | xschem | VDD VSS EN IBM IBC IBD |
-| `mult` | xschem | VDD VSS XP XN YP YN OUT IB |
-| `integ` | xschem | TRI VSS |
+| `mult` | xschem, Magic (`layout/mult.tcl`) | VDD VSS XP XN YP YN OUT IB |
+| `integ` | xschem, Magic (`layout/integ.tcl`) | TRI VSS |
 | `comp` | xschem | VDD VSS INP INN OUT IB EN |
 | `driver` | xschem | VDD VSS D VREFH VREFL VCM SQ XP XN CLK IB EN |
 
@@ -63,82 +64,115 @@ datasheet are not written.
 | SQ | VREFL or VREFH | square, the comparator's threshold |
 | CLK | 0 or VDD | the square at rail levels |
 
-The leaf cells are xschem schematics written by `design/schgen.tcl` from the cell descriptions in
-`design/src/`, which keep the reason for each size beside the device. The schematics are generated
-files and are not edited by hand. Block notes, the multiplier's headroom table and every design
-failure met so far are in `doc/design_notes.md`; the review of the plan is in
-`doc/design_review.rst`.
+The leaf cells are xschem schematics drawn as circuits, with the reason for each size beside the
+device and a symbol for each cell. The core, mult and integ, is drawn in Magic by one Tcl script a
+cell (`make layout`). Block notes, the layout, the multiplier's headroom table and every design
+failure met so far are in `doc/design_notes.md`; the reviews are in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by one run of `.ci/run` in
-a fresh clone of commit d9018f5, whose `signoff run signoff/sentry_ramp.toml` covers the five
-locked corners with 30 fixed-seed mismatch samples at tt for duty, start-up at 0.02 V and the
-multiplier offsets. "Worst" is the worst corner or sample.
+The extracted figures below come from one run of `.ci/run` in a fresh clone of commit 8babb03,
+whose `signoff run signoff/sentry_ramp.toml` simulates mult and integ from their extraction (C
+only) and bias, comp and driver from their schematics, at the five locked corners, with 30
+fixed-seed mismatch samples at tt for duty, start-up at 0.02 V and the multiplier offsets. The
+wire loads between blocks in `netlist/sentry_ramp.spice` are still estimates and stay until the
+top level is drawn. The schematic figures come from `make schematic-figures` on the same commit,
+which runs the same benches with every block from its schematic. "Worst" is the worst corner or
+sample.
+
+Each cell gives the schematic figure, then the extracted one.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.70 / 4.40 MHz | 5.61 / 5.27 MHz | 2.44 / 2.31 MHz | 8.21 / 7.60 MHz | 3.39 / 3.16 MHz | met |
+| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.3172 / 0.3173 V | 0.3309 / **0.3307 V** | 0.3115 / 0.3114 V | 0.3233 / 0.3238 V | 0.3101 / 0.3098 V | missed at ss_cold |
+| linearity (0.06 to 0.3 V) | 6% | 2.70% / 2.86% | 5.65% / 5.81% | 1.35% / 1.44% | 4.84% / 4.93% | 1.83% / 1.96% | met |
+| supply_sens (Vset 0.15 V) | 4% | 1.11% / 1.05% | 3.10% / 2.99% | 0.46% / 0.45% | 1.82% / 1.66% | 0.93% / 0.75% | met |
+| startup (Vset 0.02 V) | 30 us | 10.5 / 10.9 us | 8.8 / 9.4 us | 20.6 / 21.9 us | 5.8 / 6.3 us | 14.2 / 15.0 us | met |
+| startup (Vset 0.3 V) | 30 us | 1.06 / 0.90 us | 1.41 / 1.45 us | 2.07 / 2.15 us | 0.48 / 0.50 us | 1.00 / 1.06 us | met |
+
+| Row | Limit | Schematic | Extracted | Status |
+|---|---|---|---|---|
+| duty (tt, Vset 0.15 V, 30 samples) | 45 to 55% | 47.14 to 53.79% (sigma 1.85%) | 46.31 to 55.43% (sigma 2.23%) | missed in one extracted sample |
+
+The other rows, with mult and integ extracted:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| startup (Vset 0.02 / 0.3 V) | 30 us | 11.0 / 1.13 us | 22.0 us | ss_hot, 0.02 V | met |
-| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.39 MHz | 2.31 MHz | ss_hot | met |
-| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.317 V | 0.331 V | ss_cold | missed |
-| supply_sens (Vset 0.15 V) | 4% | 0.91% | 2.89% | ss_cold | met |
-| linearity (0.06 to 0.3 V) | 6% | 2.93% | 5.78% | ss_cold | met |
-| duty (Vset 0.15 V, 30 samples) | 45 to 55% | | 45.6 to 53.2% | sample 19 | met |
-| idd (Vset 0.3 V) | 150 uA | 123.5 uA | | tt only | met |
-| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.28 MHz | | tt only | met |
+| idd (Vset 0.3 V) | 150 uA | 126.8 uA |  | tt only | met |
+| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.28 MHz |  | tt only | met |
 | function (Vset 0.15 V) | 1.1 MHz min | 2.28 MHz | 1.17 MHz | ss_hot | met |
-| stability | 60 deg min | 68.3 deg | 64.5 deg | ss_cold | met |
+| stability | 60 deg min | 68.3 deg | 64.6 deg | ss_cold | met |
 | bias_loop | 0.8 | 0.48 | 0.49 | ff_hot | met |
 | bias_start (1 and 100 us ramps) | 10 us | 0.55 us | 0.69 us | ss_cold | met |
-| model_agreement | 3% | | | | not built |
-| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.317 V | 0.331 V | ss_cold | missed, gates nothing |
+| model_agreement | 3% |  |  |  | not built |
+| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.317 V | 0.3307 V | ss_cold | missed, gates nothing |
 | jitter (stretch, .noise estimate) | 0.1% | 0.22% | 0.28% | ff_hot | missed, gates nothing |
 
 The project's own rows:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| restart_en | 30 us | 1.8 us | 2.1 us | ss_hot | met |
-| restart_vset (-20 mV to 0.02 V) | 30 us | 10.6 us | 20.3 us | ss_hot | met |
-| idd_off (EN low) | 1 uA | 0.04 uA | 0.08 uA | ff_hot | met |
-| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us | | 15.8 us | sample 13 | met |
-| mult_ios (30 samples) | 70 nA | | 315 nA | sample 10 | missed |
-| mult_yos (30 samples) | 3 mV | | 3.9 mV | sample 13 | missed |
-| mult_headroom | 50 mV min | 80 mV | 57 mV | ss_cold | met |
-| mult_cx | 300 fF | 252 fF | 259 fF | ff_cold | met |
-| mult_reversal | 1.4 ns | 4.7 ns | 6.9 ns | ss_hot | missed |
+| restart_en | 30 us | 1.7 us | 2.6 us | ss_hot | met |
+| restart_vset (-20 mV to 0.02 V) | 30 us | 10.5 us | 17.7 us | ss_hot | met |
+| idd_off (EN low) | 1 uA | 0.05 uA | 0.08 uA | ff_hot | met |
+| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 23.2 us | sample 20 | met |
+| mult_ios (30 samples) | 70 nA |  | 320 nA | sample 24 | missed |
+| mult_yos (30 samples) | 3 mV |  | 5.1 mV | sample 8 | missed |
+| mult_headroom (schematic, `signoff/headroom.toml`) | 50 mV min | 89 mV | 60 mV | ss_cold | met |
+| mult_cx | 300 fF | 268 fF | 274 fF | ff_cold | met |
+| mult_reversal | 1.4 ns | 7.0 ns | 9.4 ns | ss_hot | missed |
 
-`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, schematic) is a recorded run outside CI:
-24 seeds start within 20.4 to 29.5 us, four take 30.9 to 35.0 us and two do not settle within the
-40 us of the bench, so start-up over mismatch at the hot corner stays open with the multiplier's
-offset.
+Drawn cells, from `signoff run signoff/core.toml` in the same run (DRC clean in KLayout and Magic,
+LVS matched, SIGNOFF PASS):
 
-At tt the oscillator runs at 2.28 MHz and 4.39 MHz for Vset of 0.15 and 0.3 V, with a triangle of
-0.317 V at 0.3 V. The block benches at the eight crossings (`signoff/crossings.toml`) all pass;
-their table is in `doc/design_notes.md`. The whole `.ci/run` took 1772 s on 8 cores, of which the
-start-up run over 30 samples at 0.02 V is the largest part.
+| Cell | Area | Wiring capacitance | Block row |
+|---|---|---|---|
+| mult | 14593 um2 | 1010 fF (XP 34.0, XN 33.7 fF) | output current at Vset 0.3 V, 3.41 to 9.11 uA (limit 3.0 to 10 uA) |
+| integ | 1096 um2 | 108 fF | capacitance 1.60 to 2.03 pF (limit 1.55 to 2.15 pF) |
+
+`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, mult and integ extracted) is a recorded
+run outside CI: 21 seeds start in 18.1 to 29.1 us, six take 30.4 to 36.0 us and three (seeds 20, 23
+and 26) give at most one period within the 48 us of the bench, so start-up over mismatch at the
+hot corner stays open with the multiplier's offset.
+
+At tt the oscillator runs at 2.28 MHz and 4.40 MHz for Vset of 0.15 and 0.3 V (extracted), with a
+triangle of 0.317 V at 0.3 V. The block benches at the eight crossings (`signoff/crossings.toml`)
+all pass on the schematic; their table is in `doc/design_notes.md`. The whole `.ci/run` took
+1535 s on 8 cores.
 
 The unmet rows have their reasons in `signoff/pending` and their causes and attempts in
 `doc/design_notes.md`.
 
 ## Use
 
-    make sim             # frequency, duty and swing at typical, Vset = 0.02 and 0.3 V
-    make check           # the test command: netlists, unit tests, signoff run on each configuration
-    make crossings       # block benches at the crossings, tabled in doc/design_notes.md
-    make startup-ss-hot  # start-up at Vset 0.02 V over 30 seeds at ss_hot
+    make sim                # frequency, duty and swing at typical, Vset = 0.02 and 0.3 V
+    make check              # the test command: netlists, layout, unit tests, signoff run on each configuration
+    make layout             # GDS of mult and integ from layout/*.tcl, in build/layout
+    make layout-png         # doc/mult_layout.png and doc/integ_layout.png from the GDS
+    make crossings          # block benches at the crossings, tabled in doc/design_notes.md
+    make schematic-figures  # the rows of the results table on the schematic, every corner
+    make startup-ss-hot     # start-up at Vset 0.02 V over 30 seeds at ss_hot
 
 `make check` is what `.ci/run` calls. It needs `signoff`, the project's sign-off command, which is
-installed on the project's machines with ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`.
-Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
+installed on the project's machines with ngspice, xschem, Magic, KLayout and the SKY130 PDK under
+`$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `design/` | cell descriptions (`src/`), generated schematics, the generator |
+| `design/` | xschem schematics and symbols of the leaf cells |
+| `layout/` | Magic Tcl of mult and integ |
 | `netlist/` | the top level, with estimated wire loads between blocks |
 | `benches/` | ngspice decks, the controller harness, and `measure.tcl` (waveform measurements and the line fit) |
-| `signoff/` | the configurations (`sentry_ramp.toml`, `crossings.toml`), the copy of the locked limits, `pending` |
-| `scripts/` | `crossings_table.tcl`, which writes the crossings table into the design notes |
+| `signoff/` | the configurations, the copy of the locked limits, `pending` |
+| `scripts/` | `crossings_table.tcl`, which writes the crossings table into the design notes, and `layout_png.py`, which draws a GDS for the documents |
 | `tests/` | unit tests of `measure.tcl` and of the table script, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes and the review table |
+| `doc/` | design notes, the review table and the layout pictures |
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/sentry_ramp.toml` | models | every locked row and the project's own rows, on the whole circuit with mult and integ extracted |
+| `signoff/core.toml` | analog | DRC, LVS and extraction of mult and integ, one row on each, and the layout fault |
+| `signoff/headroom.toml` | models | Vds - Vdsat of every device of mult at the five corners, on the schematic, which keeps the device names |
+| `signoff/crossings.toml` | models | each block's shortest bench at the eight crossings of the ranges, on the schematic |

@@ -1,11 +1,12 @@
 # Design notes
 
 These notes keep the reasons behind the sizes and every design failure met so far, with its cause
-and fix. Figures are from the schematic (`signoff sim`), at the corner named.
+and fix. Each figure names its run and says whether mult and integ were simulated from the
+schematic or from their extraction; bias, comp and driver are always the schematic.
 
 ## mult
 
-The quad (M1 to M4, nfet_01v8_lvt 2.4/8) has XP and XN on its gates and the two Y levels on its
+The quad (M1 to M4, nfet_01v8_lvt 2.4/7.5, each two fingers of 1.2 um as drawn) has XP and XN on its gates and the two Y levels on its
 sources. The output is the difference of the two drain sums, IB - IA = 2 K (XP - XN)(YP - YN), with
 K of one device (about 32 uA/V2). Each drain sum is fed by four pfet_01v8 source units and folded
 through a pmos cascode (MCA, MCB). The A side folds straight into OUT. The B side folds into a
@@ -13,7 +14,7 @@ wide-swing nmos mirror (MN0, MN1) whose output sinks from OUT, so OUT = (I_P - I
 
 The source current I_P must exceed the larger drain sum in both X states at every corner, or that
 side of the fold starves and its node must slew by several hundred mV at the next X edge. The
-replica (MR3, MR4, half-size copies of M3 and M4) carries half the current of the YSN node, which
+replica (MR3, MR4, one finger of M3 and M4 each) carries half the current of the YSN node, which
 is I3 + I4. While Vset is positive this sum exceeds either drain sum by 2 K (YSP - YSN)(2 Vov0 -
 (XP - XN)), with Vov0 the quad's mean overdrive, and it is the same in both X states, so the pmos
 mirror input never steps. Four source units against two in the mirror input give
@@ -41,24 +42,24 @@ overdrive is then the lift - 0.3 V + Vov_f, and its largest the lift + 0.3 V + V
 ### Headroom
 
 Vds - Vdsat in mV, worst over both X states and TRI at 0.70 and 1.10 V, Vset = 0.3 V, from
-`signoff sim signoff/sentry_ramp.toml mult_dc --corner C --samples 0` (schematic, the netlist of
-commit d9018f5). Every device keeps the 50 mV of the row mult_headroom at every corner, and at the
-eight crossings (see below).
+`signoff run signoff/headroom.toml` in the `.ci/run` of commit 8babb03 (schematic, since the
+bench needs the devices by name and the extraction changes capacitance only). Every device keeps
+the 50 mV of the row mult_headroom at every corner, and at the eight crossings (see below).
 
 | Device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| quad M1 to M4 | 745 | 666 | 501 | 960 | 803 |
-| replica MR3, MR4 | 667 | 597 | 419 | 883 | 715 |
-| followers MF1, MF2 | 222 | 346 | 139 | 282 | 73 |
-| follower sources MIF1, MIF2 | 576 | 326 | 403 | 751 | 815 |
-| pmos sources MPA1 to MPB4 | 80 | 57 | 82 | 83 | 103 |
-| mirror input MP0A, MP0B | 230 | 206 | 228 | 234 | 248 |
-| mirror cascode MP0C | 758 | 922 | 578 | 874 | 536 |
-| folded cascodes MCA, MCB | 283 | 153 | 80 | 468 | 402 |
-| nmos mirror MN0, MN1 | 111 | 161 | 133 | 94 | 67 |
-| nmos cascodes MN0C, MN1C | 144 | 143 | 81 | 190 | 128 |
-| bias and start-up MB1 to MB10 | 402 | 161 | 250 | 507 | 173 |
-| least (row mult_headroom) | 80 | 57 | 80 | 83 | 67 |
+| quad M1 to M4 | 750 | 684 | 502 | 964 | 790 |
+| replica MR3, MR4 | 656 | 590 | 409 | 872 | 700 |
+| followers MF1, MF2 | 221 | 342 | 137 | 281 | 75 |
+| follower sources MIF1, MIF2 | 572 | 329 | 401 | 743 | 803 |
+| pmos sources MPA1 to MPB4 | 89 | 60 | 88 | 93 | 119 |
+| mirror input MP0A, MP0B | 238 | 211 | 235 | 242 | 260 |
+| mirror cascode MP0C | 757 | 923 | 580 | 872 | 535 |
+| folded cascodes MCA, MCB | 287 | 161 | 88 | 471 | 404 |
+| nmos mirror MN0, MN1 | 90 | 125 | 115 | 71 | 64 |
+| nmos cascodes MN0C, MN1C | 134 | 135 | 70 | 180 | 116 |
+| bias and start-up MB1 to MB10 | 402 | 159 | 225 | 507 | 169 |
+| least (row mult_headroom) | 89 | 60 | 70 | 71 | 64 |
 
 The shunts MS1 and MS2 are left out because they regulate in triode by design. The cascode gates
 follow the fold currents: VBC is the diode MB5 of the cascode's own type, fed by half a source unit
@@ -66,11 +67,12 @@ follow the fold currents: VBC is the diode MB5 of the cascode's own type, fed by
 bias could not hold both the source and the cascode margins, because the ss corners leave only
 0.52 V above TRI = 1.1 V and the Vdsat of the sources grows with the fold current.
 
-Output current at Vset = 0.3 V is 5.7 uA at tt, 8.3 uA at ss_cold, 3.4 uA at ss_hot, 9.0 uA at
-ff_cold and 3.7 uA at ff_hot. The Y curvature, I(0.3 V) / 2 I(0.15 V) - 1, lies within 1% at every
-corner (it was -16% at ss_cold). Each X input loads its line with 243 to 259 fF. The supply current
-of mult alone, with its 2 uA bias, is 66 uA at tt, over the 45 uA of the plan's budget; the whole
-oscillator draws 123.5 uA against the 150 uA limit (see the README).
+With mult extracted (mult_dc in the `.ci/run` of commit 8babb03), the output current at
+Vset = 0.3 V is 5.74 uA at tt, 8.05 uA at ss_cold, 3.41 uA at ss_hot, 9.11 uA at ff_cold and
+3.80 uA at ff_hot. The Y curvature, I(0.3 V) / 2 I(0.15 V) - 1, lies within 1.2% at every corner.
+Each X input loads its line with 259 to 274 fF. The supply current of mult alone, with its 2 uA
+bias, is 69 uA at tt, over the 45 uA of the plan's budget; the whole oscillator draws 126.8 uA
+against the 150 uA limit (see the README).
 
 ### Offsets
 
@@ -78,12 +80,13 @@ The kit models mismatch as a threshold shift of A / sqrt(W L) per device. A sens
 source in each gate and `.sens` of the output current, both X states averaged, Vset = 0.15 V, tt)
 splits the output offset current as follows. The figures are sigmas.
 
-| Devices | Before | Now |
-|---|---|---|
-| quad M1 to M4 | 61 nA | 61 nA |
-| pmos sources, 10 (before) or 8 units | 73 nA | 67 nA |
-| nmos mirror MN0, MN1 | 79 nA | 53 nA |
-| whole | 124 nA | 106 nA |
+| Devices | Before | Commit d9018f5 | Commit 8babb03 |
+|---|---|---|---|
+| quad M1 to M4 | 61 nA | 61 nA | 62 nA |
+| pmos sources, 10 (before) or 8 units | 73 nA | 67 nA | 70 nA |
+| nmos mirror MN0, MN1 | 79 nA | 53 nA | 57 nA |
+| folded cascodes MCA, MCB | | | 9 nA |
+| whole | 124 nA | 106 nA | 110 nA |
 
 The quad sets a floor. Its area is bound by the 300 fF of the row mult_cx, and square-law operation
 over XP - XN = YP - YN = 0.3 V needs a mean overdrive near 0.35 V, so its offset is about 1% of the
@@ -95,13 +98,16 @@ current, because I_P must exceed the larger drain sum. The Y offset is now 1.7 m
 
 `benches/mult_step.sp` switches X through the driver itself (D from a 1 kOhm source with 0.2 ns
 edges, the references through 5 kOhm) with OUT held at 0.9 V, and prints the 10 to 90% time of the
-output current's reversal (schematic; before from `signoff sim signoff/sentry_ramp.toml mult_step
---corner C` on the landed netlist, now from the `.ci/run` of commit d9018f5):
+output current's reversal. "Before" is from `signoff sim signoff/sentry_ramp.toml mult_step
+--corner C` on the landed netlist, "d9018f5" from the `.ci/run` of that commit, "schematic" from
+`signoff sim ... mult_step --schematic` on commit 8babb03 and "extracted" from its `.ci/run`:
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | before | 4.3 ns | 11.5 ns | 8.1 ns | 4.0 ns | |
-| now | 4.7 ns | 3.9 ns | 6.9 ns | 3.2 ns | 6.2 ns |
+| d9018f5 | 4.7 ns | 3.9 ns | 6.9 ns | 3.2 ns | 6.2 ns |
+| schematic | 4.4 ns | 3.6 ns | 6.1 ns | 3.0 ns | 5.1 ns |
+| extracted | 7.0 ns | 5.3 ns | 9.4 ns | 5.3 ns | 8.7 ns |
 
 At ss_cold the old design starved the B fold (IB 18.3 uA against I_P of 18.0 uA), so node B sat at
 0.62 V and had to slew back by 0.65 V after every edge. That was the 10 ns plateau of TRI at
@@ -133,6 +139,84 @@ each lvt output stage, and a pull-down holds each level low while EN is low, bec
 level drifts up to VDD and turns on the quad of mult, which has no bias then. The compensation
 resistor and capacitor (RGH, CZH and their copies) grew to 280 k and 1.8 pF after the crossings:
 with slow devices and low passives the lines in opposition had only 56 deg.
+
+## Layout
+
+mult and integ are drawn by `layout/mult.tcl` and `layout/integ.tcl`, which `make layout` runs in
+Magic. The devices come from the kit's own generator, one cell per size with gate contacts at both
+ends, and every wire is placed by the script. Metal1 stays at the devices, metal2 drops from each
+terminal to its track, metal3 tracks run in the channels between the device rows and metal4 trunks
+join the tracks of one net across channels. A drop never crosses another net on its own layer, so
+the wiring needs no routing beyond the track assignment. `signoff/core.toml` runs DRC (KLayout and
+Magic), LVS and extraction on both cells; `make layout-png` draws `doc/mult_layout.png` and
+`doc/integ_layout.png` from the GDS.
+
+![mult](mult_layout.png)
+
+The quad and the replica share one array of identical nfet_01v8_lvt units of 1.2/7.5. Each quad
+device is two units, one in each row, mirrored about the array centre:
+
+| Row | Units |
+|---|---|
+| dummies | D D D D D D D |
+| 1 | D M1 M2 M3 M4 MR3 D |
+| 2 | D M4 M3 M2 M1 MR4 D |
+| dummies | D D D D D D D |
+
+The dummies have gate, source and drain on VSS, so every active unit sees the same neighbours on
+all four sides. Row 1 takes its gates up to the channel above it and row 2 to the channel between
+the rows, so both X lines see five gates, and XP and XN sit at the two outer positions of the middle
+channel. A p-tap runs along that channel. The followers MF1 and MF2 are placed below the array,
+under the gaps between columns, and one p+ guard ring encloses the array and the followers.
+
+The ten pmos source units (pfet_01v8 20/5, two fingers each) form two rows, B A R A B over
+A B R B A, with a dummy at each end, so A, B and the replica input R share one centroid. An n-tap
+runs between the rows. The row below holds the folded cascodes MCA and MCB either side of the
+array centre, with MP0C between them, and the follower sources and the bias pmos. The nmos mirror is
+interdigitated as MN0 MN1 MN1 MN0 with its cascodes MN0C and MN1C at the two ends, in the bias row
+below the guard ring. The follower capacitors CF1 and CF2 (22 x 22 um) are on the left.
+
+The schematic draws the devices as the layout has them: the quad at two fingers of 1.2 um
+(W 2.4, nf 2), and the nmos mirror, its cascodes and the folded cascodes at two fingers. A 1.2 um
+finger has about 6% less K than a 2.4 um device of the same length, so L went from 8 to 7.5 um,
+which restores K (5.73 uA at Vset 0.3 V and tt) and lowers the X capacitance from 252 to 233 fF on
+the schematic.
+
+integ is a 2 x 2 array of cap_mim_m3_1 units with their top plates (TRI) joined by metal4 straps
+and their bottom plates on one metal3 sheet (VSS). The extraction adds about 0.1 pF of plate fringe
+to TRI, so the units went from 15 to 14.5 um to keep the ramp node at its 2.0 pF.
+
+![integ](integ_layout.png)
+
+### Extracted figures
+
+From `signoff run signoff/core.toml` in the `.ci/run` of commit 8babb03:
+
+| | mult | integ |
+|---|---|---|
+| area | 14,593 um2 | 1,096 um2 |
+| wiring capacitance, whole cell | 1,010 fF | 108 fF |
+
+| Net of mult | Wiring capacitance |
+|---|---|
+| XP, XN | 34.0, 33.7 fF |
+| YP, YN | 5.7, 5.9 fF |
+| A, B (fold nodes) | 45.7, 45.0 fF |
+| RP (replica drain) | 34.6 fF |
+| PIN (source gates) | 138.9 fF |
+| NB (mirror gate) | 27.4 fF |
+| OUT | 18.5 fF |
+| FP, FN (follower drains) | 68.2, 75.5 fF |
+
+XP and XN differ by 0.3 fF, A and B by 0.7 fF, and YP and YN by 0.2 fF. The VDD to VSS figure of
+the whole cell (about 0.45 pF) is mostly n-well, which decouples the supply inside the cell.
+
+The extraction slowed the reversal of the output current more than it moved any DC figure.
+Removing the wiring capacitance of one net at a time from the extracted netlist of the first
+layout (mult_step at ss_cold) showed where it came from: the fold nodes A and B, then NB, OUT and
+RP. In that layout every track ran to trunks at the far right of the cell, and A and B carried 76
+and 80 fF. With each trunk placed inside the span of its own drops they carry 45 fF, and the
+ss_cold reversal went from 6.3 to 5.6 ns. The final layout gives 5.3 ns (see Step response).
 
 ## Failures met
 
@@ -174,14 +258,21 @@ with slow devices and low passives the lines in opposition had only 56 deg.
 | comp | offset split the two delays (2.07 and 1.19 ns at tt) | a systematic 1.1 mV offset moves one edge later and the other earlier by offset / slope | the pull-down of the push-pull node trimmed to 0.85 of its mirror |
 | comp | EN-low current of 3 uA at ff_hot | short lvt pmos conduct at Vgs = 0 at 125 C | a pfet_01v8 header of L = 0.3 over the second stage |
 | comp | cross-coupled loads made the first stage slower | more gain but more lag | diode loads only |
+| layout | K of the drawn quad 6.4% low, and freq_min 2.15 MHz at ss_hot on the first extraction | a 1.2 um finger has less K than the 2.4 um device that the schematic had, and the extraction adds about 0.1 pF of MIM plate fringe to TRI | the schematic draws the quad as two fingers, L from 8 to 7.5 um; integ units from 15 to 14.5 um |
+| layout | reversal 6.3 ns at ss_cold extracted (3.8 ns on the schematic) | every track ran to trunks at the far right of the cell, so A and B carried 76 and 80 fF of wiring | each trunk inside the span of its drops: A and B at 44 fF, 5.6 ns |
+| layout | LVS found four pfet_01v8 more than the schematic | the middle strip of each two-finger pmos dummy floated, so the dummies were not shorted and were not dropped | every strip of a dummy tied to VDD |
+| layout | LVS: FP and FN without their capacitors | the metal4 bar stopped short of the top plate of the mirrored MIM cell | bar extended onto the plate |
+| layout | DRC LU.2 and LU.3 (latch-up) | diffusion more than 15 um from a tap inside the arrays | a p-tap between the quad rows, an n-tap between the pmos rows, a p-tap under the bias row |
+| measure | linearity 17.8% at ff_hot on the extracted core | trapezoidal ringing on SQ crossed 0.9 V three times within 0.2 ns at one edge, and two extra periods were counted at Vset 0.26 V | SQ edges are counted with 75 mV of hysteresis about 0.9 V: 2.2% |
+| mult | folded cascode MCA at 44 mV at ff, 1.62 V, 125 C (a crossing) after the quad went to L 7.5 | MCA's margin is VBC + Vt - OUT, and VBC sat low | MCA, MCB and MP0C 12/0.5 in two fingers, which gives the sources 25 mV, and MB5 0.68/1.2, which moves part of it to MCA: 56 mV or more everywhere |
 
 ## Unmet rows and their attempts
 
 Each row below stays in `signoff/pending` with its best figure. Figures are from the schematic, by
 `signoff sim signoff/sentry_ramp.toml BENCH --corner C` unless a whole run is named.
 
-tri_pp at ss_cold, Vset 0.3 V (limit 0.33 V). The ss_cold ramp is the steepest of the corners
-(5.4 MHz, 3 mV/ns), because k follows the mobility and is 2.3 times its ss_hot value at -40 C. About
+tri_pp at ss_cold, Vset 0.3 V (limit 0.33 V). With mult and integ extracted it is 0.3307 V
+(`.ci/run` of commit 8babb03). The ss_cold ramp is the steepest of the corners (5.3 MHz, 3 mV/ns), because k follows the mobility and is 2.3 times its ss_hot value at -40 C. About
 3.4 ns pass from the crossing to the SQ edge and 5 ns more until the output current has reversed,
 which leaves about 16 mV of overshoot a peak.
 
@@ -193,14 +284,39 @@ which leaves about 16 mV of overshoot a peak.
 | 3 | D straight into the driver's nand, two inverters fewer | 0.3314 V (`.ci/run` of commit d9018f5) |
 | 3b | driver logic twice as wide | 0.3312 V |
 | withdrawn | comparator resized for 3 mV (its 2.5 mV kick pulls TRI back at the turnover) | 0.3286 V, but double CLK edges at slow ramps |
+| extracted | the drawn core, folded cascodes 12/0.5 | 0.3307 V (`.ci/run` of commit 8babb03) |
 
-What remains is a k that is flatter over temperature (an X swing at the quad that grows with the
+The extraction slowed the reversal by about 1.5 ns at ss_cold (see Layout), which the wider folded
+cascodes partly won back. What remains is a k that is flatter over temperature (an X swing at the quad that grows with the
 bias current, which is proportional to 1/mu), or a comparator with both a short delay and little
 kickback.
 
+duty at Vset 0.15 V over 30 samples (limit 45 to 55%). The duty error is the output offset current
+of mult against its product current, (duty - 50%) = -Ios / (2 Io), and Io is 2.87 uA at tt, so the
+110 nA sigma of the sensitivity run (final netlist, tt, Vset 0.15 V) gives a duty sigma of 1.9%. It
+splits into the nmos mirror (57 nA), the quad (62 nA), the pmos sources (70 nA) and the folded
+cascodes (9 nA). The schematic run (`make schematic-figures` on commit 8babb03) gave 47.14 to
+53.79% with a sigma of 1.85%, and the extracted run (`.ci/run` of that commit) 46.31 to 55.43%
+with 2.23%; the draws differ because the extracted mult has its fingers as separate devices. The
+limit is only 2.2 to 2.7 sigma away, so about one 30-sample draw in five has a sample outside it,
+and the extracted one does (sample 20). The attempts below were run before the folded cascodes
+went to 12/0.5, when the total was also 110 nA.
+
+| Attempt | Change | Offset sigma | Why it was not kept |
+|---|---|---|---|
+| 1 | pmos sources 28/7 and nmos mirror 3.5/5.6, the same W/L at twice the area | 89.8 nA | reversal 8.1, 11.8, 6.6, 5.5 and 11.1 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot, and tri_pp 0.3365 V at ss_cold (schematic) |
+| 2 | pmos sources 20/10 (W/L 2), for less gm / I | 92.8 nA | the sources leave saturation, -5 mV of headroom at ss_cold |
+| 3 | pmos sources 20/8 | 95.9 nA | 14 mV of headroom at ss_cold |
+
+Degenerating the sources or the mirror was worked through and not simulated: at gm R = 1 it halves
+their part, but the drop comes out of the same headroom that attempts 2 and 3 ran out of. A lower
+offset needs area at a fixed W/L, which slows the fold nodes, or a topology whose folds carry less
+than twice the product current.
+
 mult_reversal (limit 1.4 ns). The limit is what the ff_cold budgets of the plan leave for a linear
-reversal. The reversal is now 3.2 to 6.9 ns (whole run of commit d9018f5), against 4.0 to 11.5 ns
-before; the attempts below were run on intermediate netlists.
+reversal. With mult extracted it is 5.3 to 9.4 ns (`.ci/run` of commit 8babb03); the schematic of
+commit d9018f5 gave 3.2 to 6.9 ns, and 4.0 to 11.5 ns before that. The attempts below were run on
+intermediate netlists.
 
 | Attempt | Change | tt / ss_cold / ss_hot / ff_cold |
 |---|---|---|
@@ -211,14 +327,16 @@ before; the attempts below were run on intermediate netlists.
 The B half of each X step passes the nmos mirror, and the fold nodes A and B run at a few uA, so
 the reversal trades against the output offset (see the offsets above).
 
-mult_ios (budget 70 nA, worst of 30). From the `.ci/run` of commit d9018f5: 315 nA worst, about
-106 nA sigma (sensitivity run). The attempts were the 3:1 source
+mult_ios (budget 70 nA, worst of 30). From the `.ci/run` of commit 8babb03 (mult extracted):
+320 nA worst, 110 nA sigma by the sensitivity run. The attempts were the 3:1 source
 ratio (151 to 190 nA sigma), pfet_01v8 32/8 sources (90 nA sigma, but the oscillator did not start
 and the reversal slowed to 6 ns), and the present 20/5 sources with the 2.5/4 mirror (106 nA). The
-quad alone gives 61 nA sigma inside the 300 fF X-line bound, which puts 70 nA worst of 30 out of
-reach of this topology. The duty row, which the offset serves, is met (45.6 to 53.2%).
+quad alone gives 62 nA sigma inside the 300 fF X-line bound, which puts 70 nA worst of 30 out of
+reach of this topology. The duty row, which the offset serves, is now missed (see duty above).
 
-mult_yos (budget 3 mV, worst of 30). 3.9 mV worst, 1.7 mV sigma, down from 6.5 mV. The follower
+mult_yos (budget 3 mV, worst of 30). 5.1 mV worst with mult extracted (`.ci/run` of commit
+8babb03), 3.9 mV on the schematic of commit d9018f5 with another draw, and 1.7 mV sigma by the
+sensitivity run of that commit, down from 6.5 mV. The follower
 sources were the largest part (2.4 mV sigma each as pfet_01v8_lvt 4/2) and are now pfet_01v8 8/8.
 The quad (1.3 mV) and the followers (1 mV) remain; wider followers lower their own Vds at ff_hot.
 
@@ -230,13 +348,15 @@ comparator is unchanged.
 ## Start-up over mismatch
 
 Vset = 0.02 V is where the output offset of mult weighs most against the product current, about
-0.2 uA at 125 C. Over 30 fixed seeds at tt (row startup_mismatch, `.ci/run` of commit d9018f5) the
-oscillator starts within 10.0 to 15.8 us. At ss_hot, `make startup-ss-hot` (30 seeds, schematic)
-gave 20.4 to 29.5 us in 24 samples, 30.9 to 35.0 us in four (seeds 1, 13, 14 and 22), and in two
-(seeds 19 and 21) fewer than three periods within the 40 us of the bench, so those two stall or
-nearly stall. The nominal ss_hot start-up is 22.0 us. This is the case that the plan's 70 nA
-offset budget was set for; with about 106 nA sigma the slow direction of a 2-sigma part keeps
-only a few tens of nA. It stays open with mult_ios.
+0.2 uA at 125 C. Over 30 fixed seeds at tt (row startup_mismatch, `.ci/run` of commit 8babb03,
+mult and integ extracted) the oscillator starts within 9.1 to 23.2 us. At ss_hot,
+`make startup-ss-hot` on the same commit (30 seeds, extracted) gave 18.1 to 29.1 us in 21 samples,
+30.4 to 36.0 us in six (seeds 3, 8, 12, 22, 29 and 30), and at most one period within the 48 us
+of the bench in three (seeds 20, 23 and 26), so those three stall or nearly stall. The nominal
+ss_hot start-up is 21.9 us. On the schematic of commit d9018f5 the same run had six seeds over
+30 us, two of them stalled. This is the case that the plan's 70 nA offset budget was set for; with
+about 110 nA sigma the slow direction of a 2-sigma part keeps only a few tens of nA. It stays open
+with mult_ios.
 
 ## Crossings
 
@@ -246,20 +366,22 @@ against the transistors (slow devices with low res and cap, fast with high). The
 `signoff/crossings.toml`, which CI runs too, and `make crossings` writes the table below. The first
 pass missed two rows, both mended since (see the failures above): the folded cascode MCA of mult at
 15 mV at ff, 1.62 V, 125 C, and the driver's level buffers in opposition at 56.2 and 59.7 deg.
+After the quad went to L 7.5, MCA fell to 44 mV at that crossing again, which the wider folded
+cascodes mended.
 
 <!-- crossings begin -->
-From the schematic, made by `signoff run signoff/crossings.toml -j 8` with no mismatch. Missed values are in bold.
+From the schematic, made by the `.ci/run` of commit 8babb03 with no mismatch. Missed values are in bold.
 
 | Row | Figure | Limit | ff_1v62_cold | ff_1v62_hot | ss_1v98_cold | ss_1v98_hot | tt_cold | tt_hot | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|---|---|---|---|
-| integ_cap | `integ_cap.c_pf` | printed | 1.61 | 1.61 | 2.07 | 2.07 | 1.84 | 1.84 | 1.61 | 2.07 |
-| mult_headroom | `mult_dc.margin_min_mv` | 50 mV min | 61.8 | 53.0 | 77.5 | 73.2 | 69.4 | 91.7 | 69.9 | 79.8 |
-| mult_cx | `mult_dc.cx_ff` | 300 fF max | 258 | 244 | 258 | 243 | 258 | 244 | 252 | 252 |
+| integ_cap | `integ_cap.c_pf` | printed | 1.51 | 1.51 | 1.94 | 1.94 | 1.72 | 1.72 | 1.51 | 1.94 |
+| mult_headroom | `mult_headroom.margin_min_mv` | 50 mV min | 67.4 | 56.2 | 79.5 | 62.3 | 75.4 | 88.3 | 74.0 | 65.0 |
+| mult_cx | `mult_dc.cx_ff` | 300 fF max | 239 | 226 | 239 | 225 | 239 | 226 | 233 | 233 |
 | comp_delay_rise | `comp_delay.delay_rise_ns` | 4 ns max | 1.22 | 1.59 | 2.05 | 3.41 | 1.51 | 2.13 | 2.05 | 1.55 |
 | comp_delay_fall | `comp_delay.delay_fall_ns` | 4 ns max | 1.68 | 1.56 | 1.15 | 0.436 | 1.61 | 1.33 | 2.28 | 1.10 |
 | comp_kick | `comp_delay.kick_mv` | 3 mV max | 0.284 | 0.302 | 0.291 | 0.316 | 0.295 | 0.309 | 0.305 | 0.287 |
 | driver_sq_settle | `driver_settle.sq_settle_ns` | 3 ns max | 1.79 | 1.86 | 1.52 | 1.69 | 1.71 | 1.78 | 2.08 | 1.54 |
-| stability | `loops.pm_min_deg` | 60 deg min | 68.3 | 73.2 | 65.0 | 69.3 | 66.4 | 71.9 | 70.3 | 67.2 |
+| stability | `loops.pm_min_deg` | 60 deg min | 68.2 | 73.9 | 64.9 | 69.2 | 66.3 | 71.9 | 70.2 | 67.1 |
 | bias_start, tramp_us=1 | `bias_start.t_start_us` | 10 us max | 0.622 | 0.482 | 0.543 | 0.510 | 0.578 | 0.486 | 0.537 | 0.592 |
 | bias_start, tramp_us=100 | `bias_start.t_start_us` | 10 us max | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 <!-- crossings end -->
