@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 
 * EN low for 1 us in the middle of a ramp at Vset = 0.3 V
-tran 1n 20u
+tran 2n 20u
 wrdata modes_en.dat v(vdd) v(tri) v(sq)
 
 * Vset from -20 mV to 0.02 V; t_off and t_on beyond the run
@@ -35,7 +35,7 @@ alterparam vset_a = -0.02
 alterparam vset_b = 0.02
 alterparam t_step = 4u
 reset
-tran 1n 40u
+tran 2n 40u
 wrdata modes_vset.dat v(vdd) v(tri) v(sq)
 
 * EN low from the start, then high from 15 to 19 us

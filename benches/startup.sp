@@ -12,7 +12,7 @@ vsp vsetp_drive 0 pwl(0 0 {tramp} {0.9 + vset / 2})
 vsn vsetn_drive 0 pwl(0 0 {tramp} {0.9 - vset / 2})
 
 .save v(vdd) v(tri) v(sq)
-.tran 2n {tstop}
+.tran 3n {tstop}
 
 .control
 set num_threads=1

@@ -358,6 +358,14 @@ ss_hot start-up is 21.9 us. On the schematic of commit d9018f5 the same run had 
 about 110 nA sigma the slow direction of a 2-sigma part keeps only a few tens of nA. It stays open
 with mult_ios.
 
+## Time steps
+
+The long benches step at 0.5 ns (osc, linearity, supply), 2 ns (modes) and 3 ns (startup), which
+keeps CI within 30 minutes on 8 cores. Against the 0.2 ns used before, 0.5 ns moved the frequency
+at tt and Vset 0.3 V by +0.2% and the triangle by -0.2 mV (extracted core). Against 2 ns, 3 ns
+moved the start-up at ss_hot and Vset 0.02 V by -0.1 us, and 2 ns against 1 ns moved the restart
+times of modes at tt by under 0.01 us. mult_step keeps 0.05 ns, as it measures ns.
+
 ## Crossings
 
 Each block's shortest bench also runs at the crossings of the ranges, which the locked corners do
