@@ -71,14 +71,15 @@ failure met so far are in `doc/design_notes.md`; the reviews are in `doc/design_
 
 ## Results
 
-The extracted figures below come from one run of `.ci/run` in a fresh clone of commit 8babb03,
+The extracted figures below come from one run of `.ci/run` in a fresh clone of commit b3e7f85,
 whose `signoff run signoff/sentry_ramp.toml` simulates mult and integ from their extraction (C
 only) and bias, comp and driver from their schematics, at the five locked corners, with 30
 fixed-seed mismatch samples at tt for duty, start-up at 0.02 V and the multiplier offsets. The
 wire loads between blocks in `netlist/sentry_ramp.spice` are still estimates and stay until the
-top level is drawn. The schematic figures come from `make schematic-figures` on the same commit,
-which runs the same benches with every block from its schematic. "Worst" is the worst corner or
-sample.
+top level is drawn. The schematic figures come from `make schematic-figures` on commit 8babb03,
+which runs the same benches with every block from its schematic; that commit differs only in the
+time steps of startup and modes, so the start-up rows were run again on commit b3e7f85 with
+`signoff sim signoff/sentry_ramp.toml startup --schematic`. "Worst" is the worst corner or sample.
 
 Each cell gives the schematic figure, then the extracted one.
 
@@ -88,8 +89,8 @@ Each cell gives the schematic figure, then the extracted one.
 | tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.3172 / 0.3173 V | 0.3309 / **0.3307 V** | 0.3115 / 0.3114 V | 0.3233 / 0.3238 V | 0.3101 / 0.3098 V | missed at ss_cold |
 | linearity (0.06 to 0.3 V) | 6% | 2.70% / 2.86% | 5.65% / 5.81% | 1.35% / 1.44% | 4.84% / 4.93% | 1.83% / 1.96% | met |
 | supply_sens (Vset 0.15 V) | 4% | 1.11% / 1.05% | 3.10% / 2.99% | 0.46% / 0.45% | 1.82% / 1.66% | 0.93% / 0.75% | met |
-| startup (Vset 0.02 V) | 30 us | 10.5 / 10.9 us | 8.8 / 9.4 us | 20.6 / 21.9 us | 5.8 / 6.3 us | 14.2 / 15.0 us | met |
-| startup (Vset 0.3 V) | 30 us | 1.06 / 0.90 us | 1.41 / 1.45 us | 2.07 / 2.15 us | 0.48 / 0.50 us | 1.00 / 1.06 us | met |
+| startup (Vset 0.02 V) | 30 us | 10.4 / 11.0 us | 8.8 / 9.5 us | 20.7 / 21.7 us | 5.6 / 6.2 us | 14.3 / 15.5 us | met |
+| startup (Vset 0.3 V) | 30 us | 1.06 / 0.89 us | 1.41 / 1.44 us | 2.05 / 1.76 us | 0.47 / 0.51 us | 0.98 / 1.08 us | met |
 
 | Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
@@ -113,10 +114,10 @@ The project's own rows:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| restart_en | 30 us | 1.7 us | 2.6 us | ss_hot | met |
-| restart_vset (-20 mV to 0.02 V) | 30 us | 10.5 us | 17.7 us | ss_hot | met |
+| restart_en | 30 us | 1.8 us | 2.6 us | ss_hot | met |
+| restart_vset (-20 mV to 0.02 V) | 30 us | 10.5 us | 19.8 us | ss_hot | met |
 | idd_off (EN low) | 1 uA | 0.05 uA | 0.08 uA | ff_hot | met |
-| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 23.2 us | sample 20 | met |
+| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 23.3 us | sample 20 | met |
 | mult_ios (30 samples) | 70 nA |  | 320 nA | sample 24 | missed |
 | mult_yos (30 samples) | 3 mV |  | 5.1 mV | sample 8 | missed |
 | mult_headroom (schematic, `signoff/headroom.toml`) | 50 mV min | 89 mV | 60 mV | ss_cold | met |
@@ -131,15 +132,15 @@ LVS matched, SIGNOFF PASS):
 | mult | 14593 um2 | 1010 fF (XP 34.0, XN 33.7 fF) | output current at Vset 0.3 V, 3.41 to 9.11 uA (limit 3.0 to 10 uA) |
 | integ | 1096 um2 | 108 fF | capacitance 1.60 to 2.03 pF (limit 1.55 to 2.15 pF) |
 
-`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, mult and integ extracted) is a recorded
-run outside CI: 21 seeds start in 18.1 to 29.1 us, six take 30.4 to 36.0 us and three (seeds 20, 23
-and 26) give at most one period within the 48 us of the bench, so start-up over mismatch at the
-hot corner stays open with the multiplier's offset.
+`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, mult and integ extracted, commit 8babb03)
+is a recorded run outside CI: 21 seeds start in 18.1 to 29.1 us, six take 30.4 to 36.0 us, and
+three (seeds 20, 23 and 26) give at most one period within the 48 us of the bench, so start-up
+over mismatch at the hot corner stays open with the multiplier's offset.
 
 At tt the oscillator runs at 2.28 MHz and 4.40 MHz for Vset of 0.15 and 0.3 V (extracted), with a
 triangle of 0.317 V at 0.3 V. The block benches at the eight crossings (`signoff/crossings.toml`)
 all pass on the schematic; their table is in `doc/design_notes.md`. The whole `.ci/run` took
-1535 s on 8 cores.
+1404 s on 8 cores; with the finer steps of commits 8babb03 and dba5202 it took 1535 and 1809 s.
 
 The unmet rows have their reasons in `signoff/pending` and their causes and attempts in
 `doc/design_notes.md`.

@@ -363,8 +363,11 @@ with mult_ios.
 The long benches step at 0.5 ns (osc, linearity, supply), 2 ns (modes) and 3 ns (startup), which
 keeps CI within 30 minutes on 8 cores. Against the 0.2 ns used before, 0.5 ns moved the frequency
 at tt and Vset 0.3 V by +0.2% and the triangle by -0.2 mV (extracted core). Against 2 ns, 3 ns
-moved the start-up at ss_hot and Vset 0.02 V by -0.1 us, and 2 ns against 1 ns moved the restart
-times of modes at tt by under 0.01 us. mult_step keeps 0.05 ns, as it measures ns.
+moved the start-up at ss_hot and Vset 0.02 V by -0.1 us; at Vset 0.3 V the start-up moves by whole
+periods, and at ss_hot it went from 2.15 to 1.76 us. Against 1 ns, 2 ns moved the restart times of
+modes at tt by under 0.01 us, but restart_vset at ss_hot went from 17.7 to 19.8 us, since a start
+from a few nA of net current is slow and sensitive. These pairs are from the `.ci/run` of commits
+8babb03 and b3e7f85 and from single runs at tt. mult_step keeps 0.05 ns, as it measures ns.
 
 ## Crossings
 
