@@ -24,15 +24,14 @@ proc via3 {x y} {
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# device units from the kit's generator, one cell per size, gate contacts at both ends
-proc unit {model w l nf} {
-    set key $model/$w/$l/$nf
+# cells from the kit's generator, one cell per device and size
+proc unit {model args} {
+    set key [list $model {*}$args]
     if {[info exists ::units($key)]} { return $::units($key) }
     load scratch -silent
     set before [cellname list children scratch]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model u[array size ::units] \
-        w $w l $l nf $nf guard 0 topc 1 botc 1
+    magic::gencell sky130::sky130_fd_pr__$model u[array size ::units] {*}$args
     foreach child [cellname list children scratch] {
         if {[lsearch $before $child] < 0} { set ::units($key) $child }
     }
@@ -40,9 +39,10 @@ proc unit {model w l nf} {
     return $::units($key)
 }
 
-# a device centred at x y; strip k of nf + 1 is at sx(name,k), gates at gy(name,top|bottom)
+# a device centred at x y, gate contacts at both ends; strip k of nf + 1 is at sx(name,k),
+# gates at gy(name,top|bottom)
 proc device {name model w l nf x y} {
-    set def [unit $model $w $l $nf]
+    set def [unit $model w $w l $l nf $nf guard 0 topc 1 botc 1]
     box {*}[um $x $y $x $y]
     getcell $def child 0 0 parent {*}[um $x $y]
     identify $name
@@ -113,16 +113,26 @@ proc trunk {net x channels} {
     rect metal4 [expr {$x - 0.2}] [lindex $ys 0] [expr {$x + 0.2}] [lindex $ys end]
 }
 
-# tap ring, metal1 on top
+# tap strip with its contacts, local interconnect and metal1
+proc strap {diff contact a b c d} {
+    rect $diff $a $b $c $d
+    rect locali [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+    rect metal1 [expr {$a + 0.14}] [expr {$b + 0.14}] [expr {$c - 0.14}] [expr {$d - 0.14}]
+    rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+    rect viali [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+}
+
+# tap ring of four strips
 proc ring {diff contact x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.57}] $x1 [expr {$y2 - 0.57}] $x2 $y2 \
                            $x1 $y1 [expr {$x1 + 0.57}] $y2 [expr {$x2 - 0.57}] $y1 $x2 $y2] {
-        rect $diff $a $b $c $d
-        rect metal1 [expr {$a + 0.14}] [expr {$b + 0.14}] [expr {$c - 0.14}] [expr {$d - 0.14}]
-        rect locali [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
-        rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-        rect viali [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+        strap $diff $contact $a $b $c $d
     }
+}
+
+# horizontal tap across a block at y
+proc tap {diff contact x1 x2 y} {
+    strap $diff $contact $x1 [expr {$y - 0.285}] $x2 [expr {$y + 0.285}]
 }
 
 # a dummy's terminals tied together in metal1
@@ -221,15 +231,6 @@ gate MF2 bottom YN qd
 ring psubdiff psubdiffcont {*}$ring_q
 
 # a tap across the array between the two rows, so both rows see the same substrate
-proc tap {diff contact x1 x2 y} {
-    set b [expr {$y - 0.285}]
-    set t [expr {$y + 0.285}]
-    rect $diff $x1 $b $x2 $t
-    rect locali [expr {$x1 + 0.12}] [expr {$b + 0.12}] [expr {$x2 - 0.12}] [expr {$t - 0.12}]
-    rect metal1 [expr {$x1 + 0.14}] [expr {$b + 0.14}] [expr {$x2 - 0.14}] [expr {$t - 0.14}]
-    rect $contact [expr {$x1 + 0.2}] [expr {$b + 0.2}] [expr {$x2 - 0.2}] [expr {$t - 0.2}]
-    rect viali [expr {$x1 + 0.2}] [expr {$b + 0.2}] [expr {$x2 - 0.2}] [expr {$t - 0.2}]
-}
 tap psubdiff psubdiffcont $rx1 $rx2 $yb
 
 # pmos source units, 10 / 5 with two fingers: row 1 B A R A B, row 2 A B R B A,
@@ -345,14 +346,7 @@ drop VSS nb -3.5 -61.5
 drop VSS nb [expr {$x + 0.5}] -61.5
 
 # follower capacitors on the left, mirrored so that the top plate faces the trunks
-load scratch -silent
-box 0 0 0 0
-set before [cellname list children scratch]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ucap w 22 l 22
-foreach child [cellname list children scratch] {
-    if {[lsearch $before $child] < 0} { set capdef $child }
-}
-load mult
+set capdef [unit cap_mim_m3_1 w 22 l 22]
 foreach {n x y} {CF1 -26 -7 CF2 -26 -32} {
     box {*}[um $x $y $x $y]
     getcell $capdef h child 0 0 parent {*}[um $x $y]
