@@ -8,13 +8,14 @@ CONFIG   := signoff/sentry_ramp.toml
 JOBS     ?= 2
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MODEL    := build/model/sentry_ramp.osdi
 GDS      := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlist layout layout-png sim test check crossings startup-ss-hot schematic-figures clean
+.PHONY: all netlist layout model layout-png sim sweep plots test check crossings startup-ss-hot schematic-figures clean
 .DELETE_ON_ERROR:
 
-all: netlist layout
+all: netlist layout model
 
 netlist: $(NETLISTS)
 
@@ -33,6 +34,14 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+# the Verilog-A model, compiled for ngspice
+model: $(MODEL)
+
+$(MODEL): model/sentry_ramp.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
 # pictures of the drawn cells for the documents
 layout-png: $(PICTURES)
 
@@ -45,6 +54,26 @@ sim: netlist layout
 	@signoff sim $(CONFIG) osc --corner tt --at vset=0.02,0.3 --samples 0 > build/sim.log 2>&1; \
 	  grep '^osc ' build/sim.log; \
 	  test $$(grep -c '^osc .*freq_mhz=' build/sim.log) -eq 2
+
+# the model over Vset at every corner, with the parameters that the model bench
+# takes from the transistors there; recorded in doc/sweep.md, misses included
+sweep: netlist layout model
+	@mkdir -p build/sweep
+	@signoff sim $(CONFIG) model -j $(JOBS) --out build/sweep/params > build/sweep/params.log 2>&1; \
+	  grep -E '^row' build/sweep/params.log
+	@test $$(ls -d build/sweep/params/spec/model/*/ | wc -l) -eq 5
+	tclsh scripts/sweep.tcl build/sweep/params/spec/model build/sweep doc/sweep.md
+
+# curves of the datasheet, from make sweep and a start-up run at tt
+STARTUP := build/plots/startup/spec/startup/tt_vset_0.3/startup.dat
+plots: layout-png
+	@test -f build/sweep/tt.dat || { echo "plots: run make sweep first"; exit 1; }
+	@mkdir -p build/plots
+	@rm -f $(STARTUP)
+	@signoff sim $(CONFIG) startup --corner tt --at vset=0.3 --samples 0 \
+	  --out build/plots/startup > build/plots/startup.log 2>&1; test -f $(STARTUP)
+	tclsh scripts/plots.tcl build/sweep $(STARTUP) build/plots
+	gnuplot -e "sweep='build/sweep'; plots='build/plots'; out='doc'" scripts/plots.gp
 
 # each block's shortest bench at the crossings of the ranges, tabled in the design notes
 # The table is written even when a row misses, and the target then fails with signoff's status.
@@ -79,7 +108,7 @@ test:
 	tclsh tests/all.tcl
 
 # everything that CI runs
-check: netlist layout test
+check: netlist layout model test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -114,6 +114,9 @@ proc measure::extremes {time values from to} {
 
 # trapezoidal mean over [from, to]
 proc measure::mean {time values from to} {
+    if {$from < [lindex $time 0] || $to > [lindex $time end] || $to <= $from} {
+        error "the window $from to $to is not inside the record"
+    }
     set area 0.0
     set previous_t {}
     foreach t $time v $values {
@@ -238,12 +241,13 @@ proc measure::spread_pct {values} {
     return [expr {100.0 * ($high - $low) / ($sum / [llength $values])}]
 }
 
-# least-squares line with intercept; largest departure in % of reading
-proc measure::line_error_pct {xs ys} {
+# least-squares line with intercept: slope and intercept
+proc measure::line {xs ys} {
     set n [llength $xs]
-    if {$n < 3 || $n != [llength $ys]} { error "a line fit needs three or more pairs" }
+    if {$n < 2 || $n != [llength $ys]} { error "a line fit needs two or more pairs" }
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
     foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} { error "not a number in ($x, $y)" }
         set sx [expr {$sx + $x}]
         set sy [expr {$sy + $y}]
         set sxx [expr {$sxx + $x * $x}]
@@ -252,7 +256,13 @@ proc measure::line_error_pct {xs ys} {
     set det [expr {$n * $sxx - $sx * $sx}]
     if {$det == 0} { error "all points at one abscissa" }
     set slope [expr {($n * $sxy - $sx * $sy) / $det}]
-    set intercept [expr {($sy - $slope * $sx) / $n}]
+    return [list $slope [expr {($sy - $slope * $sx) / $n}]]
+}
+
+# largest departure from the fitted line in % of reading
+proc measure::line_error_pct {xs ys} {
+    if {[llength $xs] < 3} { error "a line fit needs three or more pairs" }
+    lassign [line $xs $ys] slope intercept
     set worst 0.0
     foreach x $xs y $ys {
         if {$y == 0} { error "a reading of zero" }
@@ -260,6 +270,90 @@ proc measure::line_error_pct {xs ys} {
         if {$error > $worst} { set worst $error }
     }
     return [list $worst $slope $intercept]
+}
+
+# mean frequency over the whole periods of rising edges after t = from
+proc measure::frequency {time values from} {
+    variable level
+    variable band
+    set rises {}
+    foreach rise [edges $time $values $level $band rise] {
+        if {$rise >= $from} { lappend rises $rise }
+    }
+    if {[llength $rises] < 3} { error "[llength $rises] rising edges after $from, too few for a frequency" }
+    return [expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}]
+}
+
+# current that the circuit drives into a node held by a source:
+# the source's own current plus what the node's capacitance takes
+proc measure::node_current {time voltage source capacitance} {
+    set n [llength $time]
+    if {$n < 3 || [llength $voltage] != $n || [llength $source] != $n} { error "node current needs three or more samples of each" }
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        set a [expr {max($i - 1, 0)}]
+        set b [expr {min($i + 1, $n - 1)}]
+        set slope [expr {([lindex $voltage $b] - [lindex $voltage $a]) / ([lindex $time $b] - [lindex $time $a])}]
+        lappend result [expr {[lindex $source $i] + $capacitance * $slope}]
+    }
+    return $result
+}
+
+# charge-weighted delay of a current step at t = at: the charge that flows after
+# it beyond the final current, over the step. The level before is the mean over
+# [at - before, at - 1 ns], the final level the mean over the last fifth of
+# [at, at + after]. A pure delay d reads d, a first-order lag its time constant.
+proc measure::charge_delay {time current at before after} {
+    set initial [mean $time $current [expr {$at - $before}] [expr {$at - 1e-9}]]
+    set final [mean $time $current [expr {$at + 0.8 * $after}] [expr {$at + $after}]]
+    set step [expr {$initial - $final}]
+    if {abs($step) <= 1e-3 * (abs($initial) + abs($final))} { error "no current step at $at" }
+    set excess [lmap i $current {expr {$i - $final}}]
+    return [expr {[mean $time $excess $at [expr {$at + $after}]] * $after / $step}]
+}
+
+# linear interpolation in a table of rising xs, held at its end values
+proc measure::interpolate {xs ys x} {
+    if {[llength $xs] == 0 || [llength $xs] != [llength $ys]} { error "an interpolation table needs pairs" }
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] {
+        if {$x1 <= $x0} { error "the table's abscissae do not rise" }
+    }
+    if {$x <= [lindex $xs 0]} { return [lindex $ys 0] }
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$x <= $x1} { return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}] }
+    }
+    return [lindex $ys end]
+}
+
+# time from a step at t = at to the start of the first period from which every
+# period lies within tolerance (a share) of the mean of the last three
+proc measure::settling {rises at tolerance} {
+    set periods {}
+    set ends {}
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        if {$rise < $at} { continue }
+        if {[llength $periods] == 0} { set settled $rise }
+        lappend periods [expr {$next - $rise}]
+        lappend ends $next
+    }
+    if {[llength $periods] < 4} { error "[llength $periods] periods after the step, too few to judge settling" }
+    set final [expr {([lindex $periods end] + [lindex $periods end-1] + [lindex $periods end-2]) / 3.0}]
+    foreach period $periods end $ends {
+        if {abs($period - $final) > $tolerance * $final} { set settled $end }
+    }
+    return [expr {$settled - $at}]
+}
+
+# worst error of the model against the transistors, in % of the transistors
+proc measure::agreement_pct {models transistors} {
+    if {[llength $models] == 0 || [llength $models] != [llength $transistors]} { error "model and transistor figures must pair up" }
+    set worst 0.0
+    foreach model $models transistor $transistors {
+        if {![string is double -strict $model] || ![string is double -strict $transistor]} { error "not a number in ($model, $transistor)" }
+        if {$transistor == 0} { error "a transistor figure of zero" }
+        set worst [expr {max($worst, 100.0 * abs($model - $transistor) / abs($transistor))}]
+    }
+    return $worst
 }
 
 # wrdata file of one complex loop gain

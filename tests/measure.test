@@ -132,6 +132,128 @@ test line-3 {too few points fail} -body {
     measure::line_error_pct {0 1} {1 2}
 } -returnCodes error -match glob -result {*three or more*}
 
+test line-4 {slope and intercept of a line with unequal steps} -body {
+    lassign [measure::line {0.06 0.10 0.22 0.30} {0.8 1.6 4.0 5.6}] slope intercept
+    list [near $slope 20.0 1e-9] [expr {abs($intercept + 0.4) < 1e-9}]
+} -result {1 1}
+
+test line-5 {a garbled value or unpaired lists fail} -body {
+    list [catch {measure::line {0.1 0.2 0.3} {1 x 3}} message] $message \
+         [catch {measure::line {0.1 0.2 0.3} {1 2}} message] $message
+} -result {1 {not a number in (0.2, x)} 1 {a line fit needs two or more pairs}}
+
+# square between 0.75 and 1.05 V with its rising edges at the given times, 1 ns edges
+proc square {rises} {
+    set time {}
+    set values {}
+    foreach rise $rises {
+        lappend time [expr {$rise - 1e-9}] $rise [expr {$rise + 50e-9}] [expr {$rise + 51e-9}]
+        lappend values 0.75 1.05 1.05 0.75
+    }
+    return [list $time $values]
+}
+
+test frequency-1 {mean frequency over the whole periods after the settling time} -body {
+    # five periods of 1 us, then four of 0.5 us from 5 us
+    lassign [square {0 1e-6 2e-6 3e-6 4e-6 5e-6 5.5e-6 6e-6 6.5e-6 7e-6}] time values
+    list [near [measure::frequency $time $values -1e-6] [expr {9 / 7e-6}] 1e-3] \
+         [near [measure::frequency $time $values 4.8e-6] 2e6 1e-3]
+} -result {1 1}
+
+test frequency-2 {fewer than three edges after the settling time fail} -body {
+    lassign [square {0 1e-6 2e-6 3e-6}] time values
+    measure::frequency $time $values 1.5e-6
+} -returnCodes error -result {2 rising edges after 1.5e-6, too few for a frequency}
+
+test node-1 {the node takes C dv/dt beside the source current, with its sign} -body {
+    set time {0 1e-9 2e-9 3e-9 4e-9}
+    set voltage {0.9 0.901 0.902 0.902 0.901}
+    set source {-1e-6 -1e-6 -1e-6 -1e-6 -1e-6}
+    lmap i [measure::node_current $time $voltage $source 2e-12] {format %.2f [expr {$i * 1e6}]}
+} -result {1.00 1.00 0.00 -2.00 -3.00}
+
+test node-2 {unequal lengths fail} -body {
+    measure::node_current {0 1 2} {0 1} {0 0 0} 1e-12
+} -returnCodes error -match glob -result {*three or more samples of each*}
+
+# current +1 before t = 100 ns and -1 long after, reaching it by a delay or a lag
+proc reversal {shape constant {sign 1}} {
+    set time {}
+    set current {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        set dt [expr {$t - 100e-9}]
+        if {$dt <= 0} {
+            set i 1.0
+        } elseif {$shape eq "delay"} {
+            set i [expr {$dt < $constant ? 1.0 : -1.0}]
+        } else {
+            set i [expr {2 * exp(-$dt / $constant) - 1}]
+        }
+        lappend time $t
+        lappend current [expr {$sign * $i * 3e-6}]
+    }
+    return [list $time $current]
+}
+
+test delay-1 {a pure delay reads as itself and a lag as its time constant, either way up} -body {
+    set result {}
+    foreach sign {1 -1} {
+        lassign [reversal delay 4e-9 $sign] time current
+        lappend result [near [measure::charge_delay $time $current 100e-9 30e-9 150e-9] 4e-9 2e-2]
+        lassign [reversal lag 6e-9 $sign] time current
+        lappend result [near [measure::charge_delay $time $current 100e-9 30e-9 150e-9] 6e-9 1e-2]
+    }
+    set result
+} -result {1 1 1 1}
+
+test delay-2 {a window outside the record or a current with no step fails} -body {
+    lassign [reversal delay 4e-9] time current
+    set flat [lmap i $current {expr {1e-6}}]
+    list [catch {measure::charge_delay $time $current 100e-9 30e-9 250e-9} message] $message \
+         [catch {measure::charge_delay $time $flat 100e-9 30e-9 150e-9} message] $message
+} -result {1 {the window 3e-7 to 3.5e-7 is not inside the record} 1 {no current step at 100e-9}}
+
+test interpolate-1 {between points, and held beyond the ends} -body {
+    set xs {0.06 0.15 0.3}
+    set ys {6.0 5.1 4.2}
+    list [format %.3f [measure::interpolate $xs $ys 0.1]] [format %.3f [measure::interpolate $xs $ys 0.25]] \
+         [measure::interpolate $xs $ys 0.01] [measure::interpolate $xs $ys 0.35]
+} -result {5.600 4.500 6.0 4.2}
+
+test interpolate-2 {abscissae that fall, or unpaired lists, fail} -body {
+    list [catch {measure::interpolate {0.3 0.15} {1 2} 0.2}] [catch {measure::interpolate {0.1 0.2} {1} 0.15}]
+} -result {1 1}
+
+test settling-1 {settled at the end of the last period outside the band} -body {
+    # periods of 1 us, a step at 10 us, then 0.8, 0.7, 0.52, 0.5, 0.5, 0.5, 0.5 us
+    set rises {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6 10e-6}
+    foreach period {0.8e-6 0.7e-6 0.52e-6 0.5e-6 0.5e-6 0.5e-6 0.5e-6} {
+        lappend rises [expr {[lindex $rises end] + $period}]
+    }
+    list [format %.2f [expr {[measure::settling $rises 10e-6 0.05] * 1e6}]] \
+         [format %.2f [expr {[measure::settling $rises 10e-6 0.01] * 1e6}]]
+} -result {1.50 2.02}
+
+test settling-3 {a period that is right at once settles at the first edge after the step} -body {
+    format %.2f [expr {[measure::settling {0 1 2 3 4 5 5.5 6 6.5 7 7.5} 4.7 0.01] * 10}]
+} -result 3.00
+
+test settling-2 {too few periods after the step fail} -body {
+    measure::settling {0 1 2 3 4} 2.5 0.01
+} -returnCodes error -match glob -result {*too few to judge settling}
+
+test agreement-1 {worst model error in % of the transistors, in either order} -body {
+    list [near [measure::agreement_pct {0.95 2.02 4.1} {1.0 2.0 4.0}] 5.0 1e-9] \
+         [near [measure::agreement_pct {4.1 2.02 0.95} {4.0 2.0 1.0}] 5.0 1e-9] \
+         [near [measure::agreement_pct {1.0 2.0 4.0} {0.95 2.02 4.1}] [expr {100 * 0.05 / 0.95}] 1e-9]
+} -result {1 1 1}
+
+test agreement-2 {unpaired, garbled or zero figures fail} -body {
+    list [catch {measure::agreement_pct {1 2} {1}}] [catch {measure::agreement_pct {1 nan} {1 2}}] \
+         [catch {measure::agreement_pct {1 2} {1 0}} message] $message
+} -result {1 1 1 {a transistor figure of zero}}
+
 test spread-1 {spread over the mean, in both orders} -body {
     list [near [measure::spread_pct {1.0 1.02 0.99}] [expr {100 * 0.03 / (3.01 / 3)}] 1e-9] \
          [near [measure::spread_pct {0.99 1.0 1.02}] [expr {100 * 0.03 / (3.01 / 3)}] 1e-9]

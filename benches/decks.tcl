@@ -1,0 +1,97 @@
+# deck pieces shared by the model bench and the model sweep
+
+namespace eval decks {
+    # PWM comparator load on TRI, as in the harness
+    variable cload 100e-15
+}
+
+# write and run one deck in folder; fails on any ngspice error
+proc decks::run {folder name body} {
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle "* $name"
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "ngspice failed on $name.sp: $message"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|failed!).*$} $text line]} {
+        error "$name.sp: $line"
+    }
+    return $text
+}
+
+# a figure echoed as "name = number"
+proc decks::value {text name} {
+    if {![regexp -line "^$name = (\\S+)\$" $text - number] || ![string is double -strict $number]} {
+        error "no figure $name"
+    }
+    return $number
+}
+
+# static supplies and references through their source impedance; Vset may
+# step to another value at time at, with a 10 ns edge
+proc decks::supplies {vset {after {}} {at {}}} {
+    if {$after eq ""} {
+        set p "{0.9 + $vset / 2}"
+        set n "{0.9 - $vset / 2}"
+    } else {
+        set end [expr {$at + 10e-9}]
+        set p "pwl(0 [expr {0.9 + $vset / 2}] $at [expr {0.9 + $vset / 2}] $end [expr {0.9 + $after / 2}])"
+        set n "pwl(0 [expr {0.9 - $vset / 2}] $at [expr {0.9 - $vset / 2}] $end [expr {0.9 - $after / 2}])"
+    }
+    return [string map [list @p $p @n $n] {
+vsup vdd 0 {vdd}
+vcm vcm_src 0 0.9
+vrh vrh_src 0 1.05
+vrl vrl_src 0 0.75
+rcm vcm_src vcm 5k
+rrh vrh_src vrefh 5k
+rrl vrl_src vrefl 5k
+ven en_src 0 {vdd}
+ren en_src en 1k
+vsp vsetp_src 0 @p
+vsn vsetn_src 0 @n
+rsp vsetp_src vsetp 10k
+rsn vsetn_src vsetn 10k
+xdut vdd 0 en vsetp vsetn vcm vrefh vrefl tri sq clk sentry_ramp
+cclk clk 0 20f}]
+}
+
+# free-running oscillator from the operating point, written to name.dat.
+# It starts from the operating point rather than a supply ramp, because the
+# X level buffers take about 4 us to settle after a ramp.
+proc decks::oscillator {folder name tstop vset {after {}} {at {}}} {
+    variable cload
+    return "[supplies $vset $after $at]
+ctri tri 0 $cload
+.ic v(tri) = 0.85
+.save v(vdd) v(tri) v(sq) i(vsup)
+.tran 0.5n $tstop
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata [file join $folder $name.dat] v(vdd) v(tri) v(sq) i(vsup)
+.endc"
+}
+
+# the Verilog-A model in place of the cell, with parameters as name value pairs
+proc decks::model {osdi vdd parameters} {
+    set values [join [lmap {name value} $parameters {string cat $name = $value}]]
+    return ".param vdd = $vdd
+.subckt sentry_ramp VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK
+nramp VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK ramp
+.ends
+.model ramp sentry_ramp $values
+.control
+pre_osdi $osdi
+.endc"
+}

@@ -1,0 +1,216 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+source [file join $here decks.tcl]
+
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set osdi [file join $root build model sentry_ramp.osdi]
+set vsets {0.06 0.15 0.3}
+
+proc run {name body} {
+    decks::run $::dir $name $body
+}
+
+proc value {text name} {
+    decks::value $text $name
+}
+
+proc transistors {} {
+    return ".include $::header\n.include $::netlist\n.include $::root/netlist/sentry_ramp.spice"
+}
+
+# whole TRI node and the X levels, TRI held at mid-band
+
+set text [run tri_node "[transistors]
+[decks::supplies 0.15]
+vtri tri 0 dc 0.9 ac 1
+
+.control
+set num_threads=1
+op
+let idd_static = -i(vsup) * 1e6
+let xhigh = max(v(xdut.xp), v(xdut.xn))
+let xlow = min(v(xdut.xp), v(xdut.xn))
+echo \"idd_static = \$&idd_static\"
+echo \"xhigh = \$&xhigh\"
+echo \"xlow = \$&xlow\"
+ac lin 1 1meg 1meg
+let c_pf = imag(i(vtri)) / (2 * 3.14159265358979 * 1e6) * 1e12
+echo \"c_pf = \$&c_pf\"
+.endc"]
+# a bias that stayed off in the operating point would leave the X levels at a rail
+if {[value $text idd_static] < 20} { error "the oscillator did not bias up in the operating point" }
+set c_tri [expr {abs([value $text c_pf]) * 1e-12}]
+set xhigh [value $text xhigh]
+set xlow [value $text xlow]
+
+# mult alone at the driver's X levels
+
+set points {0.06 0.10 0.14 0.18 0.22 0.26 0.30}
+set sweep ""
+foreach vset $points {
+    set tag [string map {. p} $vset]
+    append sweep "
+alter vyp dc = [expr {0.9 + $vset / 2}]
+alter vyn dc = [expr {0.9 - $vset / 2}]
+alter vxp dc = $xhigh
+alter vxn dc = $xlow
+op
+let current = i(vout) * 1e6
+echo \"ipos_$tag = \$&current\"
+alter vxp dc = $xlow
+alter vxn dc = $xhigh
+op
+let current = i(vout) * 1e6
+echo \"ineg_$tag = \$&current\""
+}
+set text [run mult_alone "[transistors]
+vsup vdd 0 {vdd}
+vxp xp 0 $xhigh
+vxn xn 0 $xlow
+vyp yp 0 0.9
+vyn yn 0 0.9
+ib vdd ib 2u
+vout out 0 0.9
+xmult vdd 0 xp xn yp yn out ib mult
+
+.control
+set num_threads=1
+$sweep
+.endc"]
+set odd {}
+set even {}
+foreach vset $points {
+    set tag [string map {. p} $vset]
+    set positive [expr {[value $text ipos_$tag] * 1e-6}]
+    set negative [expr {[value $text ineg_$tag] * 1e-6}]
+    lappend odd [expr {($positive - $negative) / 2}]
+    lappend even [expr {($positive + $negative) / 2}]
+}
+lassign [measure::line $points $odd] slope intercept
+set k [expr {$slope / 0.3}]
+set yos [expr {-$intercept / $slope}]
+set ios [lindex $even 2]
+
+# loop delay of comp, driver and the mult reversal, at the slope of each Vset
+
+# TRI starts below VREFL, where only SQ high is consistent, is set just under each
+# threshold, ramps through it for 5 ns more and holds while the current reverses
+proc forced {slope} {
+    set lead 60e-9
+    set hold 120e-9
+    set over [expr {$slope * 5e-9}]
+    set t 50e-9
+    set points "0 0.7 $t 0.7"
+    foreach {level sign} {1.05 1 0.75 -1} {
+        set start [expr {$level - $sign * $slope * $lead}]
+        set t [expr {$t + 10e-9}]
+        append points " $t $start"
+        set t [expr {$t + $lead + 5e-9}]
+        append points " $t [expr {$level + $sign * $over}]"
+        set t [expr {$t + $hold}]
+        append points " $t [expr {$level + $sign * $over}]"
+    }
+    return [list $points $t]
+}
+
+set delays {}
+foreach vset $vsets {
+    set slope [expr {$k * 0.3 * ($vset - $yos) / ($c_tri + $decks::cload)}]
+    lassign [forced $slope] points stop
+    set name delay_[string map {. p} $vset]
+    run $name "[transistors]
+[decks::supplies $vset]
+vtri tri 0 pwl($points)
+.tran 0.02n $stop 0 0.05n
+.save v(tri) v(sq) i(vtri)
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
+.endc"
+    set columns [measure::read [file join $dir $name.dat]]
+    set time [measure::column $columns time]
+    set tri [measure::column $columns v(tri)]
+    set source [measure::column $columns i(vtri)]
+    set current [measure::node_current $time $tri $source $c_tri]
+    set sq [measure::column $columns v(sq)]
+    set difference [lmap a $tri b $sq {expr {$a - $b}}]
+
+    # first crossings only: kickback onto SQ can recross it within a nanosecond
+    set up [lindex [measure::crossings $time $difference 0 rise] 0]
+    set down {}
+    foreach edge [measure::crossings $time $difference 0 fall] {
+        if {$up ne "" && $edge > $up + 100e-9} { set down $edge; break }
+    }
+    if {$up eq "" || $down eq ""} { error "$name: TRI never crossed SQ both ways" }
+
+    # SQ halfway after each crossing: the comparator and driver alone
+    set switched {}
+    foreach at [list $up $down] direction {fall rise} {
+        foreach edge [measure::crossings $time $sq 0.9 $direction] {
+            if {$edge > $at} { lappend switched [expr {$edge - $at}]; break }
+        }
+    }
+    if {[llength $switched] != 2} { error "$name: SQ did not switch after both crossings" }
+    set logic [expr {([lindex $switched 0] + [lindex $switched 1]) / 2}]
+
+    # charge-weighted delay of the current reversal: the whole loop
+    set loop [expr {([measure::charge_delay $time $current $up 30e-9 100e-9] + \
+        [measure::charge_delay $time $current $down 30e-9 100e-9]) / 2}]
+    if {$loop <= $logic} { error "$name: the current reverses before SQ switches" }
+
+    # a lag passes its halfway point after ln 2 of its time constant
+    set tag [string map {. p} $vset]
+    measure::print sq_${tag}_ns [expr {$logic * 1e9}]
+    measure::print loop_${tag}_ns [expr {$loop * 1e9}]
+    dict set delays $vset [list [expr {$logic / log(2)}] [expr {$loop - $logic}]]
+}
+
+# transistors and model
+
+set models {}
+set transistors {}
+foreach vset $vsets {
+    set tag [string map {. p} $vset]
+    lassign [dict get $delays $vset] tau tau_m
+
+    # settle 1 us, then about six periods
+    set period [expr {4 * 0.15 * ($c_tri + $decks::cload) / ($k * 0.3 * ($vset - $yos)) + 4 * (log(2) * $tau + $tau_m)}]
+    set settle 1e-6
+    set tstop [expr {$settle + 6.5 * $period}]
+
+    run osc_$tag "[transistors]\n[decks::oscillator $dir osc_$tag $tstop $vset]"
+    set columns [measure::read [file join $dir osc_$tag.dat]]
+    set time [measure::column $columns time]
+    set transistor [measure::frequency $time [measure::column $columns v(sq)] $settle]
+    if {$vset == 0.3} {
+        set idd [expr {-[measure::mean $time [measure::column $columns i(vsup)] $settle [lindex $time end]]}]
+    }
+
+    set parameters [list k $k yos $yos ios $ios c_tri $c_tri tau $tau tau_m $tau_m]
+    run model_$tag "[decks::model $osdi $env(SIGNOFF_VDD) $parameters]\n[decks::oscillator $dir model_$tag $tstop $vset]"
+    set columns [measure::read [file join $dir model_$tag.dat]]
+    set model [measure::frequency [measure::column $columns time] [measure::column $columns v(sq)] $settle]
+
+    lappend models $model
+    lappend transistors $transistor
+    measure::print tau_${tag}_ns [expr {$tau * 1e9}]
+    measure::print tau_m_${tag}_ns [expr {$tau_m * 1e9}]
+    measure::print f_tran_${tag}_mhz [expr {$transistor / 1e6}]
+    measure::print f_model_${tag}_mhz [expr {$model / 1e6}]
+    measure::print err_${tag}_pct [measure::agreement_pct $model $transistor]
+}
+
+measure::print k_ua_v2 [expr {$k * 1e6}]
+measure::print yos_mv [expr {$yos * 1e3}]
+measure::print ios_na [expr {$ios * 1e9}]
+measure::print c_tri_pf [expr {$c_tri * 1e12}]
+measure::print idd_ua [expr {$idd * 1e6}]
+measure::print freq_err_pct [measure::agreement_pct $models $transistors]
