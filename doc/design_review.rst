@@ -103,7 +103,9 @@ Findings
      - minor
      - The model read 7% fast with the integ cell's C alone.
      - The model takes C_TRI of the whole node.
-     - ``model_agreement`` (pending, the model is not built).
+     - ``model_agreement``, met at every corner (1.01% worst, ``.ci/run`` of
+       commit 842d6e0); the model bench takes ``c_tri`` from the whole
+       oscillator with TRI held (1.66 to 2.10 pF).
    * - m4
      - minor
      - The supply bench saw only the two ends of the range.

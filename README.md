@@ -18,6 +18,9 @@ IC, Section 3.1 ("Resistor-Less Generator Using Voltage Tunable OTA-Based Integr
 Differential Voltage Current Conveyor in Schmitt Trigger"), where a multiplier serves as the
 voltage-tunable integrator and the trigger thresholds equal the square's amplitude.
 
+The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical
+characteristics and typical curves, and how to connect the cell.
+
 ## Status
 
 The whole oscillator runs at transistor level at the five locked corners and over the fixed-seed
@@ -30,7 +33,9 @@ amplitude at ss_cold is 0.3307 V against 0.33 V. The duty cycle misses in one of
 multiplier's own offset and reversal rows stay open against budgets that this topology does not
 reach (see `doc/design_notes.md`). `signoff/core.toml` (DRC, LVS and extraction of the core),
 `signoff/headroom.toml` and the block benches at the eight crossings (`signoff/crossings.toml`)
-give SIGNOFF PASS. The Verilog-A model and the datasheet are not written yet.
+give SIGNOFF PASS. The Verilog-A model (`model/sentry_ramp.va`, described in `doc/model.md`) takes
+its parameters from block benches at each corner and agrees with the transistors within 1.01% at
+every corner.
 
 ## Block diagram
 
@@ -71,7 +76,7 @@ failure met so far are in `doc/design_notes.md`; the reviews are in `doc/design_
 
 ## Results
 
-The extracted figures below come from one run of `.ci/run` in a fresh clone of commit b3e7f85,
+The extracted figures below come from one run of `.ci/run` in a fresh clone of commit 842d6e0,
 whose `signoff run signoff/sentry_ramp.toml` simulates mult and integ from their extraction (C
 only) and bias, comp and driver from their schematics, at the five locked corners, with 30
 fixed-seed mismatch samples at tt for duty, start-up at 0.02 V and the multiplier offsets. The
@@ -106,7 +111,7 @@ The other rows, with mult and integ extracted:
 | stability | 60 deg min | 68.3 deg | 64.6 deg | ss_cold | met |
 | bias_loop | 0.8 | 0.48 | 0.49 | ff_hot | met |
 | bias_start (1 and 100 us ramps) | 10 us | 0.55 us | 0.69 us | ss_cold | met |
-| model_agreement | 3% |  |  |  | not built |
+| model_agreement (0.06, 0.15 and 0.3 V) | 3% | 0.50% | 1.01% | ff_hot | met |
 | tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.317 V | 0.3307 V | ss_cold | missed, gates nothing |
 | jitter (stretch, .noise estimate) | 0.1% | 0.22% | 0.28% | ff_hot | missed, gates nothing |
 
@@ -139,8 +144,9 @@ over mismatch at the hot corner stays open with the multiplier's offset.
 
 At tt the oscillator runs at 2.28 MHz and 4.40 MHz for Vset of 0.15 and 0.3 V (extracted), with a
 triangle of 0.317 V at 0.3 V. The block benches at the eight crossings (`signoff/crossings.toml`)
-all pass on the schematic; their table is in `doc/design_notes.md`. The whole `.ci/run` took
-1404 s on 8 cores; with the finer steps of commits 8babb03 and dba5202 it took 1535 and 1809 s.
+all pass on the schematic; their table is in `doc/design_notes.md`. The whole `.ci/run` of commit
+842d6e0 took 1345 s on 8 cores, of which the model bench adds about 2 minutes of five parallel
+runs; with the finer steps of commits 8babb03 and dba5202 it took 1535 and 1809 s.
 
 The unmet rows have their reasons in `signoff/pending` and their causes and attempts in
 `doc/design_notes.md`.
@@ -154,9 +160,12 @@ The unmet rows have their reasons in `signoff/pending` and their causes and atte
     make crossings          # block benches at the crossings, tabled in doc/design_notes.md
     make schematic-figures  # the rows of the results table on the schematic, every corner
     make startup-ss-hot     # start-up at Vset 0.02 V over 30 seeds at ss_hot
+    make model              # the Verilog-A model compiled by OpenVAF, build/model/sentry_ramp.osdi
+    make sweep JOBS=5       # the model over Vset and Vset steps at every corner, recorded in doc/sweep.md
+    make plots              # the datasheet's curves in doc/, from make sweep and a start-up run
 
 `make check` is what `.ci/run` calls. It needs `signoff`, the project's sign-off command, which is
-installed on the project's machines with ngspice, xschem, Magic, KLayout and the SKY130 PDK under
+installed on the project's machines with ngspice, xschem, Magic, KLayout, OpenVAF and the SKY130 PDK under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`.
 
@@ -165,11 +174,12 @@ that failed is listed in `signoff/pending`.
 | `design/` | xschem schematics and symbols of the leaf cells |
 | `layout/` | Magic Tcl of mult and integ |
 | `netlist/` | the top level, with estimated wire loads between blocks |
-| `benches/` | ngspice decks, the controller harness, and `measure.tcl` (waveform measurements and the line fit) |
+| `model/` | the Verilog-A model |
+| `benches/` | ngspice decks, the controller harness, `measure.tcl` (waveform measurements and the fits), and the model's command bench `model.tcl` with the deck pieces it shares with the sweep (`decks.tcl`) |
 | `signoff/` | the configurations, the copy of the locked limits, `pending` |
-| `scripts/` | `crossings_table.tcl`, which writes the crossings table into the design notes, and `layout_png.py`, which draws a GDS for the documents |
+| `scripts/` | `crossings_table.tcl`, which writes the crossings table into the design notes, `layout_png.py`, which draws a GDS for the documents, `sweep.tcl`, the model sweep, and `plots.tcl` with `plots.gp`, the datasheet's curves |
 | `tests/` | unit tests of `measure.tcl` and of the table script, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the review table and the layout pictures |
+| `doc/` | datasheet, model manual, model sweep record, design notes, the review table, curves and layout pictures |
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -177,3 +187,12 @@ that failed is listed in `signoff/pending`.
 | `signoff/core.toml` | analog | DRC, LVS and extraction of mult and integ, one row on each, and the layout fault |
 | `signoff/headroom.toml` | models | Vds - Vdsat of every device of mult at the five corners, on the schematic, which keeps the device names |
 | `signoff/crossings.toml` | models | each block's shortest bench at the eight crossings of the ranges, on the schematic |
+
+Each planted fault is a patch that signoff applies to a copy of the project, and each is caught
+in the `.ci/run` of commit 842d6e0:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/xn_on_vcm.patch` | mult's XN input left on VCM | function_tt: 0 MHz at tt |
+| `tests/faults/tri_load_typo.patch` | the TRI wire load typed as 300 fF for 30 fF, which moves C_TRI of the model bench | freq_min: 2.07 MHz at ss_hot |
+| `tests/faults/quad_gates_swapped.patch` | two gate drops of the quad on each other's X track, in the layout | LVS of mult, in `signoff/core.toml` |

@@ -265,6 +265,10 @@ ss_cold reversal went from 6.3 to 5.6 ns. The final layout gives 5.3 ns (see Ste
 | layout | DRC LU.2 and LU.3 (latch-up) | diffusion more than 15 um from a tap inside the arrays | a p-tap between the quad rows, an n-tap between the pmos rows, a p-tap under the bias row |
 | measure | linearity 17.8% at ff_hot on the extracted core | trapezoidal ringing on SQ crossed 0.9 V three times within 0.2 ns at one edge, and two extra periods were counted at Vset 0.26 V | SQ edges are counted with 75 mV of hysteresis about 0.9 V: 2.2% |
 | mult | folded cascode MCA at 44 mV at ff, 1.62 V, 125 C (a crossing) after the quad went to L 7.5 | MCA's margin is VBC + Vt - OUT, and VBC sat low | MCA, MCB and MP0C 12/0.5 in two fingers, which gives the sources 25 mV, and MB5 0.68/1.2, which moves part of it to MCA: 56 mV or more everywhere |
+| model | model 1.7% slow at tt, Vset 0.3 V, against a transistor run measured from 2 us after a supply ramp | the X level buffers take about 4 us to settle after a ramp, and the transistor period was still growing from 218 to 226 ns | both runs start from the operating point with TRI at 0.85 V: 0.4% (`signoff sim` of the model bench at tt) |
+| model | model 2.8% fast at tt, Vset 0.06 V | SQ followed the lag state continuously, so the comparator's positive feedback through SQ switched it a few millivolts early | SQ and the X pair switch as the state passes a logic threshold: 0.5% |
+| model | model triangle 0.3095 V against 0.3173 V on the transistors at tt, Vset 0.3 V | one lag from the crossing starts to reverse the current at once, while the transistors hold it for the comparator and driver delay | two lags, the comparator and driver, then the multiplier's reversal: 0.3180 V |
+| model | the loop delay at Vset 0.06 V read 5.9 ns, its falling half 5.0 ns | kickback pushed SQ back across the forced TRI within 2 ns of the rising crossing, and that recrossing was taken as the falling one | the falling crossing is the first one more than 100 ns after the rising one: 6.7 ns |
 
 ## Unmet rows and their attempts
 
