@@ -155,7 +155,10 @@ if {[llength $misses] == 0} {
     puts $handle "None: every Vset of the sweep keeps the triangle within 0.27 to 0.33 V and the duty within 45 to"
     puts $handle "55%, and both fits stay within 6%."
 } else {
-    puts $handle "Against the limits of the specification (triangle 0.27 to 0.33 V, duty 45 to 55%, fit error 6%):"
+    puts $handle "Against the limits of the specification (triangle 0.27 to 0.33 V, duty 45 to 55%, fit error 6%),"
+    puts $handle "applied at every Vset of the sweep. The specification sets the fit over 0.06 to 0.3 V only. The"
+    puts $handle "frequency runs through the origin while a line fitted over the whole sweep does not, so the"
+    puts $handle "error in % of a small reading grows as Vset falls."
     puts $handle ""
     foreach miss $misses { puts $handle "- $miss" }
 }

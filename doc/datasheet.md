@@ -26,7 +26,8 @@ in which the reference difference cancels:
 
 where C is the whole TRI node. Each reversal of the current adds the loop delay td of the
 comparator, the driver and the multiplier, so that f = 1 / (2 C / (k Vset) + 4 td) and the
-triangle overshoots each level by a few millivolts at the highest frequencies. The technique
+triangle overshoots each level by the ramp's travel during that delay, up to 15 mV at the
+steepest ramp (ss_cold, Vset = 0.3 V). The technique
 follows the journal paper that compares two electronically tunable triangular and square wave
 generators built from the modular cells of one IC, Section 3.1 ("Resistor-Less Generator Using
 Voltage Tunable OTA-Based Integrator and Differential Voltage Current Conveyor in Schmitt
