@@ -158,7 +158,7 @@ The drawn core: mult (14,593 um2) and integ (1,096 um2).
 ![integ layout](integ_layout.png)
 
 `make plots` draws the curves from the runs of `make sweep` and from one start-up run at tt;
-`make layout-png` draws the layout.
+`make layout-png` draws the layout. The curves here were drawn on commit 8602130.
 
 ## Application
 

@@ -373,6 +373,10 @@ modes at tt by under 0.01 us, but restart_vset at ss_hot went from 17.7 to 19.8 
 from a few nA of net current is slow and sensitive. These pairs are from the `.ci/run` of commits
 8babb03 and b3e7f85 and from single runs at tt. mult_step keeps 0.05 ns, as it measures ns.
 
+The model bench steps its free-running runs at 0.5 ns and its forced delay runs at 0.05 ns at
+most. A corner takes 1.5 to 2.5 minutes, and the five run in parallel with the other benches.
+The `.ci/run` of commit 842d6e0 took 1345 s in all, and that of f6b6a75, before the model, 1436 s.
+
 ## Crossings
 
 Each block's shortest bench also runs at the crossings of the ranges, which the locked corners do
