@@ -3,6 +3,19 @@
 namespace eval decks {
     # PWM comparator load on TRI, as in the harness
     variable cload 100e-15
+    # Vset of the model bench's comparison and delay runs
+    variable vsets {0.06 0.15 0.3}
+}
+
+# TRI slope for the X swing of 0.3 V, with the harness load
+proc decks::slope {k yos c_tri vset} {
+    variable cload
+    return [expr {$k * 0.3 * ($vset - $yos) / ($c_tri + $cload)}]
+}
+
+# expected period: two 0.3 V ramps and four loop delays, tau ln 2 + tau_m each
+proc decks::period {k yos c_tri vset tau tau_m} {
+    return [expr {0.6 / [slope $k $yos $c_tri $vset] + 4 * (log(2) * $tau + $tau_m)}]
 }
 
 # write and run one deck in folder; fails on any ngspice error

@@ -8,14 +8,9 @@ set dir $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set osdi [file join $root build model sentry_ramp.osdi]
-set vsets {0.06 0.15 0.3}
 
 proc run {name body} {
     decks::run $::dir $name $body
-}
-
-proc value {text name} {
-    decks::value $text $name
 }
 
 proc transistors {} {
@@ -42,10 +37,10 @@ let c_pf = imag(i(vtri)) / (2 * 3.14159265358979 * 1e6) * 1e12
 echo \"c_pf = \$&c_pf\"
 .endc"]
 # a bias that stayed off in the operating point would leave the X levels at a rail
-if {[value $text idd_static] < 20} { error "the oscillator did not bias up in the operating point" }
-set c_tri [expr {abs([value $text c_pf]) * 1e-12}]
-set xhigh [value $text xhigh]
-set xlow [value $text xlow]
+if {[decks::value $text idd_static] < 20} { error "the oscillator did not bias up in the operating point" }
+set c_tri [expr {abs([decks::value $text c_pf]) * 1e-12}]
+set xhigh [decks::value $text xhigh]
+set xlow [decks::value $text xlow]
 
 # mult alone at the driver's X levels
 
@@ -85,8 +80,8 @@ set odd {}
 set even {}
 foreach vset $points {
     set tag [string map {. p} $vset]
-    set positive [expr {[value $text ipos_$tag] * 1e-6}]
-    set negative [expr {[value $text ineg_$tag] * 1e-6}]
+    set positive [expr {[decks::value $text ipos_$tag] * 1e-6}]
+    set negative [expr {[decks::value $text ineg_$tag] * 1e-6}]
     lappend odd [expr {($positive - $negative) / 2}]
     lappend even [expr {($positive + $negative) / 2}]
 }
@@ -118,9 +113,8 @@ proc forced {slope} {
 }
 
 set delays {}
-foreach vset $vsets {
-    set slope [expr {$k * 0.3 * ($vset - $yos) / ($c_tri + $decks::cload)}]
-    lassign [forced $slope] points stop
+foreach vset $decks::vsets {
+    lassign [forced [decks::slope $k $yos $c_tri $vset]] points stop
     set name delay_[string map {. p} $vset]
     run $name "[transistors]
 [decks::supplies $vset]
@@ -177,12 +171,12 @@ wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
 
 set models {}
 set transistors {}
-foreach vset $vsets {
+foreach vset $decks::vsets {
     set tag [string map {. p} $vset]
     lassign [dict get $delays $vset] tau tau_m
 
     # settle 1 us, then about six periods
-    set period [expr {4 * 0.15 * ($c_tri + $decks::cload) / ($k * 0.3 * ($vset - $yos)) + 4 * (log(2) * $tau + $tau_m)}]
+    set period [decks::period $k $yos $c_tri $vset $tau $tau_m]
     set settle 1e-6
     set tstop [expr {$settle + 6.5 * $period}]
 

@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches measure.tcl]
+source [file join $here .. benches decks.tcl]
 
 lassign $argv sweep startup plots
 if {$plots eq ""} { error "usage: plots.tcl SWEEP_FOLDER STARTUP_DAT PLOT_FOLDER" }
@@ -19,7 +20,7 @@ foreach corner $corners {
     set folder [file join $sweep params spec model $corner]
     if {![file exists [file join $sweep $corner.dat]]} { error "no model sweep for $corner in $sweep" }
     set rows {}
-    foreach vset {0.06 0.15 0.3} {
+    foreach vset $decks::vsets {
         set columns [measure::read [file join $folder osc_[string map {. p} $vset].dat]]
         set time [measure::column $columns time]
         set f [measure::frequency $time [measure::column $columns v(sq)] 1e-6]
@@ -32,7 +33,7 @@ foreach corner $corners {
 # TRI and SQ at tt, Vset 0.3 V: the last three periods of the bench's run
 set columns [measure::read [file join $sweep params spec model tt osc_0p3.dat]]
 set time [measure::column $columns time]
-set rises [measure::edges $time [measure::column $columns v(sq)] 0.9 0.075 rise]
+set rises [measure::edges $time [measure::column $columns v(sq)] $measure::level $measure::band rise]
 if {[llength $rises] < 4} { error "too few periods for the TRI and SQ plot" }
 set from [lindex $rises end-3]
 set rows {}

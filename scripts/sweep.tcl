@@ -12,7 +12,6 @@ file mkdir $out
 
 set vsets {}
 for {set k 1} {$k <= 35} {incr k} { lappend vsets [format %.2f [expr {$k / 100.0}]] }
-set steps {0.06 0.15 0.3}
 set order {tt ss_cold ss_hot ff_cold ff_hot}
 
 proc read_text {file} {
@@ -33,18 +32,17 @@ proc corner_parameters {folder} {
         dict set result $name [expr {[decks::value $log $figure] * $scale}]
     }
     foreach name {tau tau_m} {
-        dict set result $name [lmap vset {0.06 0.15 0.3} {expr {[decks::value $log ${name}_[string map {. p} $vset]_ns] * 1e-9}}]
+        dict set result $name [lmap vset $decks::vsets {expr {[decks::value $log ${name}_[string map {. p} $vset]_ns] * 1e-9}}]
     }
     return $result
 }
 
 proc model_for {corner vset} {
-    set tau [measure::interpolate {0.06 0.15 0.3} [dict get $corner tau] $vset]
-    set tau_m [measure::interpolate {0.06 0.15 0.3} [dict get $corner tau_m] $vset]
+    set tau [measure::interpolate $decks::vsets [dict get $corner tau] $vset]
+    set tau_m [measure::interpolate $decks::vsets [dict get $corner tau_m] $vset]
     set parameters [list k [dict get $corner k] yos [dict get $corner yos] ios [dict get $corner ios] \
         c_tri [dict get $corner c_tri] tau $tau tau_m $tau_m idd [dict get $corner idd]]
-    set period [expr {4 * 0.15 * ([dict get $corner c_tri] + $decks::cload) / \
-        ([dict get $corner k] * 0.3 * ($vset - [dict get $corner yos])) + 4 * (log(2) * $tau + $tau_m)}]
+    set period [decks::period [dict get $corner k] [dict get $corner yos] [dict get $corner c_tri] $vset $tau $tau_m]
     return [list [decks::model $::osdi [dict get $corner vdd] $parameters] $period]
 }
 
@@ -102,7 +100,7 @@ foreach name $corners {
         [lindex $frequencies [lsearch $vsets 0.30]]]
 
     # steps of 5% of Vset, up and down, 2 us into the run
-    foreach vset $steps {
+    foreach vset $decks::vsets {
         foreach direction {up down} {
             set after [expr {$direction eq "up" ? 1.05 * $vset : $vset / 1.05}]
             lassign [model_for $corner [expr {min($vset, $after)}]] model period
@@ -112,7 +110,7 @@ foreach name $corners {
             set columns [measure::read [file join $folder $run.dat]]
             file delete [file join $folder $run.dat]
             set time [measure::column $columns time]
-            set rises [measure::edges $time [measure::column $columns v(sq)] 0.9 0.075 rise]
+            set rises [measure::edges $time [measure::column $columns v(sq)] $measure::level $measure::band rise]
             set settle [measure::settling $rises 2e-6 0.005]
             lassign [measure::extremes $time [measure::column $columns v(tri)] 2e-6 [lindex $time end]] low high
             lappend step_rows [list $name $vset $after $settle [expr {$high - $low}] $period]
