@@ -20,7 +20,7 @@ xinteg ci 0 integ
 * mult output held at mid-band, its current read by a current-controlled source
 vout out 0 0.9
 hout nout 0 vout 1
-xmult vdd 0 xp xn yp yn out ibm mult
+xmult vdd 0 xp xn yp yn out ibm vdd mult
 
 * comparator balanced at its threshold, inputs from 5 kOhm
 vinp inp_src 0 0.9

@@ -1,6 +1,6 @@
 * loops: loop gain of every feedback amplifier, each broken at its operating point
 xdriver vdd 0 d vrefh vrefl vcm sq xp xn clk ibd en driver
-xmult vdd 0 xp xn yp yn out ibm mult
+xmult vdd 0 xp xn yp yn out ibm clk mult
 
 * supply and bias
 vsup vsupply 0 {vdd}

@@ -5,9 +5,12 @@
 #   tclsh benches/measure.tcl restart NAME T0 FILE
 #   tclsh benches/measure.tcl supply FILE FILE FILE
 #   tclsh benches/measure.tcl linearity VSET:FILE ...
+#   tclsh benches/measure.tcl step FILE
+#   tclsh benches/measure.tcl offsets FILE
 #   tclsh benches/measure.tcl loops FILE ...
 # FILE is written by ngspice's wrdata with wr_singlescale and wr_vecnames set,
-# holding the columns time, v(vdd), v(tri), v(sq) and i(vsup), in any order.
+# holding the columns time, v(vdd), v(tri), v(sq) and i(vsup), in any order
+# (step: time, i(vout) and v(d)). An offsets FILE is a table vset ipos ineg.
 # A loops FILE, loop_NAME.dat, holds one loop gain: frequency, real and imaginary part.
 
 namespace eval measure {
@@ -312,6 +315,35 @@ proc measure::charge_delay {time current at before after} {
     return [expr {[mean $time $excess $at [expr {$at + $after}]] * $after / $step}]
 }
 
+# 10 to 90% time of a current step at t = at, levels as in charge_delay. The 90%
+# point is the last one short of 90% in [at, at + after], so a switching spike that
+# passes the level early does not end the step.
+proc measure::reversal {time current at before after} {
+    set initial [mean $time $current [expr {$at - $before}] [expr {$at - 1e-9}]]
+    set final [mean $time $current [expr {$at + 0.8 * $after}] [expr {$at + $after}]]
+    set step [expr {$final - $initial}]
+    if {abs($step) <= 1e-3 * (abs($initial) + abs($final))} { error "no current step at $at" }
+    set start {}
+    set end {}
+    set previous_t {}
+    foreach t $time i $current {
+        set share [expr {($i - $initial) / $step}]
+        if {$previous_t ne "" && $t > $at && $t <= $at + $after} {
+            if {$start eq "" && $share >= 0.1} {
+                set start [expr {$previous_t + (0.1 - $previous_share) * ($t - $previous_t) / ($share - $previous_share)}]
+            }
+            if {$previous_share < 0.9 && $share >= 0.9} {
+                set end [expr {$previous_t + (0.9 - $previous_share) * ($t - $previous_t) / ($share - $previous_share)}]
+            }
+            if {$share < 0.9} { set end {} }
+        }
+        set previous_t $t
+        set previous_share $share
+    }
+    if {$start eq "" || $end eq ""} { error "the current does not settle beyond 90% of its step after $at" }
+    return [expr {$end - $start}]
+}
+
 # linear interpolation in a table of rising xs, held at its end values
 proc measure::interpolate {xs ys x} {
     if {[llength $xs] == 0 || [llength $xs] != [llength $ys]} { error "an interpolation table needs pairs" }
@@ -460,6 +492,59 @@ proc measure::loops {files} {
     return [list $figures $failures]
 }
 
+# mult output current in both X states over Vset: a table "vset ipos ineg" in A.
+# The even part keeps its sign when X flips (ioo), the odd part at Vset = 0 adds
+# to the magnitude in both states (e) and refers to Y through the slope.
+proc measure::read_table {file names} {
+    if {![file readable $file]} { error "no table $file" }
+    set handle [open $file r]
+    set header [regexp -all -inline {\S+} [gets $handle]]
+    if {$header ne $names} {
+        close $handle
+        error "$file: header is '$header', not '$names'"
+    }
+    set rows {}
+    while {[gets $handle line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != [llength $names]} {
+            close $handle
+            error "$file: '$line' has [llength $fields] fields, not [llength $names]"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                close $handle
+                error "$file: '$value' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    close $handle
+    return $rows
+}
+
+proc measure::offsets {rows} {
+    foreach row $rows {
+        lassign $row vset positive negative
+        dict set odd [format %.3f $vset] [expr {($positive - $negative) / 2.0}]
+        dict set even [format %.3f $vset] [expr {($positive + $negative) / 2.0}]
+    }
+    foreach vset {0.000 0.150 0.300} {
+        if {![info exists odd] || ![dict exists $odd $vset]} { error "no currents at Vset = $vset V" }
+    }
+    set e [dict get $odd 0.000]
+    set half [dict get $odd 0.150]
+    set full [dict get $odd 0.300]
+    set slope [expr {($half - $e) / 0.15}]
+    if {$slope <= 0} { error "the odd current does not rise with Vset" }
+    set ioo [dict get $even 0.150]
+    return [dict create io_ua [expr {$full * 1e6}] \
+        ios_na [expr {$ioo * 1e9}] ios_abs_na [expr {abs($ioo) * 1e9}] \
+        e_na [expr {$e * 1e9}] e_abs_na [expr {abs($e) * 1e9}] \
+        yos_mv [expr {$e / $slope * 1e3}] yos_abs_mv [expr {abs($e / $slope) * 1e3}] \
+        y_curve_pct [expr {($full / (2 * $half) - 1) * 100}]]
+}
+
 proc measure::print {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -504,12 +589,40 @@ proc measure::main {arguments} {
             print intercept_mhz $intercept
             print err_pct $worst
         }
+        step {
+            set columns [read [lindex $files 0]]
+            set time [column $columns time]
+            set current [column $columns i(vout)]
+            set drive [column $columns v(d)]
+            lassign [extremes $time $drive [lindex $time 0] [lindex $time end]] low high
+            set level [expr {($low + $high) / 2}]
+            set rise [lindex [crossings $time $drive $level rise] 0]
+            set fall [lindex [crossings $time $drive $level fall] 0]
+            if {$rise eq "" || $fall eq ""} { error "the drive has no rising and falling edge" }
+            print ilow_ua [expr {[mean $time $current [expr {$rise - 50e-9}] [expr {$rise - 1e-9}]] * 1e6}]
+            print ihigh_ua [expr {[mean $time $current [expr {$fall - 50e-9}] [expr {$fall - 1e-9}]] * 1e6}]
+            set edges {}
+            set delays {}
+            foreach name {rise fall} at [list $rise $fall] {
+                set edge [expr {[reversal $time $current $at 50e-9 200e-9] * 1e9}]
+                set delay [expr {[charge_delay $time $current $at 50e-9 200e-9] * 1e9}]
+                print edge_${name}_ns $edge
+                print delay_${name}_ns $delay
+                lappend edges $edge
+                lappend delays $delay
+            }
+            print reversal_ns [tcl::mathfunc::max {*}$edges]
+            print delay_ns [tcl::mathfunc::max {*}$delays]
+        }
+        offsets {
+            dict for {name value} [offsets [read_table [lindex $files 0] {vset ipos ineg}]] { print $name $value }
+        }
         loops {
             lassign [loops $files] figures failures
             dict for {name value} $figures { print $name $value }
             if {[llength $failures] > 0} { error [join $failures "\n"] }
         }
-        default { error "usage: measure.tcl osc|startup|restart|supply|linearity|loops ..." }
+        default { error "usage: measure.tcl osc|startup|restart|supply|linearity|step|offsets|loops ..." }
     }
 }
 

@@ -53,11 +53,13 @@ alter vyp dc = [expr {0.9 + $vset / 2}]
 alter vyn dc = [expr {0.9 - $vset / 2}]
 alter vxp dc = $xhigh
 alter vxn dc = $xlow
+alter vck dc = $env(SIGNOFF_VDD)
 op
 let current = i(vout) * 1e6
 echo \"ipos_$tag = \$&current\"
 alter vxp dc = $xlow
 alter vxn dc = $xhigh
+alter vck dc = 0
 op
 let current = i(vout) * 1e6
 echo \"ineg_$tag = \$&current\""
@@ -70,7 +72,8 @@ vyp yp 0 0.9
 vyn yn 0 0.9
 ib vdd ib 2u
 vout out 0 0.9
-xmult vdd 0 xp xn yp yn out ib mult
+vck ck 0 0
+xmult vdd 0 xp xn yp yn out ib ck mult
 
 .control
 set num_threads=1

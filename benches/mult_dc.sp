@@ -17,57 +17,34 @@ ryn yn_src yn 10k
 ib vdd ib 2u
 vout out 0 {tri}
 
-xdut vdd 0 xp xn yp yn out ib mult
+vck ck 0 {vdd}
+xdut vdd 0 xp xn yp yn out ib ck mult
 
 .control
 set num_threads=1
 let xhi = @vxp[dc]
 let xlo = @vxn[dc]
+let ckhi = @vck[dc]
 
-* output current, both X states, at three values of Vset
-let vs = vector(3)
-let vs[0] = 0
-let vs[1] = 0.15
-let vs[2] = 0.3
-let ipos = vector(3)
-let ineg = vector(3)
-let k = 0
-while k < 3
-  alter vyp dc = 0.9 + vs[k]/2
-  alter vyn dc = 0.9 - vs[k]/2
+* output current in both X states over Vset, for measure.tcl offsets
+echo "vset ipos ineg" > mult_dc.txt
+foreach vset 0 0.02 0.15 0.3
+  alter vyp dc = 0.9 + $vset / 2
+  alter vyn dc = 0.9 - $vset / 2
   alter vxp dc = xhi
   alter vxn dc = xlo
+  alter vck dc = ckhi
   op
-  let ipos[k] = i(vout)
+  let current = i(vout)
+  set positive = "$&current"
   alter vxp dc = xlo
   alter vxn dc = xhi
+  alter vck dc = 0
   op
-  let ineg[k] = i(vout)
-  let k = k + 1
+  let current = i(vout)
+  set negative = "$&current"
+  echo "$vset $positive $negative" >> mult_dc.txt
 end
-
-let io03 = (ipos[2] - ineg[2]) / 2
-let ios = (ipos[1] + ineg[1]) / 2
-let odd0 = (ipos[0] - ineg[0]) / 2
-let odd15 = (ipos[1] - ineg[1]) / 2
-let slope = (odd15 - odd0) / 0.15
-let yos = odd0 / slope
-let lin = (io03 / (2 * odd15) - 1) * 100
-let io_ua = io03 * 1e6
-let ios_na = ios * 1e9
-let ios_abs_na = abs(ios) * 1e9
-let yos_mv = yos * 1e3
-let yos_abs_mv = abs(yos) * 1e3
-let ipos_ua = ipos[2] * 1e6
-let ineg_ua = ineg[2] * 1e6
-echo "io_ua = $&io_ua"
-echo "ipos_ua = $&ipos_ua"
-echo "ineg_ua = $&ineg_ua"
-echo "ios_na = $&ios_na"
-echo "ios_abs_na = $&ios_abs_na"
-echo "yos_mv = $&yos_mv"
-echo "yos_abs_mv = $&yos_abs_mv"
-echo "y_curve_pct = $&lin"
 
 * supply current, X high, TRI at 0.7 V
 alter vyp dc = 1.05
@@ -75,6 +52,7 @@ alter vyn dc = 0.75
 alter vxp dc = xhi
 alter vxn dc = xlo
 alter vout dc = 0.7
+alter vck dc = ckhi
 op
 let idd = -i(vsup) * 1e6
 echo "idd_ua = $&idd"
@@ -85,12 +63,14 @@ alter vyn dc = 0.89
 alter vxp dc = xhi
 alter vxn dc = xlo
 alter vout dc = 0.15
+alter vck dc = ckhi
 op
 let rec_low = i(vout) * 1e6
 echo "i_low_ua = $&rec_low"
 alter vxp dc = xlo
 alter vxn dc = xhi
 alter vout dc = vdd - 0.15
+alter vck dc = 0
 op
 let rec_high = -i(vout) * 1e6
 echo "i_high_ua = $&rec_high"

@@ -14,7 +14,8 @@ ryn yn_src yn 10k
 ib vdd ib 2u
 vout out 0 0.7
 
-xdut vdd 0 xp xn yp yn out ib mult
+vck ck 0 {vdd}
+xdut vdd 0 xp xn yp yn out ib ck mult
 
 .control
 set num_threads=1
@@ -39,6 +40,7 @@ while j < 4
   if j = 2
     alter vxp dc = xlo
     alter vxn dc = xhi
+    alter vck dc = 0
     alter vout dc = 0.7
   end
   if j = 3

@@ -4,7 +4,7 @@
 .subckt sentry_ramp VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK
 
 xbias   VDD VSS EN ibm ibc ibd bias
-xmult   VDD VSS xp xn VSETP VSETN TRI ibm mult
+xmult   VDD VSS xp xn VSETP VSETN TRI ibm CLK mult
 xinteg  TRI VSS integ
 xcomp   VDD VSS SQ TRI d ibc EN comp
 xdriver VDD VSS d VREFH VREFL VCM SQ xp xn CLK ibd EN driver

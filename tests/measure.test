@@ -387,4 +387,110 @@ test loops-6 {the mode exits with an error after printing the loops it could jud
 } -returnCodes error -match regexp -result {^none: no loop gain file} \
   -output {^pm_known_deg = 59\.0\d*\nugf_known_mhz = (2\.99|3\.00)\d*\n$}
 
+# mult currents with a product slope, an offset that keeps its sign (ioo) and
+# one that adds to the magnitude in both X states (e)
+proc offset_table {file vsets slope ioo e} {
+    set handle [open $file w]
+    puts $handle "vset ipos ineg"
+    foreach vset $vsets {
+        set product [expr {$slope * $vset}]
+        puts $handle [format "%g %.9e %.9e" $vset [expr {$product + $e + $ioo}] [expr {-($product + $e) + $ioo}]]
+    }
+    close $handle
+    return $file
+}
+
+test offsets-1 {ioo, e and the Y offset of known currents, either order of rows} -body {
+    set result {}
+    foreach vsets {{0 0.02 0.15 0.3} {0.3 0.15 0.02 0}} {
+        set table [offset_table [file join $::scratch offsets.txt] $vsets 20e-6 50e-9 -30e-9]
+        set r [measure::offsets [measure::read_table $table {vset ipos ineg}]]
+        lappend result [format "%.3f %.1f %.1f %.1f %.3f %.3f %.3f" [dict get $r io_ua] [dict get $r ios_na] \
+            [dict get $r ios_abs_na] [dict get $r e_na] [dict get $r e_abs_na] [dict get $r yos_mv] [dict get $r y_curve_pct]]
+    }
+    set result
+} -result {{5.970 50.0 50.0 -30.0 30.000 -1.500 0.505} {5.970 50.0 50.0 -30.0 30.000 -1.500 0.505}}
+
+test offsets-2 {a missing Vset or a product that does not rise with Vset fails} -body {
+    set short [offset_table [file join $::scratch short.txt] {0 0.3} 20e-6 0 0]
+    set reversed [offset_table [file join $::scratch reversed.txt] {0 0.15 0.3} -20e-6 0 0]
+    list [catch {measure::offsets [measure::read_table $short {vset ipos ineg}]} message] $message \
+         [catch {measure::offsets [measure::read_table $reversed {vset ipos ineg}]} message] $message
+} -result {1 {no currents at Vset = 0.150 V} 1 {the odd current does not rise with Vset}}
+
+test offsets-3 {a missing, garbled or foreign table fails} -body {
+    set foreign [makeFile "vset ipos\n0 1e-9\n" foreign.txt]
+    list [catch {measure::read_table [file join $::scratch none.txt] {vset ipos ineg}}] \
+         [catch {measure::read_table [file join $::cases offsets_garbled.txt] {vset ipos ineg}} message] $message \
+         [catch {measure::read_table $foreign {vset ipos ineg}}]
+} -match glob -result {1 1 {*'x2.8e-06' is not a number} 1}
+
+# a current step at 100 ns: a linear ramp, or half at once and half through a lag,
+# with a spike past the final level in the first nanosecond
+proc step_shape {shape {sign 1}} {
+    set time {}
+    set current {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        set dt [expr {$t - 100e-9}]
+        if {$k <= 1000} {
+            set share 0.0
+        } elseif {$shape eq "ramp"} {
+            set share [expr {min(1.0, max(0.0, ($dt - 2e-9) / 10e-9))}]
+        } else {
+            set share [expr {1 - 0.5 * exp(-$dt / 5e-9)}]
+            if {$dt < 1e-9} { set share 3.0 }
+        }
+        lappend time $t
+        lappend current [expr {$sign * (2e-6 - 4e-6 * $share)}]
+    }
+    return [list $time $current]
+}
+
+test reversal-1 {10 to 90% of a ramp and of a lagging half step with a spike, either way up} -body {
+    set result {}
+    foreach sign {1 -1} {
+        lassign [step_shape ramp $sign] time current
+        lappend result [format %.2f [expr {[measure::reversal $time $current 100e-9 30e-9 150e-9] * 1e9}]]
+        lassign [step_shape lag $sign] time current
+        lappend result [format %.2f [expr {[measure::reversal $time $current 100e-9 30e-9 150e-9] * 1e9}]]
+    }
+    set result
+} -result {8.00 8.04 8.00 8.04}
+
+test reversal-2 {a current with no step fails} -body {
+    lassign [step_shape ramp] time current
+    measure::reversal $time [lmap i $current {expr {1e-6}}] 100e-9 30e-9 150e-9
+} -returnCodes error -result {no current step at 100e-9}
+
+# drive rising at 100 ns and falling at 400 ns, the current following each edge
+# with a 10 to 90% time of 0.8 times the given ramp time
+proc step_file {file rise fall} {
+    set handle [open $file w]
+    puts $handle " time i(vout) v(d)"
+    for {set k 0} {$k <= 7000} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        set d [expr {$k > 1000 && $k <= 4000 ? 1.8 : 0.0}]
+        if {$k <= 1000} {
+            set i -3e-6
+        } elseif {$k <= 4000} {
+            set i [expr {-3e-6 + 6e-6 * min(1.0, ($t - 100e-9) / $rise)}]
+        } else {
+            set i [expr {3e-6 - 6e-6 * min(1.0, ($t - 400e-9) / $fall)}]
+        }
+        puts $handle [format "%.12e %.9e %.3f" $t $i $d]
+    }
+    close $handle
+    return $file
+}
+
+test step-1 {the worst edge is taken whichever edge it is} -body {
+    set result {}
+    foreach {rise fall} {5e-9 10e-9 10e-9 5e-9} {
+        set file [step_file [file join $::scratch step.dat] $rise $fall]
+        lappend result [regexp -inline {reversal_ns = \S+} [exec tclsh [file join $::here .. benches measure.tcl] step $file]]
+    }
+    set result
+} -result {{{reversal_ns = 8}} {{reversal_ns = 8}}}
+
 cleanupTests

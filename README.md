@@ -45,16 +45,17 @@ every corner.
      +--------+   Io   +-------+  TRI  +------+   D   +-------------+
      |  mult  |------->| integ |------>| comp |------>|   driver    |---> SQ (comp INP)
      +--------+        +-------+  INN  +------+       |             |---> CLK
-        ^   ^                             ^ INP       |             |
-        |   +----------- XP, XN ----------|-----------|             |
-        |                                 +--- SQ ----+-------------+
+      ^  ^  ^                             ^ INP       |             |
+      |  |  +------------ XP, XN ---------|-----------|             |
+      |  +--------------- CK (CLK) -------|-----------|             |
+      |                                   +--- SQ ----+-------------+
       bias: IBM to mult, IBC to comp, IBD to driver; EN powers every block down
 
 | Cell | View | Ports |
 |---|---|---|
 | `sentry_ramp` | hand-written SPICE, `netlist/sentry_ramp.spice` | VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK |
 | `bias` | xschem | VDD VSS EN IBM IBC IBD |
-| `mult` | xschem, Magic (`layout/mult.tcl`) | VDD VSS XP XN YP YN OUT IB |
+| `mult` | xschem, Magic (`layout/mult.tcl`) | VDD VSS XP XN YP YN OUT IB CK |
 | `integ` | xschem, Magic (`layout/integ.tcl`) | TRI VSS |
 | `comp` | xschem | VDD VSS INP INN OUT IB EN |
 | `driver` | xschem | VDD VSS D VREFH VREFL VCM SQ XP XN CLK IB EN |

@@ -41,15 +41,16 @@ Trigger").
      +--------+   Io   +-------+  TRI  +------+   D   +-------------+
      |  mult  |------->| integ |------>| comp |------>|   driver    |---> SQ (comp INP)
      +--------+        +-------+  INN  +------+       |             |---> CLK
-        ^   ^                             ^ INP       |             |
-        |   +----------- XP, XN ----------|-----------|             |
-        |                                 +--- SQ ----+-------------+
+      ^  ^  ^                             ^ INP       |             |
+      |  |  +------------ XP, XN ---------|-----------|             |
+      |  +--------------- CK (CLK) -------|-----------|             |
+      |                                   +--- SQ ----+-------------+
       bias: IBM to mult, IBC to comp, IBD to driver; EN powers every block down
 
 | Block | Function |
 |---|---|
 | bias | beta-multiplier constant-gm reference on res_high_po, with start-up |
-| mult | cross-coupled nfet_01v8_lvt quad with flipped-follower Y inputs and a wide-swing folded pmos output |
+| mult | cross-coupled nfet_01v8_lvt quad with flipped-follower Y inputs and a wide-swing folded pmos output; its drain pairs, folds and nmos mirror are exchanged at each CLK edge, so the folds carry a constant current |
 | integ | four cap_mim_m3_1 units, 1.6 to 2.0 pF |
 | comp | two-stage continuous-time comparator with no hysteresis of its own |
 | driver | transmission gates from VREFH and VREFL to SQ, and buffered X levels 0.25 V above them |

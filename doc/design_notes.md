@@ -6,27 +6,39 @@ schematic or from their extraction; bias, comp and driver are always the schemat
 
 ## mult
 
-The quad (M1 to M4, nfet_01v8_lvt 2.4/7.5, each two fingers of 1.2 um as drawn) has XP and XN on its gates and the two Y levels on its
-sources. The output is the difference of the two drain sums, IB - IA = 2 K (XP - XN)(YP - YN), with
-K of one device (about 32 uA/V2). Each drain sum is fed by four pfet_01v8 source units and folded
-through a pmos cascode (MCA, MCB). The A side folds straight into OUT. The B side folds into a
-wide-swing nmos mirror (MN0, MN1) whose output sinks from OUT, so OUT = (I_P - IA) - (I_P - IB).
+The quad (M1 to M4, nfet_01v8_lvt 2.4/7.5, each two fingers of 1.2 um as drawn) has XP and XN
+on its gates and the two Y levels on its sources. The output is the difference of two drain sums,
+IB - IA = 2 K (XP - XN)(YP - YN), with K of one device (about 32 uA/V2). Each drain sum is fed by
+four pfet_01v8 source units and folded through a pmos cascode (MCA, MCB), and an nmos mirror
+(MN0, MN1) subtracts one fold from the other at OUT.
 
-The source current I_P must exceed the larger drain sum in both X states at every corner, or that
-side of the fold starves and its node must slew by several hundred mV at the next X edge. The
-replica (MR3, MR4, one finger of M3 and M4 each) carries half the current of the YSN node, which
-is I3 + I4. While Vset is positive this sum exceeds either drain sum by 2 K (YSP - YSN)(2 Vov0 -
-(XP - XN)), with Vov0 the quad's mean overdrive, and it is the same in both X states, so the pmos
+The folds carry a constant current. The quad's drains are paired, M1 with M4 on Q14 and M2 with
+M3 on Q23, and each pair reaches the fold nodes through one of four nfet switches (MDA14, MDB14,
+MDA23, MDB23). At each edge of CK, which is the oscillator's CLK, the pairs change fold nodes
+while X changes sign, so A always carries f(XH - YSP) + f(XL - YSN) and B always
+f(XL - YSP) + f(XH - YSN), and neither fold node moves. Behind its cascode, each fold then passes
+one of two pfet switches, to OUT or to the mirror input NB. This route swap reverses the output
+again: OUT = (I_P - IA) - (I_P - IB) while S is high and the opposite while S is low. The nmos
+mirror exchanges its two devices at the same edge through four nfet switches at the cascode
+drains N0 and N1, so MN0 is the diode while S is high and MN1 while S is low. Swapping only the
+routes while X flips would cancel the reversal and stop the oscillator, which is why the drain
+pairs swap with them.
+
+The source current I_P must exceed the larger drain sum, or that fold starves. The replica (MR3,
+MR4, one finger of M3 and M4 each) carries half the current of the YSN node, I3 + I4, which
+exceeds either drain sum while Vset is positive and is the same in both X states, so the pmos
 mirror input never steps. Four source units against two in the mirror input give
-I_P = I3 + I4 + 2 uA. The 2 uA comes from MB8 and keeps the folds alive near Vset = 0. The sources
-are pfet_01v8, whose threshold mismatch is about half that of pfet_01v8_lvt; they run at W/L 4 so
-that their Vdsat stays near 0.2 V at ss_cold, where 1.62 V leaves only 0.52 V above TRI = 1.1 V
-for a source and a cascode. Their gate PIN carries about 8 pF, so MU1 to MU3 pull it down while
-the replica drain RP is still low after power-up, and let go once RP passes about 0.6 V.
+I_P = I3 + I4 + 2 uA, where the 2 uA from MB8 keeps the folds alive near Vset = 0. The sources
+are pfet_01v8 at W/L 4, which keeps their Vdsat near 0.2 V at ss_cold, where 1.62 V leaves only
+0.52 V above TRI = 1.1 V for a source and a cascode. Their current is constant, so they grew to
+40/10 to lower their mismatch without slowing the step. Their gate PIN carries about 30 pF, so
+MU1 to MU3 pull it down while the replica drain RP is still low after power-up. MB6 and MB9 are
+half a unit at the same length, so VBN and VBC keep their scale.
 
-The nmos mirror carries the B half of every X step, so its speed and its offset trade against each
-other. At a fixed current and area both scale with its gm. A W/L of 0.5 (2/4) runs it near 0.3 V
-of overdrive, which halves its offset against the earlier 8/2 at about the same speed.
+The nmos mirror still carries half of every step, because its input changes from one fold to the
+other at each edge, a change of the product current. Its mismatch now changes sign with the
+current, so it stays at 2.5/4 for speed. The X step itself reaches OUT through the route
+switches at once, so the reversal is half a switch delay and half the mirror's lag.
 
 The Y sources are flipped voltage followers. MF1 and MF2 are the same device and length as the
 quad, with their bodies on VSS like the quad's. The follower sets YS + Vt(YS) = Y - Vov_f, and the
@@ -39,80 +51,127 @@ which compressed Y by 16%.
 X reaches the gates lifted by 0.25 V (XH about 1.30 V, XL about 1.00 V at tt). The quad's smallest
 overdrive is then the lift - 0.3 V + Vov_f, and its largest the lift + 0.3 V + Vov_f.
 
+The phases come from CK through a non-overlapping generator of two cross-coupled NOR gates. S and
+SN are never high together, so their complements SB and SNB are never low together. The nmos
+route switches take S and SN and the pmos ones SB and SNB, so every route switch breaks before
+the other makes and OUT is never tied to NB through A2, B2, N0 or N1. The drain switches take SB
+and SNB, so they make before they break and the quad drains never float. The output inverters'
+pmos are 0.25 um long because with EN low one of them is off with the supply across it.
+
+### Offset routes
+
+The duty error is -Ioo / (2 Io), where Ioo is the part of the output offset that keeps its sign
+when X flips, and Io is 2.87 uA at tt and Vset = 0.15 V. A mismatch that changes sign with the
+current (e) does not move the duty. It adds to the magnitude of Io in both halves, like a Y
+offset, so at Vset = 0.02 V it slows or stalls the start-up together with Ioo. The landed design
+had 110 nA of Ioo (sigma, sensitivity run at tt and Vset = 0.15 V): the quad 62, the pmos sources
+70, the nmos mirror 57 and the folded cascodes 9 nA. The routes were compared on that split
+before any was built. The estimates in the table move each part to Ioo or e as the route does.
+The chosen route's figures are measured on its schematic.
+
+| Route | Ioo sigma | e sigma | Step path | Headroom | Switch charge | X load |
+|---|---|---|---|---|---|---|
+| landed | 110 nA | about 35 nA (Y offset) | A through the fold node, which slews; B through the mirror | 59 mV at ss_cold, 64 mV at ff_hot, output at 1.12 V | none | 233 fF |
+| constant folds (drain and route swap) | 85 nA (est.: quad, mirror, cascodes) | 78 nA (est.: sources, Y offset) | A and B swap at the route switches at once; the mirror input still steps by the product current | quad drains one lvt Vgs below VDD, about 190 mV of quad margin at ss_cold; about 10 mV of cascode margin to the route switches | drain and route switches in complementary pairs, the same at both edges | unchanged |
+| mirror exchange alone | 94 nA (est.: quad, sources, cascodes) | 67 nA (est.: mirror, Y offset) | as landed, fold nodes still slew | as landed, plus the exchange switches at N0, N1 | exchange switches only | unchanged |
+| one quad side against a DC sink | over 88 nA (est.: a quad of twice the area for the same k, plus the sink against the sources) | | no mirror, a pure delay | as landed | none | about 466 fF, over mult_cx |
+| constant folds and mirror exchange (built) | 59 nA | 57 nA at tt, 40 nA at ss_hot | as constant folds | 59 mV at ss_cold, 64 mV at ff_hot, output at 1.12 V | 7 to 14 fC out of OUT at each edge (see below) | 233 fF |
+
+The DC sink halves the output current, so it needs twice the quad, which breaks the 300 fF of
+mult_cx, and its sink is matched to the sources with the same mismatch as today's folds. The
+mirror exchange alone moves the mirror to e but leaves the fold nodes slewing. Constant folds
+remove the slewing and move the sources to e, and with the exchange only the quad and the
+cascodes remain in Ioo. That combination was built. The measured figures are from
+`signoff sim signoff/sentry_ramp.toml mult_dc --schematic` over 30 samples at tt (Ioo and e) and
+at ss_hot (e), `signoff sim signoff/headroom.toml mult_headroom` with the output raised to
+1.12 V once by hand, and `mult_step` at Vset = 0 (switch charge).
+
 ### Headroom
 
 Vds - Vdsat in mV, worst over both X states and TRI at 0.70 and 1.10 V, Vset = 0.3 V, from
-`signoff run signoff/headroom.toml` in the `.ci/run` of commit 8babb03 (schematic, since the
-bench needs the devices by name and the extraction changes capacitance only). Every device keeps
-the 50 mV of the row mult_headroom at every corner, and at the eight crossings (see below).
+`signoff run signoff/headroom.toml` (schematic, since the bench needs the devices by name and the
+extraction changes capacitance only). Every device keeps the 50 mV of the row mult_headroom at
+every corner, and at the eight crossings (see below). The switches are left out, as they are meant
+to run in triode.
 
 | Device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| quad M1 to M4 | 750 | 684 | 502 | 964 | 790 |
-| replica MR3, MR4 | 656 | 590 | 409 | 872 | 700 |
-| followers MF1, MF2 | 221 | 342 | 137 | 281 | 75 |
-| follower sources MIF1, MIF2 | 572 | 329 | 401 | 743 | 803 |
-| pmos sources MPA1 to MPB4 | 89 | 60 | 88 | 93 | 119 |
-| mirror input MP0A, MP0B | 238 | 211 | 235 | 242 | 260 |
-| mirror cascode MP0C | 757 | 923 | 580 | 872 | 535 |
-| folded cascodes MCA, MCB | 287 | 161 | 88 | 471 | 404 |
-| nmos mirror MN0, MN1 | 90 | 125 | 115 | 71 | 64 |
-| nmos cascodes MN0C, MN1C | 134 | 135 | 70 | 180 | 116 |
-| bias and start-up MB1 to MB10 | 402 | 159 | 225 | 507 | 169 |
-| least (row mult_headroom) | 89 | 60 | 70 | 71 | 64 |
+| quad M1 to M4 | 381 | 193 | 169 | 594 | 575 |
+| replica MR3, MR4 | 655 | 589 | 408 | 870 | 698 |
+| followers MF1, MF2 | 220 | 341 | 136 | 280 | 74 |
+| follower sources MIF1, MIF2 | 574 | 333 | 403 | 746 | 804 |
+| pmos sources MPA1 to MPB4 | 90 | 60 | 89 | 94 | 120 |
+| mirror input MP0A, MP0B | 241 | 213 | 238 | 244 | 263 |
+| mirror cascode MP0C | 763 | 926 | 589 | 876 | 544 |
+| folded cascodes MCA, MCB | 280 | 151 | 80 | 463 | 397 |
+| nmos mirror MN0, MN1 | 88 | 121 | 113 | 69 | 64 |
+| nmos cascodes MN0C, MN1C | 131 | 129 | 65 | 178 | 113 |
+| bias and start-up MB1 to MB10 | 402 | 157 | 226 | 507 | 170 |
+| least (row mult_headroom) | 88 | 60 | 65 | 69 | 64 |
 
-The shunts MS1 and MS2 are left out because they regulate in triode by design. The cascode gates
-follow the fold currents: VBC is the diode MB5 of the cascode's own type, fed by half a source unit
-(MB9) through MB10 and MB4, and VBN is the diode MB7 fed by another half unit (MB6). A fixed 2 uA
-bias could not hold both the source and the cascode margins, because the ss corners leave only
-0.52 V above TRI = 1.1 V and the Vdsat of the sources grows with the fold current.
-
-With mult extracted (mult_dc in the `.ci/run` of commit 8babb03), the output current at
-Vset = 0.3 V is 5.74 uA at tt, 8.05 uA at ss_cold, 3.41 uA at ss_hot, 9.11 uA at ff_cold and
-3.80 uA at ff_hot. The Y curvature, I(0.3 V) / 2 I(0.15 V) - 1, lies within 1.2% at every corner.
-Each X input loads its line with 259 to 274 fF. The supply current of mult alone, with its 2 uA
-bias, is 69 uA at tt, over the 45 uA of the plan's budget; the whole oscillator draws 126.8 uA
-against the 150 uA limit (see the README).
+With the output at 1.12 V, which a series resistor on the integrator will reach, the least margin
+is 59 mV at ss_cold and 64 mV at ff_hot (once by hand, on the final schematic). The drain switches
+hold Q14 and Q23 one lvt Vgs below VDD (0.98 V at ss_hot), which takes the quad's margin from
+about 500 to 185 mV there and leaves it far above the row.
 
 ### Offsets
 
-The kit models mismatch as a threshold shift of A / sqrt(W L) per device. A sensitivity run (a 0 V
-source in each gate and `.sens` of the output current, both X states averaged, Vset = 0.15 V, tt)
-splits the output offset current as follows. The figures are sigmas.
+Offset currents over 30 samples. The landed sigma is from the sensitivity run of commit 8babb03
+and its worst from the extracted run of that commit; the others are from `signoff sim
+signoff/sentry_ramp.toml mult_dc --schematic` on the final schematic.
 
-| Devices | Before | Commit d9018f5 | Commit 8babb03 |
-|---|---|---|---|
-| quad M1 to M4 | 61 nA | 61 nA | 62 nA |
-| pmos sources, 10 (before) or 8 units | 73 nA | 67 nA | 70 nA |
-| nmos mirror MN0, MN1 | 79 nA | 53 nA | 57 nA |
-| folded cascodes MCA, MCB | | | 9 nA |
-| whole | 124 nA | 106 nA | 110 nA |
+| | Ioo sigma | Ioo worst | e sigma | e worst | Y offset worst |
+|---|---|---|---|---|---|
+| landed, tt | 110 nA | 320 nA | | | 5.1 mV |
+| final schematic, tt | 59 nA | 128 nA | 57 nA | 103 nA | 5.4 mV |
+| final schematic, ss_hot | 40 nA | 84 nA | 39 nA | 68 nA | 6.1 mV |
 
-The quad sets a floor. Its area is bound by the 300 fF of the row mult_cx, and square-law operation
-over XP - XN = YP - YN = 0.3 V needs a mean overdrive near 0.35 V, so its offset is about 1% of the
-product current. The folds add the mismatch of currents that are two to three times the product
-current, because I_P must exceed the larger drain sum. The Y offset is now 1.7 mV sigma (it was
-3.75 mV), after the follower sources MIF1 and MIF2 moved from pfet_01v8_lvt 4/2 to pfet_01v8 8/8.
+Ioo is now the quad alone, which the 300 fF X row holds. e is the pmos sources, the nmos mirror
+and the Y offset (quad and followers), and it is printed by mult_dc as e_na at Vset = 0. The row
+mult_e holds it at ss_hot, where the product current at Vset = 0.02 V is least (0.227 uA). There
+the start-up of the nominal part takes 7.8 us before its first period and 5.6 us a period (C_TRI
+2.1 pF). Two periods fit in the 22 us left of the 30 us limit while each lasts no more than twice
+the nominal one. With the budgeted 70 nA of Ioo, that holds for an e down to -80 nA, which is
+the row's limit. The Y offset row mult_yos now includes e, since e and a Y offset are the same
+error at the output.
 
 ### Step response
 
-`benches/mult_step.sp` switches X through the driver itself (D from a 1 kOhm source with 0.2 ns
-edges, the references through 5 kOhm) with OUT held at 0.9 V, and prints the 10 to 90% time of the
-output current's reversal. "Before" is from `signoff sim signoff/sentry_ramp.toml mult_step
---corner C` on the landed netlist, "d9018f5" from the `.ci/run` of that commit, "schematic" from
-`signoff sim ... mult_step --schematic` on commit 8babb03 and "extracted" from its `.ci/run`:
+`benches/mult_step.sp` switches X and CK through the driver itself (D from a 1 kOhm source with
+0.2 ns edges, the references through 5 kOhm) with OUT held at 0.9 V. `measure.tcl step` prints
+the 10 to 90% time of the output current's reversal, from the first 10% point to the last 90%
+point so that a switching spike does not end it, and the charge-weighted delay, which is the
+pure delay that would move the same charge. Both are the worst of the two edges.
+
+Worst edge, on the schematic (`signoff sim signoff/sentry_ramp.toml mult_step --schematic`). The
+landed row is the netlist of commit 7176886 run with the same bench and measurement.
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| before | 4.3 ns | 11.5 ns | 8.1 ns | 4.0 ns | |
-| d9018f5 | 4.7 ns | 3.9 ns | 6.9 ns | 3.2 ns | 6.2 ns |
-| schematic | 4.4 ns | 3.6 ns | 6.1 ns | 3.0 ns | 5.1 ns |
-| extracted | 7.0 ns | 5.3 ns | 9.4 ns | 5.3 ns | 8.7 ns |
+| landed, 10 to 90% | 5.6 ns | 4.3 ns | 7.3 ns | 3.9 ns | 6.9 ns |
+| landed, charge-weighted | 3.5 ns | 3.2 ns | 4.4 ns | 2.7 ns | 4.0 ns |
+| final, 10 to 90% | 6.1 ns | 5.3 ns | 7.9 ns | 4.6 ns | 8.1 ns |
+| final, charge-weighted | 3.0 ns | 3.1 ns | 3.8 ns | 2.4 ns | 3.4 ns |
 
-At ss_cold the old design starved the B fold (IB 18.3 uA against I_P of 18.0 uA), so node B sat at
-0.62 V and had to slew back by 0.65 V after every edge. That was the 10 ns plateau of TRI at
-1.062 V. What remains is the nmos mirror and the fold nodes A and B, whose speed is set by the fold
-currents and the drain capacitance of the source units, so it trades against the offset above.
+The route swap reverses half of the current at once, and the other half follows the mirror, so
+the 10 to 90% time is the mirror's tail while the charge-weighted delay, which is what the loop
+sees, is about the landed one.
+
+### Switch charge
+
+At each edge A2, B2, N0 and N1 change from one of OUT and NB to the other. NB sits at the
+mirror's Vgs (0.74 V at tt) and OUT at TRI, so each of these nodes carries its capacitance times
+TRI - NB across the edge. With OUT held at 0.9 V and Vset = 0 in mult_step, the charge that
+leaves OUT is 7.4 to 13.7 fC at each edge and the same at both edges within 0.4 fC (final
+schematic: 10.8 and 11.2 fC at tt, 7.4 and 7.6 fC at ss_cold, 13.3 and 13.4 fC at ss_hot). In
+the oscillator TRI - NB is about 0.3 V at the top turnover and near zero at the bottom one, so
+most of it lands at the top, where it cuts the overshoot (7.6 mV at ss_hot and Vset = 0.02 V).
+The first phase generator, two inverters in a row, let SN lead S by one inverter delay. At one
+edge every pmos route switch was on while every nmos one was off, and at the other the reverse,
+so OUT was tied to NB and the quad drains floated. The output current spiked to about 85 uA and
+the top edge took 20 to 30 fC against a few fC at the bottom. The non-overlapping generator
+removed both. The route switches were kept small (8/0.35 pfet, 4/0.15 nfet), because 12/0.35
+and 8/0.15 raised the triangle at ss_cold from 0.3261 to 0.3284 V (osc, schematic).
 
 ## comp
 
@@ -269,6 +328,13 @@ ss_cold reversal went from 6.3 to 5.6 ns. The final layout gives 5.3 ns (see Ste
 | model | model 2.8% fast at tt, Vset 0.06 V | SQ followed the lag state continuously, so the comparator's positive feedback through SQ switched it a few millivolts early | SQ and the X pair switch as the state passes a logic threshold: 0.5% |
 | model | model triangle 0.3095 V against 0.3173 V on the transistors at tt, Vset 0.3 V | one lag from the crossing starts to reverse the current at once, while the transistors hold it for the comparator and driver delay | two lags, the comparator and driver, then the multiplier's reversal: 0.3180 V |
 | model | the loop delay at Vset 0.06 V read 5.9 ns, its falling half 5.0 ns | kickback pushed SQ back across the forced TRI within 2 ns of the rising crossing, and that recrossing was taken as the falling one | the falling crossing is the first one more than 100 ns after the rising one: 6.7 ns |
+| mult_step | after the route swap went in, the output current alternated between 9.9 and -3.3 uA from one time step to the next, and the reversal read 0.07 ns at ss_hot | trapezoidal integration rings on the current of the held output after each switching spike | the bench integrates with gear |
+| measure | the 10 to 90% reversal read 0.2 to 0.4 ns while the mirror's half of the step took about 10 ns | a switching spike crossed the 90% level before the current settled, and the first crossing was taken | the 90% point is the last crossing, and the charge-weighted delay is printed beside it |
+| mult | nmos cascode MN1C at 36 mV at ss_hot with TRI at 0.70 V after the source units grew to 40/10 | MB6 and MB9, the half units that set VBN and VBC, kept their old size, so they carried an eighth of a unit | MB6 and MB9 at 20/10, half the new unit: 68 mV |
+| mult | start-up at ss_hot, Vset 0.02 V, 30 seeds: three gave too few periods and two took 32.7 and 36.0 us, with the sources at 20/5 (schematic) | e of about -100 nA in those seeds against 0.23 uA of product current; the sources are the part of e that area can lower without slowing the step | sources 40/10: three seeds over 30 us at most 32.2 us on the final schematic, none stalled |
+| mult | tri_pp 0.3284 V at ss_cold with route switches of 12/0.35 and 8/0.15 | more capacitance on A2, B2, N0 and N1, which jump between the NB and OUT levels at each edge | route switches 8/0.35 and 4/0.15: 0.3254 V (schematic) |
+| mult | output current spikes of about 85 uA at each edge, TRI 3 to 13 mV above its ramp at the top turnover, and 20 to 30 fC taken at the top edge against a few fC at the bottom (review of the change, schematic) | SN led S by one inverter, so at one edge the pmos route switches tied OUT to NB while every nmos switch was off, and at the other the reverse | non-overlapping phases from two cross-coupled NOR gates: 7.4 to 13.7 fC, the same at both edges |
+| mult | 0.64 uA with EN low at ff_hot (review of the change) | with CK held low the phase inverter's pmos (4/0.15) sat off with the supply across it | the output inverters' pmos at 0.25 um: in modes at ff_hot 0.04 uA before the oscillator first runs and 0.27 uA after a running oscillator is disabled (schematic) |
 
 ## Unmet rows and their attempts
 
