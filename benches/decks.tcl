@@ -99,7 +99,10 @@ wrdata [file join $folder $name.dat] v(vdd) v(tri) v(sq) i(vsup)
 # the Verilog-A model in place of the cell, with parameters as name value pairs
 proc decks::model {osdi vdd parameters} {
     set values [join [lmap {name value} $parameters {string cat $name = $value}]]
+    # trapezoidal integration rings on the derivative of the X state, which the switch
+    # charge takes the magnitude of, so the model integrates with gear
     return ".param vdd = $vdd
+.option method=gear
 .subckt sentry_ramp VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK
 nramp VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK ramp
 .ends

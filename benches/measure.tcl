@@ -311,8 +311,14 @@ proc measure::charge_delay {time current at before after} {
     set final [mean $time $current [expr {$at + 0.8 * $after}] [expr {$at + $after}]]
     set step [expr {$initial - $final}]
     if {abs($step) <= 1e-3 * (abs($initial) + abs($final))} { error "no current step at $at" }
-    set excess [lmap i $current {expr {$i - $final}}]
-    return [expr {[mean $time $excess $at [expr {$at + $after}]] * $after / $step}]
+    return [expr {[edge_charge $time $current $at $after] / $step}]
+}
+
+# charge that flows in [at, at + after] beyond the final current, the mean over the
+# last fifth of the window
+proc measure::edge_charge {time current at after} {
+    set final [mean $time $current [expr {$at + 0.8 * $after}] [expr {$at + $after}]]
+    return [expr {([mean $time $current $at [expr {$at + $after}]] - $final) * $after}]
 }
 
 # 10 to 90% time of a current step at t = at, levels as in charge_delay. The 90%

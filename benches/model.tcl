@@ -116,11 +116,18 @@ proc forced {slope} {
 }
 
 set delays {}
+set levels {}
+set charges {}
 foreach vset $decks::vsets {
     lassign [forced [decks::slope $k $yos $c_tri $vset]] points stop
-    set name delay_[string map {. p} $vset]
-    run $name "[transistors]
-[decks::supplies $vset]
+
+    # the same TRI at Vset = 0 carries only the offsets and the route switch charge, so the
+    # difference of the two currents is the reversal alone; linearize puts both on one grid
+    set runs {}
+    foreach {tag supply} [list [string map {. p} $vset] $vset zero_[string map {. p} $vset] 0] {
+        set name delay_$tag
+        run $name "[transistors]
+[decks::supplies $supply]
 vtri tri 0 pwl($points)
 .tran 0.02n $stop 0 0.05n
 .save v(tri) v(sq) i(vtri)
@@ -128,16 +135,21 @@ vtri tri 0 pwl($points)
 .control
 set num_threads=1
 run
+linearize v(tri) v(sq) i(vtri)
 set wr_singlescale
 set wr_vecnames
 wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
 .endc"
-    set columns [measure::read [file join $dir $name.dat]]
-    set time [measure::column $columns time]
-    set tri [measure::column $columns v(tri)]
-    set source [measure::column $columns i(vtri)]
-    set current [measure::node_current $time $tri $source $c_tri]
-    set sq [measure::column $columns v(sq)]
+        set columns [measure::read [file join $dir $name.dat]]
+        set time [measure::column $columns time]
+        set tri [measure::column $columns v(tri)]
+        set current [measure::node_current $time $tri [measure::column $columns i(vtri)] $c_tri]
+        lappend runs [list $time $tri $current [measure::column $columns v(sq)]]
+    }
+    lassign [lindex $runs 0] time tri current sq
+    lassign [lindex $runs 1] zero_time - zero
+    if {$zero_time ne $time} { error "delay_$tag: the two runs are not on one time grid" }
+    set name delay_[string map {. p} $vset]
     set difference [lmap a $tri b $sq {expr {$a - $b}}]
 
     # first crossings only: kickback onto SQ can recross it within a nanosecond
@@ -158,10 +170,17 @@ wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
     if {[llength $switched] != 2} { error "$name: SQ did not switch after both crossings" }
     set logic [expr {([lindex $switched 0] + [lindex $switched 1]) / 2}]
 
-    # charge-weighted delay of the current reversal: the whole loop
-    set loop [expr {([measure::charge_delay $time $current $up 30e-9 100e-9] + \
-        [measure::charge_delay $time $current $down 30e-9 100e-9]) / 2}]
+    # charge-weighted delay of the reversal alone: the whole loop
+    set reversal [lmap a $current b $zero {expr {$a - $b}}]
+    set loop [expr {([measure::charge_delay $time $reversal $up 30e-9 100e-9] + \
+        [measure::charge_delay $time $reversal $down 30e-9 100e-9]) / 2}]
     if {$loop <= $logic} { error "$name: the current reverses before SQ switches" }
+
+    # switch charge at each turnover against the TRI level there
+    foreach at [list $up $down] {
+        lappend levels [measure::interpolate $time $tri $at]
+        lappend charges [measure::edge_charge $time $zero $at 100e-9]
+    }
 
     # a lag passes its halfway point after ln 2 of its time constant
     set tag [string map {. p} $vset]
@@ -169,6 +188,13 @@ wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
     measure::print loop_${tag}_ns [expr {$loop * 1e9}]
     dict set delays $vset [list [expr {$logic / log(2)}] [expr {$loop - $logic}]]
 }
+
+# the charge that leaves TRI at an edge, c_sw (TRI - v_sw)
+lassign [measure::line $levels $charges] slope intercept
+set c_sw [expr {-$slope}]
+set v_sw [expr {-$intercept / $slope}]
+measure::print c_sw_ff [expr {$c_sw * 1e15}]
+measure::print v_sw_v $v_sw
 
 # transistors and model
 
@@ -191,7 +217,7 @@ foreach vset $decks::vsets {
         set idd [expr {-[measure::mean $time [measure::column $columns i(vsup)] $settle [lindex $time end]]}]
     }
 
-    set parameters [list k $k yos $yos ios $ios c_tri $c_tri tau $tau tau_m $tau_m]
+    set parameters [list k $k yos $yos ios $ios c_tri $c_tri tau $tau tau_m $tau_m c_sw $c_sw v_sw $v_sw]
     run model_$tag "[decks::model $osdi $env(SIGNOFF_VDD) $parameters]\n[decks::oscillator $dir model_$tag $tstop $vset]"
     set columns [measure::read [file join $dir model_$tag.dat]]
     set model [measure::frequency [measure::column $columns time] [measure::column $columns v(sq)] $settle]

@@ -460,8 +460,8 @@ C {lab_pin.sym} 1080 410 0 0 {name=l23 lab=PN}
 C {lab_pin.sym} 1300 410 0 0 {name=l24 lab=P}
 C {lab_wire.sym} 1230 100 0 0 {name=l25 lab=VREFH}
 C {lab_wire.sym} 1230 460 0 0 {name=l26 lab=VREFL}
-C {sky130_fd_pr/pfet_01v8.sym} 140 760 0 0 {name=MI5P W=2 L=0.25 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 140 1190 0 0 {name=MI5N W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 140 760 0 0 {name=MI5P W=6 L=0.25 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 1190 0 0 {name=MI5N W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 250 760 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 250 1190 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 60 940 0 0 {name=l29 lab=NAND}

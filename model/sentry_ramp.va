@@ -12,6 +12,8 @@ parameter real ios = 0 from [-1e-6:1e-6];      // A, mult alone: output current 
 parameter real c_tri = 1.9e-12 from (0:inf);   // F, the whole TRI node: integ, mult, comp and wiring
 parameter real tau = 3e-9 from (0:inf);        // s, comp and driver: SQ switches ln 2 of it after TRI crosses
 parameter real tau_m = 2e-9 from (0:inf);      // s, mult reversal: the rest of the charge-weighted loop delay
+parameter real c_sw = 0;                       // F, mult route switches: charge taken from TRI at each edge per volt of TRI - v_sw
+parameter real v_sw = 0.74;                    // V, mult route switches: TRI at which an edge takes no charge (the mirror gate)
 parameter real idd = 127e-6 from [0:inf);      // A, whole oscillator running, Vset 0.3 V
 parameter real idd_off = 0.05e-6 from [0:inf); // A, EN low
 
@@ -55,6 +57,9 @@ analog begin
     else
         headroom = 0.5 * (1 + tanh((V(TRI, VSS) - vbottom) / ven));
     I(TRI, VSS) <+ c_tri * ddt(V(TRI, VSS)) - io * headroom;
+
+    // route switch charge, the same sign at both edges: the X state moves by 2 at each
+    I(TRI, VSS) <+ 0.5 * c_sw * (V(TRI, VSS) - v_sw) * abs(ddt(logic));
 
     // supply current
     I(VDD, VSS) <+ on * idd + (1 - on) * idd_off;

@@ -493,4 +493,20 @@ test step-1 {the worst edge is taken whichever edge it is} -body {
     set result
 } -result {{{reversal_ns = 8}} {{reversal_ns = 8}}}
 
+test edge-charge-1 {a pulse after the edge is counted with its sign, one before it is not} -body {
+    set time {}
+    set current {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        set i 1e-6
+        if {$k > 1020 && $k <= 1040} { set i [expr {1e-6 - 5e-6}] }
+        if {$k > 900 && $k <= 950} { set i 9e-6 }
+        lappend time $t
+        lappend current $i
+    }
+    list [format %.2f [expr {[measure::edge_charge $time $current 100e-9 150e-9] * 1e15}]] \
+         [format %.2f [expr {[measure::edge_charge $time [lmap i $current {expr {-$i}}] 100e-9 150e-9] * 1e15}]] \
+         [catch {measure::edge_charge $time $current 100e-9 250e-9}]
+} -result {-10.00 10.00 1}
+
 cleanupTests
