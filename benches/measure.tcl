@@ -307,11 +307,17 @@ proc measure::node_current {time voltage source capacitance} {
 # [at - before, at - 1 ns], the final level the mean over the last fifth of
 # [at, at + after]. A pure delay d reads d, a first-order lag its time constant.
 proc measure::charge_delay {time current at before after} {
+    lassign [step_levels $time $current $at $before $after] initial final
+    return [expr {[edge_charge $time $current $at $after] / ($initial - $final)}]
+}
+
+# current before a step at t = at, the mean over [at - before, at - 1 ns], and after it,
+# the mean over the last fifth of [at, at + after]
+proc measure::step_levels {time current at before after} {
     set initial [mean $time $current [expr {$at - $before}] [expr {$at - 1e-9}]]
     set final [mean $time $current [expr {$at + 0.8 * $after}] [expr {$at + $after}]]
-    set step [expr {$initial - $final}]
-    if {abs($step) <= 1e-3 * (abs($initial) + abs($final))} { error "no current step at $at" }
-    return [expr {[edge_charge $time $current $at $after] / $step}]
+    if {abs($initial - $final) <= 1e-3 * (abs($initial) + abs($final))} { error "no current step at $at" }
+    return [list $initial $final]
 }
 
 # charge that flows in [at, at + after] beyond the final current, the mean over the
@@ -321,14 +327,12 @@ proc measure::edge_charge {time current at after} {
     return [expr {([mean $time $current $at [expr {$at + $after}]] - $final) * $after}]
 }
 
-# 10 to 90% time of a current step at t = at, levels as in charge_delay. The 90%
+# 10 to 90% time of a current step at t = at, levels as in step_levels. The 90%
 # point is the last one short of 90% in [at, at + after], so a switching spike that
 # passes the level early does not end the step.
 proc measure::reversal {time current at before after} {
-    set initial [mean $time $current [expr {$at - $before}] [expr {$at - 1e-9}]]
-    set final [mean $time $current [expr {$at + 0.8 * $after}] [expr {$at + $after}]]
+    lassign [step_levels $time $current $at $before $after] initial final
     set step [expr {$final - $initial}]
-    if {abs($step) <= 1e-3 * (abs($initial) + abs($final))} { error "no current step at $at" }
     set start {}
     set end {}
     set previous_t {}
@@ -498,9 +502,7 @@ proc measure::loops {files} {
     return [list $figures $failures]
 }
 
-# mult output current in both X states over Vset: a table "vset ipos ineg" in A.
-# The even part keeps its sign when X flips (ioo), the odd part at Vset = 0 adds
-# to the magnitude in both states (e) and refers to Y through the slope.
+# whitespace table of numbers under a header of the given names
 proc measure::read_table {file names} {
     if {![file readable $file]} { error "no table $file" }
     set handle [open $file r]
@@ -529,6 +531,9 @@ proc measure::read_table {file names} {
     return $rows
 }
 
+# mult output current in both X states over Vset, rows of vset ipos ineg in A.
+# The even part keeps its sign when X flips (ioo), the odd part at Vset = 0 adds
+# to the magnitude in both states (e) and refers to Y through the slope.
 proc measure::offsets {rows} {
     foreach row $rows {
         lassign $row vset positive negative

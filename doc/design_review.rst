@@ -7,7 +7,12 @@ hand, with its fix and the bench or row that now covers it. A second review of
 the revised plan added C1 and C2. The first landed circuit was then reviewed from
 its netlists and from the waveforms of a whole ``signoff run`` (D1 to D6), and
 the changed multiplier was reviewed from the specification, these documents and
-the new netlists alone, at the worst corners (V rows). Rows named here
+the new netlists alone, at the worst corners (V rows). The complete build with
+its core drawn was reviewed from a whole run (E rows, of which E2 and E3 are
+answered here), and the revision of the plan that followed was reviewed before
+it was built (S rows). The multiplier with constant folds was then reviewed from
+the specification, these documents and its netlists alone, at the worst corners,
+by simulation of the schematic (W rows). Rows named here
 are in ``signoff/sentry_ramp.toml`` or in the locked limits it includes. Status
 is as of the last full ``signoff run`` recorded in the README.
 
@@ -263,3 +268,137 @@ Findings
      - The budget is moved from the unassigned 15 uA and from the comparator;
        the whole oscillator stays under its 150 uA limit.
      - ``idd``.
+   * - E2
+     - serious
+     - tt, 30 samples, mult and integ extracted: duty 55.43% in sample 20;
+       the multiplier's offset that keeps its sign with X (Ioo) was 110 nA
+       sigma against 2.87 uA of product current.
+     - The fold currents are kept constant across each edge: the quad's
+       drain pairs swap between the fold nodes as X flips, the folds swap
+       between the output and the mirror input, and the nmos mirror exchanges
+       its devices. Ioo is then the quad alone, and the sources and the
+       mirror change sign with the current. The routes were compared on the
+       sensitivity split first (design notes, Offset routes).
+     - ``duty`` (30 samples, extracted: 49.01 to 52.46%, sigma 0.84%); ``mult_ios`` (pending,
+       113 nA worst).
+   * - E3
+     - serious
+     - ss_hot, Vset 0.02 V, 30 seeds: three never oscillated and six more
+       took 30.6 to 36.7 us.
+     - The same change, with the sources at four times their area to cut
+       the part that changes sign.
+     - ``make startup-ss-hot`` (recorded: 25 of 30 seeds within 29.7 us, one at 31.0 us, four with three edges or fewer in 48 us, against nine over 30 us before); ``mult_e`` at ss_hot;
+       ``startup_mismatch`` at tt.
+   * - S3
+     - serious
+     - Sources and mirror at eight times their area for 70 nA would slow the
+       mirror's lag to 15 to 20 ns.
+     - Area only where the current is constant: the sources grew to 40/10
+       because they now carry DC; the mirror, which still carries half of
+       each step, stays at 2.5/4.
+     - ``mult_step`` (10 to 90% and charge-weighted delay, design notes);
+       ``linearity`` at ff_cold.
+   * - S4
+     - serious
+     - ss_hot, Vset 0.02 V: a mismatch e that changes sign with the current
+       adds to the magnitude of Io in both halves; e = -135 nA gives 95 nA in
+       both halves and a start-up of about 32 us.
+     - e is printed by ``mult_dc`` beside Ioo, and the own row ``mult_e`` holds
+       it at ss_hot to 80 nA, derived from two periods within the time left
+       of the 30 us start-up with 70 nA of Ioo.
+     - ``mult_e`` (30 samples at ss_hot, 96 nA, pending worst); ``make
+       startup-ss-hot``.
+   * - S5
+     - fatal if built so
+     - Swapping the source groups by switching only the folded cascodes while
+       X still flips cancels the reversal, and nothing oscillates.
+     - The drain pairs swap with the routes at every edge, from the same
+       phase, so A and B carry constant currents and the output still
+       reverses.
+     - ``function`` and ``function_tt`` at every corner; ``mult_step``;
+       ``mult_headroom``.
+   * - S11
+     - minor
+     - The exchange's switch charge: a net charge moves the duty by about 1%
+       for 11 fC, and opposite charges grow the triangle by 1 mV a fC.
+     - The switches come in complementary pairs driven by one phase, so the
+       charge is the same at both edges with OUT held (8 to 16 fC out of OUT,
+       ``mult_step`` at Vset 0). In the oscillator it depends on TRI - NB,
+       so it falls mostly at the top turnover, where it cuts the overshoot.
+     - ``duty`` over 30 samples; ``tri_pp`` at every corner.
+   * - W1
+     - serious
+     - Schematic, every corner: SN led S by one inverter, so at one edge every
+       pmos route switch was on while every nmos switch was off, and at the
+       other the reverse. OUT was tied to NB, the quad drains floated, the
+       output current spiked to about 85 uA, and with route switches of
+       12/0.35 and 8/0.15 tri_pp reached 0.3291 V at ff_cold and 0.3282 V
+       at ss_cold.
+     - A non-overlapping phase generator: the route switches break before
+       they make and the drain switches make before they break. The route
+       switches went down to 8/0.35 and 4/0.15.
+     - ``tri_pp`` at every corner (0.3284 V at ss_cold extracted, met); ``mult_step`` at Vset 0
+       (charge per edge, design notes).
+   * - W2
+     - serious
+     - ss_cold: the drain switches get 0.74 V of gate drive against a
+       threshold of 0.785 V, so they run in weak inversion with 0.33 to
+       0.53 V across them; the quad's margin fell from 419 to 93 mV at ss_hot
+       on the reviewer's bench and went negative while the drains floated at
+       each edge.
+     - The drains no longer float (W1). pmos drain switches were not taken:
+       the quad keeps 169 mV or more at every corner on ``mult_headroom``,
+       and the least device of the cell is elsewhere.
+     - ``mult_headroom`` at every corner and crossing.
+   * - W3
+     - serious
+     - Step response: half of the reversal is not instant (1.0 to 2.1 ns to
+       50%), the mirror half settles with 3.5 to 5.3 ns against 1.9 to
+       2.8 ns before, and a first-crossing 10 to 90% time reads 0.04 to
+       0.56 ns, which would print ``mult_reversal`` as met.
+     - ``measure.tcl step`` takes the last 90% crossing and prints the
+       charge-weighted delay of each edge beside it.
+     - ``mult_step`` (``mult_reversal`` pending, 5.9 to 10.9 ns extracted, charge-weighted 2.9 to 4.6 ns); unit tests of
+       ``measure::reversal``.
+   * - W4
+     - serious
+     - e now includes the sources and the mirror: 75 nA sigma at tt by the
+       sensitivity method, 3.9 mV of Vset sigma against the 3 mV Y offset
+       budget.
+     - No change to the circuit. e is printed and held at ss_hot by
+       ``mult_e``; ``mult_yos`` includes it and stays pending. The mirror
+       could take more area only by slowing the half of the step it carries
+       (S3).
+     - ``mult_e``; ``mult_yos``; ``make startup-ss-hot``.
+   * - W5
+     - serious
+     - One of A2, B2 and one of N0, N1 always hang on OUT, so mult's output
+       capacitance rose from 15 to 98 fF and ss_hot ran 1.9% slower on the
+       schematic, about 2.27 MHz once scaled to the extracted figure.
+     - Smaller route switches (W1); the layout keeps A2, B2, N0 and N1 to
+       adjacent devices.
+     - ``freq_min`` at ss_hot with mult extracted (2.28 MHz at ss_hot extracted).
+   * - W6
+     - minor
+     - With Vset at 0 and OUT ramped as in the oscillator, the top edge took
+       20 to 30 fC from OUT and the bottom one -5 to 4 fC; duty at tt read
+       50.48% at Vset 0.15 V and 51.12% at 0.06 V.
+     - As W1: with OUT held the charge is now the same at both edges. It
+       still follows TRI - NB, so the top edge takes more in the oscillator.
+     - ``duty`` over 30 samples; ``mult_step`` at Vset 0.
+   * - W7
+     - minor
+     - ff_hot, EN low: 641 nA, of which 602 nA leaked through the phase
+       inverter's pmos (4/0.15) with the supply across it.
+     - The output inverters' pmos are 0.25 um long.
+     - ``idd_off`` at every corner (0.28 uA worst at ff_hot).
+   * - W8
+     - minor
+     - The quoted Ioo (59 nA, 30 samples) is below the quad's own 62 nA by
+       the sensitivity method. With CK held at a rail the output still
+       reverses, but Ioo returns to 91.5 nA, and only the 30-sample duty run
+       would see it.
+     - Ioo is quoted from the 30-sample run beside the quad's sensitivity
+       figure. A CK held at a rail is not caught by any row; no fault is
+       planted for it, because no row would catch it reliably.
+     - open.

@@ -27,14 +27,17 @@ The whole oscillator runs at transistor level at the five locked corners and ove
 mismatch run, with the core (mult and integ) drawn in Magic, DRC and LVS clean, and simulated from
 its extraction. It is not yet signed off: the last line of `signoff run signoff/sentry_ramp.toml`
 is SIGNOFF OPEN, and every open row, with its figure and reason, is in `signoff/pending`. Every
-binding row of the specification is met with the core extracted except two. The triangle
-amplitude at ss_cold is 0.3307 V against 0.33 V. The duty cycle misses in one of the 30 samples
-(55.43%), because the multiplier's output offset leaves it only 2.2 to 2.7 sigma of margin. The
-multiplier's own offset and reversal rows stay open against budgets that this topology does not
-reach (see `doc/design_notes.md`). `signoff/core.toml` (DRC, LVS and extraction of the core),
-`signoff/headroom.toml` and the block benches at the eight crossings (`signoff/crossings.toml`)
-give SIGNOFF PASS. The Verilog-A model (`model/sentry_ramp.va`, described in `doc/model.md`) takes
-its parameters from block benches at each corner and agrees with the transistors within 1.01% at
+binding row of the specification is met with the core extracted, with the triangle at ss_cold at
+0.3284 V against 0.33 V and the linearity at ss_cold at 5.95% against 6%, the two closest. The
+multiplier keeps its fold currents constant across each edge: its drain pairs, its folds and its
+nmos mirror are exchanged at every CLK edge, so the duty over 30 samples is 49.01 to 52.46%. Its
+own offset and reversal rows and the new row on the offset that changes sign with X (mult_e)
+stay open against budgets that this topology does not reach, and start-up over mismatch at ss_hot
+is recorded outside CI (see `doc/design_notes.md`). `signoff/core.toml` (DRC, LVS and extraction
+of the core), `signoff/headroom.toml` and the block benches at the eight crossings
+(`signoff/crossings.toml`) give SIGNOFF PASS. The Verilog-A model (`model/sentry_ramp.va`,
+described in `doc/model.md`) takes its parameters from block benches at each corner, including
+the charge of the multiplier's route switches, and agrees with the transistors within 1.62% at
 every corner.
 
 ## Block diagram
@@ -77,77 +80,84 @@ failure met so far are in `doc/design_notes.md`; the reviews are in `doc/design_
 
 ## Results
 
-The extracted figures below come from one run of `.ci/run` in a fresh clone of commit 842d6e0,
-whose `signoff run signoff/sentry_ramp.toml` simulates mult and integ from their extraction (C
-only) and bias, comp and driver from their schematics, at the five locked corners, with 30
-fixed-seed mismatch samples at tt for duty, start-up at 0.02 V and the multiplier offsets. The
-wire loads between blocks in `netlist/sentry_ramp.spice` are still estimates and stay until the
-top level is drawn. The schematic figures come from `make schematic-figures` on commit 8babb03,
-which runs the same benches with every block from its schematic; that commit differs only in the
-time steps of startup and modes, so the start-up rows were run again on commit b3e7f85 with
-`signoff sim signoff/sentry_ramp.toml startup --schematic`. "Worst" is the worst corner or sample.
+The extracted figures below come from `make check` on commit 2a2c754, whose `signoff run
+signoff/sentry_ramp.toml` simulates mult and integ from their extraction (C only) and bias, comp
+and driver from their schematics, at the five locked corners, with 30 fixed-seed mismatch samples
+at tt for duty, start-up at 0.02 V and the multiplier offsets, and at ss_hot for mult_e. The final
+`.ci/run` in a fresh clone gave the same figures. The wire loads between blocks in
+`netlist/sentry_ramp.spice` are still estimates and stay until the top level is drawn. The
+schematic figures come from `make schematic-figures` on the same commit, which runs the same
+benches with every block from its schematic. "Worst" is the worst corner or sample.
 
 Each cell gives the schematic figure, then the extracted one.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.70 / 4.40 MHz | 5.61 / 5.27 MHz | 2.44 / 2.31 MHz | 8.21 / 7.60 MHz | 3.39 / 3.16 MHz | met |
-| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.3172 / 0.3173 V | 0.3309 / **0.3307 V** | 0.3115 / 0.3114 V | 0.3233 / 0.3238 V | 0.3101 / 0.3098 V | missed at ss_cold |
-| linearity (0.06 to 0.3 V) | 6% | 2.70% / 2.86% | 5.65% / 5.81% | 1.35% / 1.44% | 4.84% / 4.93% | 1.83% / 1.96% | met |
-| supply_sens (Vset 0.15 V) | 4% | 1.11% / 1.05% | 3.10% / 2.99% | 0.46% / 0.45% | 1.82% / 1.66% | 0.93% / 0.75% | met |
-| startup (Vset 0.02 V) | 30 us | 10.4 / 11.0 us | 8.8 / 9.5 us | 20.7 / 21.7 us | 5.6 / 6.2 us | 14.3 / 15.5 us | met |
-| startup (Vset 0.3 V) | 30 us | 1.06 / 0.89 us | 1.41 / 1.44 us | 2.05 / 1.76 us | 0.47 / 0.51 us | 0.98 / 1.08 us | met |
+| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.73 / 4.40 MHz | 5.68 / 5.29 MHz | 2.42 / 2.28 MHz | **10.93** / 7.63 MHz | 3.38 / 3.15 MHz | met |
+| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.3130 / 0.3180 V | 0.3262 / 0.3284 V | 0.3133 / 0.3153 V | 0.3218 / 0.3227 V | 0.3113 / 0.3154 V | met |
+| linearity (0.06 to 0.3 V) | 6% | 2.42% / 2.78% | 5.41% / 5.95% | 1.00% / 1.20% | **22.19%** / 4.71% | 1.68% / 1.32% | met extracted |
+| supply_sens (Vset 0.15 V) | 4% | 1.93% / 1.38% | 2.95% / 3.36% | 1.86% / 1.34% | 1.89% / 2.00% | 1.25% / 1.25% | met |
+| startup (Vset 0.02 V) | 30 us | 9.4 / 10.5 us | 8.9 / 9.3 us | 19.6 / 20.3 us | 5.5 / 6.0 us | 13.0 / 13.6 us | met |
+| startup (Vset 0.3 V) | 30 us | 1.01 / 1.09 us | 1.47 / 1.36 us | 1.70 / 1.81 us | 0.63 / 0.71 us | 1.01 / 1.07 us | met |
+
+The schematic at ff_cold and Vset 0.3 V gives a double CLK edge in some periods: the
+comparator's output returns high for about 0.3 ns while SQ is half way down, so the oscillator
+reads 10.93 MHz there and the 0.3 V point spoils the linearity fit. The extracted core does not
+show it at any corner. It appeared when the driver's CLK inverter was widened three times to
+shorten the multiplier's phase path, it is open in `signoff/pending`, and its record is in
+`doc/design_notes.md`.
 
 | Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
-| duty (tt, Vset 0.15 V, 30 samples) | 45 to 55% | 47.14 to 53.79% (sigma 1.85%) | 46.31 to 55.43% (sigma 2.23%) | missed in one extracted sample |
+| duty (tt, Vset 0.15 V, 30 samples) | 45 to 55% | 48.47 to 52.51% (sigma 1.21%) | 49.01 to 52.46% (sigma 0.84%) | met |
 
 The other rows, with mult and integ extracted:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| idd (Vset 0.3 V) | 150 uA | 126.8 uA |  | tt only | met |
-| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.28 MHz |  | tt only | met |
-| function (Vset 0.15 V) | 1.1 MHz min | 2.28 MHz | 1.17 MHz | ss_hot | met |
+| idd (Vset 0.3 V) | 150 uA | 129.0 uA |  | tt only | met |
+| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.27 MHz |  | tt only | met |
+| function (Vset 0.15 V) | 1.1 MHz min | 2.27 MHz | 1.16 MHz | ss_hot | met |
 | stability | 60 deg min | 68.3 deg | 64.6 deg | ss_cold | met |
 | bias_loop | 0.8 | 0.48 | 0.49 | ff_hot | met |
 | bias_start (1 and 100 us ramps) | 10 us | 0.55 us | 0.69 us | ss_cold | met |
-| model_agreement (0.06, 0.15 and 0.3 V) | 3% | 0.50% | 1.01% | ff_hot | met |
-| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.317 V | 0.3307 V | ss_cold | missed, gates nothing |
+| model_agreement (0.06, 0.15 and 0.3 V) | 3% | 0.45% | 1.62% | ff_hot | met |
+| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.318 V | 0.3284 V | ss_cold | missed at every corner, gates nothing |
 | jitter (stretch, .noise estimate) | 0.1% | 0.22% | 0.28% | ff_hot | missed, gates nothing |
 
 The project's own rows:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| restart_en | 30 us | 1.8 us | 2.6 us | ss_hot | met |
-| restart_vset (-20 mV to 0.02 V) | 30 us | 10.5 us | 19.8 us | ss_hot | met |
-| idd_off (EN low) | 1 uA | 0.05 uA | 0.08 uA | ff_hot | met |
-| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 23.3 us | sample 20 | met |
-| mult_ios (30 samples) | 70 nA |  | 320 nA | sample 24 | missed |
-| mult_yos (30 samples) | 3 mV |  | 5.1 mV | sample 8 | missed |
-| mult_headroom (schematic, `signoff/headroom.toml`) | 50 mV min | 89 mV | 60 mV | ss_cold | met |
-| mult_cx | 300 fF | 268 fF | 274 fF | ff_cold | met |
-| mult_reversal | 1.4 ns | 7.0 ns | 9.4 ns | ss_hot | missed |
+| restart_en | 30 us | 1.97 us | 2.11 us | ss_hot | met |
+| restart_vset (-20 mV to 0.02 V) | 30 us | 10.8 us | 18.8 us | ss_hot | met |
+| idd_off (EN low) | 1 uA | 0.22 uA | 0.28 uA | ff_hot | met |
+| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 19.3 us | sample 18 | met |
+| mult_ios (30 samples, offset that keeps its sign) | 70 nA |  | 113 nA | sample 23 | missed |
+| mult_yos (30 samples) | 3 mV |  | 7.0 mV | sample 8 | missed |
+| mult_e (30 samples at ss_hot, offset that changes sign) | 80 nA |  | 96 nA | sample 8 | missed |
+| mult_headroom (schematic, `signoff/headroom.toml`) | 50 mV min | 88 mV | 60 mV | ss_cold | met |
+| mult_cx | 300 fF | 267 fF | 273 fF | ff_cold | met |
+| mult_reversal (10 to 90%) | 1.4 ns | 8.1 ns | 10.9 ns | ss_hot | missed |
 
 Drawn cells, from `signoff run signoff/core.toml` in the same run (DRC clean in KLayout and Magic,
 LVS matched, SIGNOFF PASS):
 
 | Cell | Area | Wiring capacitance | Block row |
 |---|---|---|---|
-| mult | 14593 um2 | 1010 fF (XP 34.0, XN 33.7 fF) | output current at Vset 0.3 V, 3.41 to 9.11 uA (limit 3.0 to 10 uA) |
+| mult | 21252 um2 | 2065 fF (XP 33.5, XN 33.1 fF) | output current at Vset 0.3 V, 3.39 to 9.11 uA (limit 3.0 to 10 uA) |
 | integ | 1096 um2 | 108 fF | capacitance 1.60 to 2.03 pF (limit 1.55 to 2.15 pF) |
 
-`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, mult and integ extracted, commit 8babb03)
-is a recorded run outside CI: 21 seeds start in 18.1 to 29.1 us, six take 30.4 to 36.0 us, and
-three (seeds 20, 23 and 26) give at most one period within the 48 us of the bench, so start-up
-over mismatch at the hot corner stays open with the multiplier's offset.
+`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, mult and integ extracted, commit 2a2c754)
+is a recorded run outside CI: 25 seeds start in 10.9 to 29.7 us, seed 21 takes 31.0 us, and four
+(seeds 12, 15, 18 and 27) give three rising edges or fewer within the 48 us of the bench, so
+start-up over mismatch at the hot corner stays open with the multiplier's offsets. The same run
+of commit 8babb03 had nine seeds over 30 us.
 
-At tt the oscillator runs at 2.28 MHz and 4.40 MHz for Vset of 0.15 and 0.3 V (extracted), with a
-triangle of 0.317 V at 0.3 V. The block benches at the eight crossings (`signoff/crossings.toml`)
-all pass on the schematic; their table is in `doc/design_notes.md`. The whole `.ci/run` of commit
-842d6e0 took 1345 s on 8 cores, of which the model bench adds about 2 minutes of five parallel
-runs; with the finer steps of commits 8babb03 and dba5202 it took 1535 and 1809 s.
+At tt the oscillator runs at 2.27 MHz and 4.40 MHz for Vset of 0.15 and 0.3 V (extracted), with a
+triangle of 0.318 V at 0.3 V. The block benches at the eight crossings (`signoff/crossings.toml`)
+all pass on the schematic; their table is in `doc/design_notes.md`. The CI time is given with the
+final run in `doc/design_notes.md`.
 
 The unmet rows have their reasons in `signoff/pending` and their causes and attempts in
 `doc/design_notes.md`.
@@ -190,10 +200,10 @@ that failed is listed in `signoff/pending`.
 | `signoff/crossings.toml` | models | each block's shortest bench at the eight crossings of the ranges, on the schematic |
 
 Each planted fault is a patch that signoff applies to a copy of the project, and each is caught
-in the `.ci/run` of commit 842d6e0:
+in `make check` on commit 2a2c754:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/xn_on_vcm.patch` | mult's XN input left on VCM | function_tt: 0 MHz at tt |
-| `tests/faults/tri_load_typo.patch` | the TRI wire load typed as 300 fF for 30 fF, which moves C_TRI of the model bench | freq_min: 2.07 MHz at ss_hot |
+| `tests/faults/tri_load_typo.patch` | the TRI wire load typed as 300 fF for 30 fF, which moves C_TRI of the model bench | freq_min: 2.04 MHz at ss_hot |
 | `tests/faults/quad_gates_swapped.patch` | two gate drops of the quad on each other's X track, in the layout | LVS of mult, in `signoff/core.toml` |

@@ -2,11 +2,11 @@
 
 sentry-ramp is the PWM ramp oscillator of a buck controller, in SKY130 with 1.8 V devices. It
 delivers a triangle (TRI) for the PWM comparator and a square (SQ, and CLK at rail levels) whose
-frequency is proportional to a differential control voltage Vset, 0.94 MHz at Vset = 0.06 V
+frequency is proportional to a differential control voltage Vset, 0.93 MHz at Vset = 0.06 V
 and 4.4 MHz at 0.3 V at tt. The triangle amplitude is set by two reference levels and
 does not follow the frequency or the supply, so the modulator gain of the controller stays put
 while its frequency-lock loop moves Vset. The controller's loop absorbs the temperature and
-process spread of the gain, which is 7.6 to 24.7 MHz/V over the corners.
+process spread of the gain, which is 7.5 to 24.8 MHz/V over the corners.
 
 The IP is not signed off. Its rows that are still open are listed at the end of this document.
 
@@ -89,31 +89,31 @@ values and the fast corners low ones. The mismatch run is 30 fixed-seed samples 
 ## Electrical characteristics
 
 Min and max are over the five corners, or over the 30 mismatch samples where the conditions say
-so. Typ is tt. Unless a row says otherwise the figures come from one `.ci/run` of commit
-842d6e0, whose `signoff run signoff/sentry_ramp.toml` simulates mult and integ from their
-extracted layout (C only) and bias, comp and driver from their schematics. Rows marked model come
-from `make sweep`, whose record ([the sweep record](sweep.md)) names the commit that it ran on.
+so. Typ is tt. Unless a row says otherwise the figures come from `make check` on commit 2a2c754,
+whose `signoff run signoff/sentry_ramp.toml` simulates mult and integ from their extracted layout
+(C only) and bias, comp and driver from their schematics. Rows marked model come from `make
+sweep`, whose record ([the sweep record](sweep.md)) names the commit that it ran on.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Frequency | Vset = 0.3 V | 2.31 | 4.40 | 7.60 | MHz | 2.2 min |
-| Frequency | Vset = 0.15 V | 1.17 | 2.28 | 4.04 | MHz | |
-| Frequency | Vset = 0.06 V | 0.478 | 0.937 | 1.68 | MHz | |
-| Frequency gain | straight-line fit, Vset 0.06 to 0.3 V | 7.61 | 14.43 | 24.68 | MHz/V | |
-| Fit error | same fit, % of reading | 1.44 | 2.86 | 5.81 | % | 6 max |
-| Triangle peak-to-peak | Vset = 0.3 V | 0.3098 | 0.3173 | 0.3307 | V | 0.27 to 0.33 |
-| Triangle peak-to-peak | Vset = 0.15 V | 0.3049 | 0.3096 | 0.3189 | V | |
-| Triangle peak-to-peak | Vset 0.01 to 0.35 V, model | 0.2998 | | 0.3350 | V | |
-| Duty cycle | Vset = 0.15 V, 30 mismatch samples (sigma 2.19%) | 46.31 | 50.07 | 55.43 | % | 45 to 55 |
-| Supply sensitivity | Vset = 0.15 V, (max - min) / mean over 1.62, 1.8, 1.98 V | 0.45 | 1.05 | 2.99 | % | 4 max |
-| Start-up | from a 1 us supply ramp, Vset = 0.02 V | 6.2 | 11.0 | 21.7 | us | 30 max |
-| Start-up | from a 1 us supply ramp, Vset = 0.3 V | 0.51 | 0.89 | 1.76 | us | 30 max |
-| Start-up | Vset = 0.02 V, 30 mismatch samples | 9.1 | | 23.3 | us | 30 max |
-| Restart | EN high again mid-ramp, Vset = 0.3 V | 1.11 | 1.77 | 2.60 | us | |
-| Restart | Vset from -20 mV to 0.02 V | 6.4 | 10.5 | 19.8 | us | |
-| Supply current | enabled, Vset = 0.3 V | 105.5 | 126.8 | 165.9 | uA | 150 max at tt |
-| Supply current | enabled, Vset = 0.15 V | 89.9 | 112.6 | 153.3 | uA | |
-| Supply current | EN low | 0.042 | 0.045 | 0.080 | uA | |
+| Frequency | Vset = 0.3 V | 2.28 | 4.40 | 7.63 | MHz | 2.2 min |
+| Frequency | Vset = 0.15 V | 1.16 | 2.27 | 4.04 | MHz | |
+| Frequency | Vset = 0.06 V | 0.470 | 0.932 | 1.68 | MHz | |
+| Frequency gain | straight-line fit, Vset 0.06 to 0.3 V | 7.54 | 14.42 | 24.85 | MHz/V | |
+| Fit error | same fit, % of reading | 1.20 | 2.78 | 5.95 | % | 6 max |
+| Triangle peak-to-peak | Vset = 0.3 V | 0.3153 | 0.3180 | 0.3284 | V | 0.27 to 0.33 |
+| Triangle peak-to-peak | Vset = 0.15 V | 0.3105 | 0.3124 | 0.3178 | V | |
+| Triangle peak-to-peak | Vset 0.01 to 0.35 V, model | 0.2998 | | 0.3333 | V | |
+| Duty cycle | Vset = 0.15 V, 30 mismatch samples (sigma 0.84%) | 49.01 | 50.61 | 52.46 | % | 45 to 55 |
+| Supply sensitivity | Vset = 0.15 V, (max - min) / mean over 1.62, 1.8, 1.98 V | 1.25 | 1.38 | 3.36 | % | 4 max |
+| Start-up | from a 1 us supply ramp, Vset = 0.02 V | 5.97 | 10.5 | 20.3 | us | 30 max |
+| Start-up | from a 1 us supply ramp, Vset = 0.3 V | 0.71 | 1.09 | 1.81 | us | 30 max |
+| Start-up | Vset = 0.02 V, 30 mismatch samples | 6.4 | | 19.3 | us | 30 max |
+| Restart | EN high again mid-ramp, Vset = 0.3 V | 1.14 | 1.97 | 2.11 | us | |
+| Restart | Vset from -20 mV to 0.02 V | 6.7 | 10.8 | 18.8 | us | |
+| Supply current | enabled, Vset = 0.3 V | 107.8 | 129.0 | 168.3 | uA | 150 max at tt |
+| Supply current | enabled, Vset = 0.15 V | 91.1 | 113.7 | 154.3 | uA | |
+| Supply current | EN low | 0.19 | 0.22 | 0.28 | uA | |
 | Period jitter | rms, about 2 MHz, estimate from .noise | 0.18 | 0.22 | 0.28 | % | 0.1 max (stretch) |
 
 The start-up time runs from the supply at 90% to the end of the second period within 10% of the
@@ -126,8 +126,9 @@ Internal figures from the model bench in the same run, at each corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| k, multiplier gain | 63.8 | 89.3 | 36.3 | 101.5 | 40.3 | uA/V2 |
-| C_TRI, whole TRI node | 1.878 | 2.104 | 2.102 | 1.663 | 1.664 | pF |
+| k, multiplier gain | 63.7 | 88.8 | 36.0 | 101.3 | 40.3 | uA/V2 |
+| C_TRI, whole TRI node | 1.951 | 2.159 | 2.166 | 1.733 | 1.734 | pF |
+| c_sw, route switch charge per volt of TRI - v_sw | 110 | 97 | 107 | 107 | 98 | fF |
 | Loop delay at Vset = 0.3 V | 5.21 | 6.28 | 6.63 | 4.04 | 4.99 | ns |
 | of which TRI crossing to SQ | 2.06 | 3.15 | 2.79 | 1.54 | 1.74 | ns |
 
@@ -159,7 +160,7 @@ The drawn core: mult (14,593 um2) and integ (1,096 um2).
 ![integ layout](integ_layout.png)
 
 `make plots` draws the curves from the runs of `make sweep` and from one start-up run at tt;
-`make layout-png` draws the layout. The curves here were drawn on commit 8602130.
+`make layout-png` draws the layout. The curves here were drawn on commit 2a2c754.
 
 ## Application
 
@@ -170,16 +171,17 @@ of VREFH and VREFL, so any error or noise on them appears in the amplitude one f
 
 Vset is applied differentially about VCM. The frequency is proportional to Vset from 0.06 to
 0.3 V within the fit error above, and the oscillator runs down to 0.02 V, where it starts within
-the start-up limit. Below about 0.06 V the multiplier's offset (Y offset up to 5.1 mV, output
-offset up to 320 nA over mismatch) becomes a visible share of the product current, so the duty
-cycle and the start-up time spread more. A negative Vset reverses the loop: the oscillator stops
+the start-up limit. Below about 0.06 V the multiplier's offsets (up to 113 nA that keeps its sign
+with X and 131 nA that changes sign, the latter a Y offset of up to 7.0 mV, over mismatch at tt)
+become a visible share of the product current, so the duty cycle and the start-up time spread
+more. A negative Vset reverses the loop: the oscillator stops
 with TRI held near a rail (1.61 V at tt with Vset = -20 mV) and recovers once Vset is positive
 again (restart row above).
 
 Any load on TRI adds to C_TRI and lowers the frequency in proportion; the figures above include
 100 fF. CLK is a logic-level copy of SQ for the controller's latch.
 
-With EN low every block is powered down and the cell draws under 0.1 uA. SQ rests at VREFL and
+With EN low every block is powered down and the cell draws under 0.3 uA. SQ rests at VREFL and
 CLK is low; TRI is no longer driven and falls to about 0.71 V at tt. When EN rises the
 oscillator resumes with SQ high and is running again within 2.6 us.
 
@@ -187,7 +189,7 @@ oscillator resumes with SQ high and is running again within 2.6 us.
 
 `model/sentry_ramp.va` is a Verilog-A model for OpenVAF with the same ports. Its parameters are
 taken from block benches at each corner, and its frequency agrees with the transistors within
-0.50% at tt and 1.01% at worst (ff_hot) at Vset of 0.06, 0.15 and 0.3 V, against a limit of 3%.
+0.45% at tt and 1.62% at worst (ff_hot) at Vset of 0.06, 0.15 and 0.3 V, against a limit of 3%.
 Its equations, parameters and limits are in [the model manual](model.md), and its sweep over
 Vset and its response to the Vset steps of a frequency-lock loop are in
 [the sweep record](sweep.md). Those sweep figures come from the model alone.
@@ -197,14 +199,9 @@ Vset and its response to the Vset steps of a frequency-lock loop are in
 The last line of `signoff run signoff/sentry_ramp.toml` is SIGNOFF OPEN. These rows are not met,
 and each stands in `signoff/pending` with its reason:
 
-- Triangle amplitude at ss_cold: 0.3307 V at Vset = 0.3 V against the 0.33 V limit. The ss_cold
-  ramp is the steepest, and the loop delay leaves about 15 mV of overshoot at each peak.
-- Duty cycle over mismatch: 55.43% in one of 30 samples against 55%. Its spread comes from the
-  multiplier's output offset.
-- The multiplier's own rows, which this topology does not reach: output offset 320 nA against
-  70 nA, Y offset 5.1 mV against 3 mV, and current reversal 5.3 to 9.4 ns against 1.4 ns.
+- The multiplier's own rows, which this topology does not reach: output offset that keeps its
+  sign 113 nA against 70 nA, Y offset 7.0 mV against 3 mV, offset that changes sign 96 nA at
+  ss_hot against 80 nA, and current reversal 5.9 to 10.9 ns against 1.4 ns.
 - Start-up over mismatch at ss_hot and Vset = 0.02 V, recorded outside CI by
-  `make startup-ss-hot`: 9 of 30 seeds miss 30 us.
+  `make startup-ss-hot`: 5 of 30 seeds miss 30 us.
 - The stretch rows (triangle within 4%, jitter below 0.1%) are missed; they gate nothing.
-
-Their causes and the attempts made on each are in [the design notes](design_notes.md).

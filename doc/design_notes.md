@@ -89,7 +89,7 @@ at ss_hot (e), `signoff sim signoff/headroom.toml mult_headroom` with the output
 ### Headroom
 
 Vds - Vdsat in mV, worst over both X states and TRI at 0.70 and 1.10 V, Vset = 0.3 V, from
-`signoff run signoff/headroom.toml` (schematic, since the bench needs the devices by name and the
+`signoff run signoff/headroom.toml` in `make check` on commit 2a2c754 (schematic, since the bench needs the devices by name and the
 extraction changes capacitance only). Every device keeps the 50 mV of the row mult_headroom at
 every corner, and at the eight crossings (see below). The switches are left out, as they are meant
 to run in triode.
@@ -118,13 +118,17 @@ about 500 to 185 mV there and leaves it far above the row.
 
 Offset currents over 30 samples. The landed sigma is from the sensitivity run of commit 8babb03
 and its worst from the extracted run of that commit; the others are from `signoff sim
-signoff/sentry_ramp.toml mult_dc --schematic` on the final schematic.
+signoff/sentry_ramp.toml mult_dc --schematic` on the final schematic, and the extracted ones from
+`make check` on commit 2a2c754. The extracted cell has its fingers as separate devices, so its
+draws differ from the schematic's.
 
 | | Ioo sigma | Ioo worst | e sigma | e worst | Y offset worst |
 |---|---|---|---|---|---|
 | landed, tt | 110 nA | 320 nA | | | 5.1 mV |
 | final schematic, tt | 59 nA | 128 nA | 57 nA | 103 nA | 5.4 mV |
 | final schematic, ss_hot | 40 nA | 84 nA | 39 nA | 68 nA | 6.1 mV |
+| final extracted, tt | 63 nA | 113 nA | 65 nA | 131 nA | 7.0 mV |
+| final extracted, ss_hot | 43 nA | 73 nA | 44 nA | 96 nA | 8.7 mV |
 
 Ioo is now the quad alone, which the 300 fF X row holds. e is the pmos sources, the nmos mirror
 and the Y offset (quad and followers), and it is printed by mult_dc as e_na at Vset = 0. The row
@@ -144,7 +148,9 @@ point so that a switching spike does not end it, and the charge-weighted delay, 
 pure delay that would move the same charge. Both are the worst of the two edges.
 
 Worst edge, on the schematic (`signoff sim signoff/sentry_ramp.toml mult_step --schematic`). The
-landed row is the netlist of commit 7176886 run with the same bench and measurement.
+landed row is the netlist of commit 7176886 run with the same bench and measurement; the landed
+extracted figure with the earlier first-crossing measurement was 5.3 to 9.4 ns. The extracted
+rows are from `make check` on commit 2a2c754.
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -152,6 +158,8 @@ landed row is the netlist of commit 7176886 run with the same bench and measurem
 | landed, charge-weighted | 3.5 ns | 3.2 ns | 4.4 ns | 2.7 ns | 4.0 ns |
 | final, 10 to 90% | 6.1 ns | 5.3 ns | 7.9 ns | 4.6 ns | 8.1 ns |
 | final, charge-weighted | 3.0 ns | 3.1 ns | 3.8 ns | 2.4 ns | 3.4 ns |
+| final extracted, 10 to 90% | 8.1 ns | 7.3 ns | 10.9 ns | 5.9 ns | 10.8 ns |
+| final extracted, charge-weighted | 3.7 ns | 4.2 ns | 4.6 ns | 2.9 ns | 4.6 ns |
 
 The route swap reverses half of the current at once, and the other half follows the mirror, so
 the 10 to 90% time is the mirror's tail while the charge-weighted delay, which is what the loop
@@ -197,7 +205,9 @@ The level buffers are unchanged in principle. An enable header of pfet_01v8 (64/
 each lvt output stage, and a pull-down holds each level low while EN is low, because a floating
 level drifts up to VDD and turns on the quad of mult, which has no bias then. The compensation
 resistor and capacitor (RGH, CZH and their copies) grew to 280 k and 1.8 pF after the crossings:
-with slow devices and low passives the lines in opposition had only 56 deg.
+with slow devices and low passives the lines in opposition had only 56 deg. The CLK inverter
+(6/0.25 and 3/0.15) is three times its first width, because CLK is also the multiplier's phase
+input and its edge sets when the multiplier's routes swap.
 
 ## Layout
 
@@ -228,12 +238,28 @@ the rows, so both X lines see five gates, and XP and XN sit at the two outer pos
 channel. A p-tap runs along that channel. The followers MF1 and MF2 are placed below the array,
 under the gaps between columns, and one p+ guard ring encloses the array and the followers.
 
-The ten pmos source units (pfet_01v8 20/5, two fingers each) form two rows, B A R A B over
-A B R B A, with a dummy at each end, so A, B and the replica input R share one centroid. An n-tap
-runs between the rows. The row below holds the folded cascodes MCA and MCB either side of the
-array centre, with MP0C between them, and the follower sources and the bias pmos. The nmos mirror is
-interdigitated as MN0 MN1 MN1 MN0 with its cascodes MN0C and MN1C at the two ends, in the bias row
-below the guard ring. The follower capacitors CF1 and CF2 (22 x 22 um) are on the left.
+The ten pmos source units (pfet_01v8 40/10, two fingers of 20 um each) form two rows,
+B A R A B over A B R B A, with a dummy at each end, so A, B and the replica input R share one
+centroid. N-taps run between the rows and under the cascode row. The cascode row is placed on the
+cell's axis of symmetry, which is the centre of the quad array:
+
+| Row | Devices, left to right |
+|---|---|
+| cascodes | MI0P, MO1A, MO1B, MI1P, DP, MRAN, MRAO, MCA, MP0C, MCB, MRBN, MRBO, DP, MI2P, MO2B, MO2A |
+| nmos | MI0N, MO1C, MO1D, MI1N, DM, MR0N, MR0O, MN0C, MN0, MN1, MN1, MN0, MN1C, MR1N, MR1O, DM, MI2N, MO2D, MO2C |
+| drain switches, inside the quad ring | DS, MDA14, MDA23, MDB14, MDB23, DS |
+
+In each row the two switches on one phase are mirror images about the axis, with the same kind of
+neighbour on both sides and a dummy at each end, so the A and B sides, A2 and B2, N0 and N1, Q14
+and Q23, and the NB and OUT paths map onto each other. A2, B2, N0 and N1 join adjacent devices
+only, and the NB and OUT trunks sit 6.5 um either side of the axis. The phase generator is split
+in two mirrored halves, the S half on the left with the clock inverter outside it and the SN half
+on the right, its pmos in the cascode row's n-well and its nmos at the ends of the nmos row. SNB
+is a metal4 trunk on the axis with SB in metal2 under it, and S and SN are mirrored about the axis
+on the lowest tracks of the channel above the nmos row, next to the gates they drive. No phase
+net runs beside XP or XN. The follower and bias pmos sit beyond the generator in the cascode row,
+MB6 and MB9 in an n-well of their own right of the quad ring, and the follower capacitors CF1 and
+CF2 (22 x 22 um) on the left.
 
 The schematic draws the devices as the layout has them: the quad at two fingers of 1.2 um
 (W 2.4, nf 2), and the nmos mirror, its cascodes and the folded cascodes at two fingers. A 1.2 um
@@ -249,33 +275,34 @@ to TRI, so the units went from 15 to 14.5 um to keep the ramp node at its 2.0 pF
 
 ### Extracted figures
 
-From `signoff run signoff/core.toml` in the `.ci/run` of commit 8babb03:
+From `signoff run signoff/core.toml` in `make check` on commit 2a2c754:
 
 | | mult | integ |
 |---|---|---|
-| area | 14,593 um2 | 1,096 um2 |
-| wiring capacitance, whole cell | 1,010 fF | 108 fF |
+| area | 21,252 um2 | 1,096 um2 |
+| wiring capacitance, whole cell | 2,065 fF | 108 fF |
 
 | Net of mult | Wiring capacitance |
 |---|---|
-| XP, XN | 34.0, 33.7 fF |
-| YP, YN | 5.7, 5.9 fF |
-| A, B (fold nodes) | 45.7, 45.0 fF |
-| RP (replica drain) | 34.6 fF |
-| PIN (source gates) | 138.9 fF |
-| NB (mirror gate) | 27.4 fF |
-| OUT | 18.5 fF |
-| FP, FN (follower drains) | 68.2, 75.5 fF |
+| XP, XN | 33.5, 33.1 fF |
+| YP, YN | 5.2, 5.2 fF |
+| A, B (fold nodes) | 63.9, 64.3 fF |
+| Q14, Q23 (quad drain pairs) | 24.3, 24.5 fF |
+| A2, B2, N0, N1 (route switch nodes) | 10.2, 10.1, 9.2, 9.2 fF |
+| NB (mirror gate) | 30.9 fF |
+| OUT | 20.3 fF |
+| RP (replica drain) | 43.3 fF |
+| PIN (source gates) | 262 fF |
+| FP, FN (follower drains) | 64.8, 71.0 fF |
+| S, SN, SB, SNB, CK (phases) | 23.2, 22.9, 20.6, 22.0, 14.3 fF |
 
-XP and XN differ by 0.3 fF, A and B by 0.7 fF, and YP and YN by 0.2 fF. The VDD to VSS figure of
-the whole cell (about 0.45 pF) is mostly n-well, which decouples the supply inside the cell.
-
-The extraction slowed the reversal of the output current more than it moved any DC figure.
-Removing the wiring capacitance of one net at a time from the extracted netlist of the first
-layout (mult_step at ss_cold) showed where it came from: the fold nodes A and B, then NB, OUT and
-RP. In that layout every track ran to trunks at the far right of the cell, and A and B carried 76
-and 80 fF. With each trunk placed inside the span of its own drops they carry 45 fF, and the
-ss_cold reversal went from 6.3 to 5.6 ns. The final layout gives 5.3 ns (see Step response).
+XP and XN differ by 0.4 fF, A and B by 0.4 fF, and the switch nodes by 0.1 fF. The larger source
+units took the area from 14,593 to 21,252 um2 and the fold nodes from 45 to 64 fF. The fold
+nodes carry a constant current now, so their capacitance no longer sets the reversal. The
+extraction still slowed it, mostly through the phase nets: with the wiring taken off S, SN, SB,
+SNB and CK in the extracted netlist, the charge-weighted reversal at ss_cold fell from 3.8 to
+2.9 ns (mean of both edges), and with it taken off NB by 0.3 ns. The driver's CLK inverter was
+widened three times for that reason (see the failures below).
 
 ## Failures met
 
@@ -335,98 +362,81 @@ ss_cold reversal went from 6.3 to 5.6 ns. The final layout gives 5.3 ns (see Ste
 | mult | tri_pp 0.3284 V at ss_cold with route switches of 12/0.35 and 8/0.15 | more capacitance on A2, B2, N0 and N1, which jump between the NB and OUT levels at each edge | route switches 8/0.35 and 4/0.15: 0.3254 V (schematic) |
 | mult | output current spikes of about 85 uA at each edge, TRI 3 to 13 mV above its ramp at the top turnover, and 20 to 30 fC taken at the top edge against a few fC at the bottom (review of the change, schematic) | SN led S by one inverter, so at one edge the pmos route switches tied OUT to NB while every nmos switch was off, and at the other the reverse | non-overlapping phases from two cross-coupled NOR gates: 7.4 to 13.7 fC, the same at both edges |
 | mult | 0.64 uA with EN low at ff_hot (review of the change) | with CK held low the phase inverter's pmos (4/0.15) sat off with the supply across it | the output inverters' pmos at 0.25 um: in modes at ff_hot 0.04 uA before the oscillator first runs and 0.27 uA after a running oscillator is disabled (schematic) |
+| mult | linearity 6.22% at ss_cold and tri_pp 0.3305 V with mult extracted, against 5.57% and 0.3274 V on the schematic; the charge-weighted reversal at ss_cold grew from 3.1 to 4.4 ns | the phase nets' wiring (about 20 fF on each of S, SN, SB and SNB, 14 fF on CK) slowed the phase path: taking the wiring off the phase nets of the extracted netlist gave back 0.9 ns, and off NB 0.3 ns | the driver's CLK inverter three times wider (6/0.25 and 3/0.15): 5.95% and 0.3284 V extracted; phase gates twice as wide gave 0.5 ns more in the same test and stay undrawn |
+| model | model bench stopped at Vset 0.06 V: the current reverses before SQ switches | the route switches take 10 to 35 fC from TRI at each edge, which at a small product current reads as a reversal ahead of the comparator | the reversal is the difference of forced runs at the bench Vset and at zero, and the model takes the charge as c_sw (TRI - v_sw) at each edge |
+| model | the model sat at VREFL and never oscillated once the switch charge was added | trapezoidal integration rang on d logic/dt, and its magnitude rectified the ringing into a current | model runs integrate with gear |
+| oscillator | on the schematic at ff_cold and Vset 0.3 V, a double CLK edge in some periods (two half periods of 60 and 61 ns among periods of 121 ns), so osc read 10.93 MHz and the linearity fit 22.2% (`make schematic-figures` on commit 2a2c754); the extracted core does not show it at any corner | the comparator's output D returns high for about 0.3 ns while SQ is half way down and 0.22 V below TRI; it appeared with the driver's CLK inverter at three times its width, and the coupling that flips D was not isolated | open: with the CLK inverter at twice its width the schematic runs clean at ff_cold (8.25 MHz, linearity 4.69%) but the extracted linearity at ss_cold is 6.14%, and at its old width 6.22% |
 
 ## Unmet rows and their attempts
 
-Each row below stays in `signoff/pending` with its best figure. Figures are from the schematic, by
-`signoff sim signoff/sentry_ramp.toml BENCH --corner C` unless a whole run is named.
+Each row below stays in `signoff/pending` with its best figure. Extracted figures are from `make
+check` on commit 2a2c754, and schematic ones from `signoff sim signoff/sentry_ramp.toml BENCH
+--schematic` unless another run is named.
 
-tri_pp at ss_cold, Vset 0.3 V (limit 0.33 V). With mult and integ extracted it is 0.3307 V
-(`.ci/run` of commit 8babb03). The ss_cold ramp is the steepest of the corners (5.3 MHz, 3 mV/ns), because k follows the mobility and is 2.3 times its ss_hot value at -40 C. About
-3.4 ns pass from the crossing to the SQ edge and 5 ns more until the output current has reversed,
-which leaves about 16 mV of overshoot a peak.
-
-| Attempt | Change | ss_cold tri_pp |
-|---|---|---|
-| landed design | | 0.331 V |
-| 1 | no fold starvation (YSN replica), shunt 3/1.5, tracking cascode biases | 0.3328 V (whole run before the driver change) |
-| 2 | 1.5 uA on the mirror input, or the nmos mirror at 2.5/3 | 0.3317 to 0.3323 V, for 5 to 10% more offset |
-| 3 | D straight into the driver's nand, two inverters fewer | 0.3314 V (`.ci/run` of commit d9018f5) |
-| 3b | driver logic twice as wide | 0.3312 V |
-| withdrawn | comparator resized for 3 mV (its 2.5 mV kick pulls TRI back at the turnover) | 0.3286 V, but double CLK edges at slow ramps |
-| extracted | the drawn core, folded cascodes 12/0.5 | 0.3307 V (`.ci/run` of commit 8babb03) |
-
-The extraction slowed the reversal by about 1.5 ns at ss_cold (see Layout), which the wider folded
-cascodes partly won back. What remains is a k that is flatter over temperature (an X swing at the quad that grows with the
-bias current, which is proportional to 1/mu), or a comparator with both a short delay and little
-kickback.
-
-duty at Vset 0.15 V over 30 samples (limit 45 to 55%). The duty error is the output offset current
-of mult against its product current, (duty - 50%) = -Ios / (2 Io), and Io is 2.87 uA at tt, so the
-110 nA sigma of the sensitivity run (final netlist, tt, Vset 0.15 V) gives a duty sigma of 1.9%. It
-splits into the nmos mirror (57 nA), the quad (62 nA), the pmos sources (70 nA) and the folded
-cascodes (9 nA). The schematic run (`make schematic-figures` on commit 8babb03) gave 47.14 to
-53.79% with a sigma of 1.85%, and the extracted run (`.ci/run` of that commit) 46.31 to 55.43%
-with 2.23%; the draws differ because the extracted mult has its fingers as separate devices. The
-limit is only 2.2 to 2.7 sigma away, so about one 30-sample draw in five has a sample outside it,
-and the extracted one does (sample 20). The attempts below were run before the folded cascodes
-went to 12/0.5, when the total was also 110 nA.
-
-| Attempt | Change | Offset sigma | Why it was not kept |
-|---|---|---|---|
-| 1 | pmos sources 28/7 and nmos mirror 3.5/5.6, the same W/L at twice the area | 89.8 nA | reversal 8.1, 11.8, 6.6, 5.5 and 11.1 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot, and tri_pp 0.3365 V at ss_cold (schematic) |
-| 2 | pmos sources 20/10 (W/L 2), for less gm / I | 92.8 nA | the sources leave saturation, -5 mV of headroom at ss_cold |
-| 3 | pmos sources 20/8 | 95.9 nA | 14 mV of headroom at ss_cold |
-
-Degenerating the sources or the mirror was worked through and not simulated: at gm R = 1 it halves
-their part, but the drop comes out of the same headroom that attempts 2 and 3 ran out of. A lower
-offset needs area at a fixed W/L, which slows the fold nodes, or a topology whose folds carry less
-than twice the product current.
-
-mult_reversal (limit 1.4 ns). The limit is what the ff_cold budgets of the plan leave for a linear
-reversal. With mult extracted it is 5.3 to 9.4 ns (`.ci/run` of commit 8babb03); the schematic of
-commit d9018f5 gave 3.2 to 6.9 ns, and 4.0 to 11.5 ns before that. The attempts below were run on
-intermediate netlists.
+mult_reversal (limit 1.4 ns). The limit is what the ff_cold budgets of the plan leave for a
+linear reversal. With mult extracted the 10 to 90% time is 5.9 to 10.9 ns, and the
+charge-weighted delay, which is what the loop sees, 2.9 to 4.6 ns. Half of every step now
+reverses at the route switches, but the other half still follows the nmos mirror, whose input
+changes by the product current at each edge (see Step response). The attempts before the
+constant folds are kept in the table; those of this topology follow it.
 
 | Attempt | Change | tt / ss_cold / ss_hot / ff_cold |
 |---|---|---|
 | 1 | no fold starvation, nmos mirror 2/4 | 4.0 / 5.8 / 7.8 / 6.0 ns |
 | 2 | smaller cascodes (MCA, MCB 4/0.35, MN0C, MN1C 4/0.5) | 4.8 / 6.0 / 8.2 / 6.7 ns, no gain |
 | 3 | nmos mirror 6/1.5 | 3.5 / 7.2 / 5.9 / 5.4 ns, for 35% more offset |
+| 4 | constant folds and mirror exchange, mirror 1.25/2 (schematic, first-crossing measure then misled by the spikes) | mirror part settled with about 2.5 ns at ss_hot, for e of 97 nA sigma at tt |
+| 5 | non-overlapping phases (schematic) | 6.1 / 5.3 / 7.9 / 4.6 ns, charge-weighted 3.0 / 3.1 / 3.8 / 2.4 ns |
+| 6 | driver CLK inverter three times wider (extracted) | 8.1 / 7.3 / 10.9 / 5.9 ns, charge-weighted 3.7 / 4.2 / 4.6 / 2.9 ns |
 
-The B half of each X step passes the nmos mirror, and the fold nodes A and B run at a few uA, so
-the reversal trades against the output offset (see the offsets above).
+mult_ios (budget 70 nA, worst of 30). 113 nA worst with mult extracted, 63 nA sigma. The
+constant folds and the mirror exchange moved the sources and the mirror out of it, so it is now
+the quad alone, 62 nA sigma by the sensitivity run of the landed design. The quad's area is held
+by the 300 fF of mult_cx, which puts 70 nA worst of 30 out of reach of this topology. Earlier
+attempts were the 3:1 source ratio (151 to 190 nA sigma), pfet_01v8 32/8 sources (90 nA, but the
+oscillator did not start and the reversal slowed to 6 ns) and 20/5 sources with the 2.5/4 mirror
+(106 nA). The duty row, which the offset serves, is met with 49.01 to 52.46% (sigma 0.84%).
 
-mult_ios (budget 70 nA, worst of 30). From the `.ci/run` of commit 8babb03 (mult extracted):
-320 nA worst, 110 nA sigma by the sensitivity run. The attempts were the 3:1 source
-ratio (151 to 190 nA sigma), pfet_01v8 32/8 sources (90 nA sigma, but the oscillator did not start
-and the reversal slowed to 6 ns), and the present 20/5 sources with the 2.5/4 mirror (106 nA). The
-quad alone gives 62 nA sigma inside the 300 fF X-line bound, which puts 70 nA worst of 30 out of
-reach of this topology. The duty row, which the offset serves, is now missed (see duty above).
+mult_yos (budget 3 mV, worst of 30). 7.0 mV worst with mult extracted, 3.4 mV sigma. With the
+folds constant, the mismatch of the pmos sources and of the nmos mirror changes sign with X, and
+that is a Y offset at the output: e read through the slope of the odd current. Before this
+change it was 5.1 mV worst (extracted, commit 8babb03), from the quad (1.3 mV sigma) and the
+followers (1 mV).
 
-mult_yos (budget 3 mV, worst of 30). 5.1 mV worst with mult extracted (`.ci/run` of commit
-8babb03), 3.9 mV on the schematic of commit d9018f5 with another draw, and 1.7 mV sigma by the
-sensitivity run of that commit, down from 6.5 mV. The follower
-sources were the largest part (2.4 mV sigma each as pfet_01v8_lvt 4/2) and are now pfet_01v8 8/8.
-The quad (1.3 mV) and the followers (1 mV) remain; wider followers lower their own Vds at ff_hot.
+mult_e (limit 80 nA, worst of 30 at ss_hot). 96 nA with mult extracted, 44 nA sigma, and 68 nA
+on the schematic. It comes from the pmos sources, the nmos mirror and the Y offset.
 
-Stretch rows. tri_pp_stretch is missed at ss_cold as above. The jitter estimate (`jitter`, from
-.noise) is 0.18 to 0.28% (ff_hot) against 0.1%. At tt the ramp part grew from 656 to 679 ps with the
-larger fold currents of mult, and the comparator part stayed near 820 ps (830 ps before), since the
-comparator is unchanged.
+| Attempt | Change | e sigma at ss_hot, schematic |
+|---|---|---|
+| 1 | sources 20/5, mirror 2.5/4 | 46.6 nA |
+| 2 | sources 40/10 (built) | 39.8 nA, extracted 44 nA sigma and 96 nA worst |
+| 3 | sources 40/10, mirror 3.5/5.6 | 33.6 nA, not kept: the mirror carries half of every step and grows slower with its area |
+
+Stretch rows. tri_pp_stretch (0.288 to 0.312 V) is missed at every corner with mult extracted,
+0.3153 V at ss_hot to 0.3284 V at ss_cold; before this change it was met at ss_hot and ff_hot. The
+switch charge at the top turnover and the longer reversal add a few millivolts at the hot corners.
+The jitter estimate (`jitter`, from .noise) is 0.18 to 0.28% (ff_hot) against 0.1%.
+
+Rows met by this change. tri_pp at ss_cold was 0.3307 V (extracted, commit 8babb03) and is now
+0.3284 V against 0.33 V. Its earlier attempts were a YSN replica against fold starvation (0.3328
+V), a stronger nmos mirror (0.3317 to 0.3323 V), a shorter driver decision path (0.3314 V), a
+comparator resized for 3 mV that was withdrawn for its kickback (0.3286 V), and the drawn core with
+12/0.5 folded cascodes (0.3307 V). duty over 30 samples was 46.31 to 55.43% (extracted, commit
+8babb03) and is now 49.01 to 52.46%, sigma 0.84%, inside the 46.5 to 53.5% aimed for. By the
+sensitivity run the quad's 62 nA sigma gives a duty sigma of 1.1% at Vset 0.15 V.
 
 ## Start-up over mismatch
 
-Vset = 0.02 V is where the output offset of mult weighs most against the product current, about
-0.2 uA at 125 C. Over 30 fixed seeds at tt (row startup_mismatch, `.ci/run` of commit 8babb03,
-mult and integ extracted) the oscillator starts within 9.1 to 23.2 us. At ss_hot,
-`make startup-ss-hot` on the same commit (30 seeds, extracted) gave 18.1 to 29.1 us in 21 samples,
-30.4 to 36.0 us in six (seeds 3, 8, 12, 22, 29 and 30), and at most one period within the 48 us
-of the bench in three (seeds 20, 23 and 26), so those three stall or nearly stall. The nominal
-ss_hot start-up is 21.9 us. On the schematic of commit d9018f5 the same run had six seeds over
-30 us, two of them stalled. This is the case that the plan's 70 nA offset budget was set for; with
-about 110 nA sigma the slow direction of a 2-sigma part keeps only a few tens of nA. It stays open
-with mult_ios.
+Vset = 0.02 V is where the offsets of mult weigh most against the product current, about
+0.23 uA at ss_hot. The slow half of a period runs on P + e - |Ioo|, where P is the product
+current, e the offset that changes sign with X and Ioo the one that keeps it. Over 30 fixed seeds
+at tt (row startup_mismatch, `make check` on commit 2a2c754, mult and integ extracted) the
+oscillator starts within 6.4 to 19.3 us. At ss_hot, `make startup-ss-hot` on the same commit gave
+25 seeds within 10.9 to 29.7 us, seed 21 at 31.0 us, and three rising edges or fewer within the
+48 us of the bench in seeds 12, 15, 18 and 27. Before the constant folds the same run (commit
+8babb03) had six seeds over 30 us and three at one period or less. On the final schematic it was
+27 seeds within 30 us, two over (31.2 and 32.8 us) and one slow (sample 4, whose rising half ran
+on 77 nA, for an e of about -94 nA). It stays recorded, and out of CI, until every seed starts.
 
 ## Time steps
 
@@ -452,20 +462,22 @@ against the transistors (slow devices with low res and cap, fast with high). The
 pass missed two rows, both mended since (see the failures above): the folded cascode MCA of mult at
 15 mV at ff, 1.62 V, 125 C, and the driver's level buffers in opposition at 56.2 and 59.7 deg.
 After the quad went to L 7.5, MCA fell to 44 mV at that crossing again, which the wider folded
-cascodes mended.
+cascodes mended. With the route switches in series after the folded cascodes, MCB keeps 50.0 mV
+there, the least margin of the cell at any corner or crossing, and 52.0 mV with route switches
+half as wide again.
 
 <!-- crossings begin -->
-From the schematic, made by the `.ci/run` of commit 8babb03 with no mismatch. Missed values are in bold.
+From the schematic, made by `make check` on commit 2a2c754 with no mismatch. Missed values are in bold.
 
 | Row | Figure | Limit | ff_1v62_cold | ff_1v62_hot | ss_1v98_cold | ss_1v98_hot | tt_cold | tt_hot | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|---|---|---|---|
 | integ_cap | `integ_cap.c_pf` | printed | 1.51 | 1.51 | 1.94 | 1.94 | 1.72 | 1.72 | 1.51 | 1.94 |
-| mult_headroom | `mult_headroom.margin_min_mv` | 50 mV min | 67.4 | 56.2 | 79.5 | 62.3 | 75.4 | 88.3 | 74.0 | 65.0 |
-| mult_cx | `mult_dc.cx_ff` | 300 fF max | 239 | 226 | 239 | 225 | 239 | 226 | 233 | 233 |
+| mult_headroom | `mult_headroom.margin_min_mv` | 50 mV min | 64.8 | 50.0 | 80.9 | 59.2 | 76.3 | 87.1 | 74.7 | 64.1 |
+| mult_cx | `mult_dc.cx_ff` | 300 fF max | 240 | 226 | 239 | 225 | 239 | 226 | 234 | 233 |
 | comp_delay_rise | `comp_delay.delay_rise_ns` | 4 ns max | 1.22 | 1.59 | 2.05 | 3.41 | 1.51 | 2.13 | 2.05 | 1.55 |
 | comp_delay_fall | `comp_delay.delay_fall_ns` | 4 ns max | 1.68 | 1.56 | 1.15 | 0.436 | 1.61 | 1.33 | 2.28 | 1.10 |
 | comp_kick | `comp_delay.kick_mv` | 3 mV max | 0.284 | 0.302 | 0.291 | 0.316 | 0.295 | 0.309 | 0.305 | 0.287 |
-| driver_sq_settle | `driver_settle.sq_settle_ns` | 3 ns max | 1.79 | 1.86 | 1.52 | 1.69 | 1.71 | 1.78 | 2.08 | 1.54 |
+| driver_sq_settle | `driver_settle.sq_settle_ns` | 3 ns max | 1.87 | 1.89 | 1.54 | 1.73 | 1.73 | 1.81 | 2.17 | 1.59 |
 | stability | `loops.pm_min_deg` | 60 deg min | 68.2 | 73.9 | 64.9 | 69.2 | 66.3 | 71.9 | 70.2 | 67.1 |
 | bias_start, tramp_us=1 | `bias_start.t_start_us` | 10 us max | 0.622 | 0.482 | 0.543 | 0.510 | 0.578 | 0.486 | 0.537 | 0.592 |
 | bias_start, tramp_us=100 | `bias_start.t_start_us` | 10 us max | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |

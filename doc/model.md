@@ -25,10 +25,15 @@ The multiplier's current follows the X pair through its own lag, and charges the
 
     tau_m dr/dt = logic - r
     Io     = on (k (V(VREFH) - V(VREFL)) r (V(VSETP) - V(VSETN) - yos) + ios)
-    c_tri dV(TRI)/dt = Io h(TRI)
+    c_tri dV(TRI)/dt = Io h(TRI) - c_sw (V(TRI) - v_sw) |d logic/dt| / 2
 
 where h falls smoothly to zero as TRI comes within vtop of VDD (sourcing) or within vbottom of
-VSS (sinking). The supply draws idd while enabled and idd_off when not.
+VSS (sinking). The last term is the charge of the multiplier's route switches: at each edge the
+nodes between its cascodes and its route switches move between the mirror gate (near v_sw) and
+TRI, so each edge takes c_sw (V(TRI) - v_sw) from TRI, most of it at the top turnover. The
+model integrates with gear, because trapezoidal integration rings on d logic/dt and the
+magnitude would rectify the ringing into a current. The supply draws idd while enabled and
+idd_off when not.
 
 In steady state SQ switches tau ln 2 after TRI crosses it, and the current reversal is delayed
 by a further tau_m, so that the charge-weighted loop delay is td = tau ln 2 + tau_m. With C the
@@ -40,19 +45,21 @@ and the overshoot, a few millivolts at 0.3 V, comes from the shape of the two la
 
 ## Parameters
 
-The first seven are set by the model bench at each corner; tau and tau_m at each of the three
+The first nine are set by the model bench at each corner; tau and tau_m at each of the three
 Vset values, where the tt column gives those at 0.3 V. The tt values come from the run named
 under Agreement.
 
 | Parameter | Unit | tt | Set by |
 |---|---|---|---|
-| k | A/V2 | 63.8e-6 | mult alone: slope of the odd output current against Vset, over the X swing |
-| yos | V | 0.63e-3 | mult alone: the same line's zero, the Y offset |
-| ios | A | -3.9e-9 | mult alone: mean output current of the two X states at Vset 0.14 V |
-| c_tri | F | 1.878e-12 | whole oscillator with TRI held at 0.9 V: capacitance of the TRI node at 1 MHz |
-| tau | s | 2.97e-9 | comparator and driver: time from TRI crossing SQ to SQ halfway, over ln 2 |
-| tau_m | s | 3.16e-9 | loop delay less the SQ delay: the multiplier's reversal |
-| idd | A | 127e-6 | transistors at Vset 0.3 V: mean supply current |
+| k | A/V2 | 63.7e-6 | mult alone: slope of the odd output current against Vset, over the X swing |
+| yos | V | 0.45e-3 | mult alone: the same line's zero, the Y offset |
+| ios | A | -3.1e-9 | mult alone: mean output current of the two X states at Vset 0.14 V |
+| c_tri | F | 1.951e-12 | whole oscillator with TRI held at 0.9 V: capacitance of the TRI node at 1 MHz |
+| tau | s | 3.04e-9 | comparator and driver: time from TRI crossing SQ to SQ halfway, over ln 2 |
+| tau_m | s | 2.54e-9 | loop delay less the SQ delay: the multiplier's reversal |
+| c_sw | F | 110e-15 | charge that the route switches take from TRI at an edge, per volt of TRI - v_sw |
+| v_sw | V | 0.735 | TRI at which an edge takes no charge |
+| idd | A | 129e-6 | transistors at Vset 0.3 V: mean supply current |
 | idd_off | A | 5e-8 | fixed, the modes bench's EN-low current at tt |
 | vcomp | V | 2e-3 | fixed, the comparator's input for half a swing |
 | ven | V | 0.05 | fixed, width of the EN and supply thresholds |
@@ -72,14 +79,18 @@ schematics) with the corner's models from `$SIGNOFF_HEADER`, in this order:
 | tri_node | whole oscillator, TRI held at 0.9 V, operating point and AC at 1 MHz | c_tri, the driver's X levels |
 | mult_alone | mult with X at those levels, TRI at 0.9 V, Vset 0.06 to 0.3 V in seven steps, both X states | k, yos, ios (line fit) |
 | delay_0p06, delay_0p15, delay_0p3 | whole oscillator with TRI forced through each threshold at the slope of that Vset | tau, tau_m |
+| delay_zero_0p06, delay_zero_0p15, delay_zero_0p3 | the same forced TRI with Vset = 0 | the switch charge and offsets to take out of the reversal, c_sw, v_sw |
 | osc_0p06, osc_0p15, osc_0p3 | whole oscillator free-running, from the operating point | transistor frequency, idd |
 | model_0p06, model_0p15, model_0p3 | the model in the same circuit | model frequency |
 
 The forced TRI ramps through each threshold, runs on for 5 ns and holds while the current
 reverses. The current that the cell drives into TRI is the forcing source's current plus c_tri
-times the slope. Its charge-weighted delay, the charge delivered after the crossing beyond the
+times the slope. The same run with Vset = 0 carries only the offsets and the route switches'
+charge, so the difference of the two currents, put on one time grid by ngspice's linearize, is
+the reversal alone. Its charge-weighted delay, the charge delivered after the crossing beyond the
 final current over the current step, is what a half period gains from a reversal, and it is the
-time constant of a first-order lag. The frequency runs start from the operating point with
+time constant of a first-order lag. The charge of the Vset = 0 current after each crossing,
+against the TRI level there, gives c_sw and v_sw by a line through the six crossings. The frequency runs start from the operating point with
 TRI at 0.85 V, because after a supply ramp the X level buffers take about 4 us to settle. Each
 frequency is the mean over the whole periods after 1 us. The bench prints every parameter,
 both frequencies at each Vset and their error, and model.freq_err_pct, the worst of the three,
@@ -87,37 +98,42 @@ which the row model_agreement holds to 3%.
 
 ## Agreement
 
-From the `.ci/run` of commit 842d6e0 (mult and integ extracted, bias, comp and driver from their
+From `make check` on commit 2a2c754 (mult and integ extracted, bias, comp and driver from their
 schematics). Frequencies in MHz, transistors against model.
 
 | Corner | 0.06 V | 0.15 V | 0.3 V | Worst error |
 |---|---|---|---|---|
-| tt | 0.9375 / 0.9328 | 2.2808 / 2.2752 | 4.3974 / 4.3792 | 0.50% |
-| ss_cold | 1.1889 / 1.1994 | 2.8329 / 2.8129 | 5.2670 / 5.3045 | 0.89% |
-| ss_hot | 0.4777 / 0.4731 | 1.1748 / 1.1786 | 2.3034 / 2.3066 | 0.97% |
-| ff_cold | 1.6811 / 1.6964 | 4.0417 / 4.0229 | 7.6035 / 7.6097 | 0.91% |
-| ff_hot | 0.6600 / 0.6580 | 1.6184 / 1.6347 | 3.1599 / 3.1916 | 1.01% |
+| tt | 0.9320 / 0.9278 | 2.2678 / 2.2707 | 4.3848 / 4.3837 | 0.45% |
+| ss_cold | 1.1907 / 1.2044 | 2.8514 / 2.8309 | 5.2820 / 5.3312 | 1.15% |
+| ss_hot | 0.4705 / 0.4677 | 1.1584 / 1.1666 | 2.2802 / 2.2885 | 0.70% |
+| ff_cold | 1.6749 / 1.6953 | 4.0431 / 4.0304 | 7.6195 / 7.6292 | 1.22% |
+| ff_hot | 0.6530 / 0.6518 | 1.5985 / 1.6240 | 3.1337 / 3.1846 | 1.62% |
 
 The parameters that the bench took at the same corners:
 
-| Corner | k (uA/V2) | yos (mV) | ios (nA) | c_tri (pF) | tau at 0.06 / 0.15 / 0.3 V (ns) | tau_m at 0.06 / 0.15 / 0.3 V (ns) |
-|---|---|---|---|---|---|---|
-| tt | 63.81 | 0.63 | -3.9 | 1.878 | 3.46 / 3.17 / 2.97 | 4.30 / 3.76 / 3.16 |
-| ss_cold | 89.33 | -2.20 | -1.4 | 2.104 | 6.99 / 5.39 / 4.54 | 4.91 / 3.99 / 3.13 |
-| ss_hot | 36.34 | 1.72 | -4.5 | 2.102 | 4.86 / 4.35 / 4.02 | 4.71 / 4.39 / 3.84 |
-| ff_cold | 101.55 | -1.21 | -3.4 | 1.663 | 2.49 / 2.33 / 2.23 | 3.67 / 3.06 / 2.49 |
-| ff_hot | 40.34 | 1.50 | -4.8 | 1.664 | 3.26 / 2.63 / 2.51 | 3.80 / 3.66 / 3.26 |
+| Corner | k (uA/V2) | yos (mV) | ios (nA) | c_tri (pF) | c_sw (fF) | v_sw (V) | tau at 0.06 / 0.15 / 0.3 V (ns) | tau_m at 0.06 / 0.15 / 0.3 V (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 63.69 | 0.45 | -3.1 | 1.951 | 110 | 0.735 | 3.54 / 3.24 / 3.04 | 3.52 / 2.86 / 2.54 |
+| ss_cold | 88.83 | -2.49 | -0.7 | 2.159 | 97 | 0.774 | 7.14 / 5.52 / 4.66 | 3.18 / 2.83 / 2.54 |
+| ss_hot | 35.96 | 1.55 | -3.6 | 2.166 | 107 | 0.730 | 4.97 / 4.46 / 4.13 | 4.17 / 3.65 / 3.13 |
+| ff_cold | 101.34 | -1.44 | -2.6 | 1.733 | 107 | 0.738 | 2.55 / 2.39 / 2.28 | 2.64 / 2.32 / 2.04 |
+| ff_hot | 40.32 | 1.36 | -3.8 | 1.734 | 98 | 0.692 | 3.37 / 2.70 / 2.57 | 3.44 / 2.98 / 2.49 |
 
-The model also keeps the triangle. Its peak-to-peak swing after the 1 us settling, from the
-waveforms of the same runs, in V, transistors against model:
+v_sw comes out at the nmos mirror's gate voltage, as it should. Its peak-to-peak triangle after
+the 1 us settling, from the waveforms of the same runs measured by `measure.tcl`'s oscillation
+procedure, in V, transistors against model:
 
 | Corner | 0.06 V | 0.15 V | 0.3 V |
 |---|---|---|---|
-| tt | 0.3038 / 0.3046 | 0.3093 / 0.3103 | 0.3173 / 0.3180 |
-| ss_cold | 0.3097 / 0.3100 | 0.3193 / 0.3186 | 0.3310 / 0.3303 |
-| ss_hot | 0.3023 / 0.3029 | 0.3059 / 0.3068 | 0.3114 / 0.3121 |
-| ff_cold | 0.3054 / 0.3066 | 0.3129 / 0.3139 | 0.3234 / 0.3239 |
-| ff_hot | 0.3017 / 0.3029 | 0.3051 / 0.3065 | 0.3097 / 0.3116 |
+| tt | 0.3085 / 0.3040 | 0.3126 / 0.3080 | 0.3191 / 0.3138 |
+| ss_cold | 0.3105 / 0.3066 | 0.3182 / 0.3129 | 0.3281 / 0.3228 |
+| ss_hot | 0.3079 / 0.3030 | 0.3102 / 0.3059 | 0.3145 / 0.3099 |
+| ff_cold | 0.3101 / 0.3049 | 0.3154 / 0.3102 | 0.3236 / 0.3183 |
+| ff_hot | 0.3098 / 0.3051 | 0.3128 / 0.3075 | 0.3154 / 0.3111 |
+
+The model's triangle is 4 to 5 mV short of the transistors' at every corner and Vset, since the
+switch charge went in. The model takes that charge during the turnover itself; where the
+transistors differ from it was not isolated.
 
 Its sweep over Vset and its response to the Vset steps of a frequency-lock loop are in
 [the sweep record](sweep.md).
