@@ -452,6 +452,9 @@ from a few nA of net current is slow and sensitive. These pairs are from the `.c
 The model bench steps its free-running runs at 0.5 ns and its forced delay runs at 0.05 ns at
 most. A corner takes 1.5 to 2.5 minutes, and the five run in parallel with the other benches.
 The `.ci/run` of commit 842d6e0 took 1345 s in all, and that of f6b6a75, before the model, 1436 s.
+The model bench now adds a forced run at Vset = 0 beside each of its three forced runs. The
+`.ci/run` of commit 0887386 in a fresh clone, with an empty HOME, took 863 s on 8 cores and gave
+figures equal to those of `make check` on commit 2a2c754.
 
 ## Crossings
 
