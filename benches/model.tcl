@@ -124,8 +124,8 @@ foreach vset $decks::vsets {
     # the same TRI at Vset = 0 carries only the offsets and the route switch charge, so the
     # difference of the two currents is the reversal alone; linearize puts both on one grid
     set runs {}
-    foreach {tag supply} [list [string map {. p} $vset] $vset zero_[string map {. p} $vset] 0] {
-        set name delay_$tag
+    foreach {run_tag supply} [list [string map {. p} $vset] $vset zero_[string map {. p} $vset] 0] {
+        set name delay_$run_tag
         run $name "[transistors]
 [decks::supplies $supply]
 vtri tri 0 pwl($points)
@@ -148,8 +148,8 @@ wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
     }
     lassign [lindex $runs 0] time tri current sq
     lassign [lindex $runs 1] zero_time - zero
-    if {$zero_time ne $time} { error "delay_$tag: the two runs are not on one time grid" }
     set name delay_[string map {. p} $vset]
+    if {$zero_time ne $time} { error "$name: the two runs are not on one time grid" }
     set difference [lmap a $tri b $sq {expr {$a - $b}}]
 
     # first crossings only: kickback onto SQ can recross it within a nanosecond
