@@ -20,37 +20,46 @@ namespace eval measure {
     variable least_periods 8
 }
 
-# wrdata file
-proc measure::read {file} {
-    if {![file readable $file]} { error "no waveform file $file" }
+# whitespace table of numbers under a header line: the header's names and the rows,
+# each checked for its count of fields and for numbers
+proc measure::rows {file what} {
+    if {![file readable $file]} { error "no $what $file" }
     set handle [open $file r]
-    set header [gets $handle]
-    set names [regexp -all -inline {\S+} $header]
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
-        close $handle
-        error "$file: header is not a wrdata header: $header"
-    }
-    set columns [dict create]
-    foreach name $names { dict set columns $name {} }
-    set count 0
+    set names [regexp -all -inline {\S+} [gets $handle]]
+    set rows {}
+    set line_number 1
     while {[gets $handle line] >= 0} {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} { continue }
+        incr line_number
         if {[llength $fields] != [llength $names]} {
             close $handle
-            error "$file: line [expr {$count + 2}] has [llength $fields] fields, not [llength $names]"
+            error "$file: line $line_number has [llength $fields] fields, not [llength $names]"
         }
-        foreach name $names value $fields {
+        foreach value $fields {
             if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 close $handle
-                error "$file: line [expr {$count + 2}] holds '$value'"
+                error "$file: line $line_number holds '$value'"
             }
-            dict lappend columns $name $value
         }
-        incr count
+        lappend rows $fields
     }
     close $handle
-    if {$count < 2} { error "$file: fewer than two samples" }
+    return [list $names $rows]
+}
+
+# wrdata file
+proc measure::read {file} {
+    lassign [rows $file "waveform file"] names data
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        error "$file: header is not a wrdata header: [join $names]"
+    }
+    if {[llength $data] < 2} { error "$file: fewer than two samples" }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    foreach row $data {
+        foreach name $names value $row { dict lappend columns $name $value }
+    }
     return $columns
 }
 
@@ -400,42 +409,25 @@ proc measure::agreement_pct {models transistors} {
 
 # wrdata file of one complex loop gain
 proc measure::read_loop {file} {
-    if {![file readable $file]} { error "no loop gain file $file" }
-    set handle [open $file r]
-    set names [regexp -all -inline {\S+} [gets $handle]]
+    lassign [rows $file "loop gain file"] names data
     if {[llength $names] != 3 || [lindex $names 0] ne "frequency"} {
-        close $handle
         error "$file: header is not that of one complex vector over frequency: $names"
     }
     set frequency {}
     set real {}
     set imaginary {}
-    set count 0
-    while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} { continue }
-        incr count
-        if {[llength $fields] != 3} {
-            close $handle
-            error "$file: line [expr {$count + 1}] has [llength $fields] fields, not 3"
-        }
-        foreach value $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                close $handle
-                error "$file: line [expr {$count + 1}] holds '$value'"
-            }
-        }
-        lassign $fields f re im
-        if {$f <= 0 || ($count > 1 && $f <= [lindex $frequency end])} {
-            close $handle
-            error "$file: line [expr {$count + 1}] does not raise the frequency"
+    set line_number 1
+    foreach row $data {
+        incr line_number
+        lassign $row f re im
+        if {$f <= 0 || ([llength $frequency] > 0 && $f <= [lindex $frequency end])} {
+            error "$file: line $line_number does not raise the frequency"
         }
         lappend frequency $f
         lappend real $re
         lappend imaginary $im
     }
-    close $handle
-    if {$count < 2} { error "$file: fewer than two frequencies" }
+    if {[llength $frequency] < 2} { error "$file: fewer than two frequencies" }
     return [list $frequency $real $imaginary]
 }
 
@@ -502,33 +494,11 @@ proc measure::loops {files} {
     return [list $figures $failures]
 }
 
-# whitespace table of numbers under a header of the given names
+# table of numbers under a header of the given names
 proc measure::read_table {file names} {
-    if {![file readable $file]} { error "no table $file" }
-    set handle [open $file r]
-    set header [regexp -all -inline {\S+} [gets $handle]]
-    if {$header ne $names} {
-        close $handle
-        error "$file: header is '$header', not '$names'"
-    }
-    set rows {}
-    while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} { continue }
-        if {[llength $fields] != [llength $names]} {
-            close $handle
-            error "$file: '$line' has [llength $fields] fields, not [llength $names]"
-        }
-        foreach value $fields {
-            if {![string is double -strict $value]} {
-                close $handle
-                error "$file: '$value' is not a number"
-            }
-        }
-        lappend rows $fields
-    }
-    close $handle
-    return $rows
+    lassign [rows $file table] header data
+    if {$header ne $names} { error "$file: header is '[join $header]', not '$names'" }
+    return $data
 }
 
 # mult output current in both X states over Vset, rows of vset ipos ineg in A.

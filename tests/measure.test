@@ -423,7 +423,7 @@ test offsets-3 {a missing, garbled or foreign table fails} -body {
     list [catch {measure::read_table [file join $::scratch none.txt] {vset ipos ineg}}] \
          [catch {measure::read_table [file join $::cases offsets_garbled.txt] {vset ipos ineg}} message] $message \
          [catch {measure::read_table $foreign {vset ipos ineg}}]
-} -match glob -result {1 1 {*'x2.8e-06' is not a number} 1}
+} -match glob -result {1 1 {*line 3 holds 'x2.8e-06'} 1}
 
 # a current step at 100 ns: a linear ramp, or half at once and half through a lag,
 # with a spike past the final level in the first nanosecond
