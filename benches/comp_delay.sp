@@ -6,9 +6,11 @@
 .param vlo=0.75 vhi=1.05
 .param tsq=40n
 .param tcross={tsq + 0.1/(slope_mv_ns*1e6)}
-.param tloop=3n
+* SQ switches a fifth of the approach after the nominal crossing, which leaves room for
+* the crossing to come late on a node 12% over its nominal capacitance
+.param tloop={max(3n, 0.2*0.1/(slope_mv_ns*1e6))}
 .param tturn={tcross + tloop}
-.param tend={tturn + (0.3 + tloop*slope_mv_ns*1e6)/(slope_mv_ns*1e6) + 60n}
+.param tend={tturn + 1.5*(0.3 + tloop*slope_mv_ns*1e6)/(slope_mv_ns*1e6) + 60n}
 .param tstop={max(tend, 300n)}
 
 * supply
@@ -17,7 +19,7 @@ rsup vsup vdd 1
 vmeas vdd vddc 0
 iib vdd ib 2u
 ren vdd en 1k
-xdut vddc 0 inp tri out ib en comp
+xdut vddc 0 inp ramp out ib en comp
 cout out 0 20f
 
 * square input through the reference impedance
@@ -25,12 +27,18 @@ vsq sq 0 pwl(0 {vlo} {tsq} {vlo} {tsq+0.2n} {vhi} {tturn} {vhi} {tturn+0.2n} {vl
 rsq sq inp 5k
 csq inp 0 100f
 
-* triangle node, with an unloaded copy as the reference for kickback
-itri 0 tri pwl(0 0 {tsq} 0 {tsq+0.2n} {itri} {tturn} {itri} {tturn+0.2n} {-itri})
-ctri tri 0 {ctri}
-iref 0 triref pwl(0 0 {tsq} 0 {tsq+0.2n} {itri} {tturn} {itri} {tturn+0.2n} {-itri})
-cref triref 0 {ctri}
-.ic v(tri)=0.95 v(triref)=0.95
+* RAMP behind Rz and the MIM, the pin load on TRI, and an unloaded copy as the
+* reference for kickback
+.param cramp=50f
+itri 0 ramp pwl(0 0 {tsq} 0 {tsq+0.2n} {itri} {tturn} {itri} {tturn+0.2n} {-itri})
+cramp ramp 0 {cramp}
+xinteg ramp tri 0 integ
+cload tri 0 130f
+iref 0 rampref pwl(0 0 {tsq} 0 {tsq+0.2n} {itri} {tturn} {itri} {tturn+0.2n} {-itri})
+crampref rampref 0 {cramp}
+xintegref rampref triref 0 integ
+cloadref triref 0 130f
+.ic v(ramp)=0.95 v(tri)=0.95 v(rampref)=0.95 v(triref)=0.95
 
 * decision with INN at the rails, then disabled
 vmeas2 vdd vddr 0
@@ -45,7 +53,7 @@ xrange vddr 0 inp2 inn2 out2 ibr en2 comp
 cout2 out2 0 20f
 
 .tran 20p {tstop}
-.save v(tri) v(triref) v(inp) v(out) v(vdd) v(out2) i(vmeas) i(vmeas2)
+.save v(sq) v(ramp) v(rampref) v(inp) v(out) v(vdd) v(out2) i(vmeas) i(vmeas2)
 
 .control
 set num_threads=1
@@ -53,20 +61,20 @@ run
 
 meas tran vsupply find v(vdd) at=30n
 let half = vsupply/2
-let diff = v(tri) - v(inp)
-let kick = v(tri) - v(triref)
+let diff = v(ramp) - v(inp)
+let kick = v(ramp) - v(rampref)
 
-* tri rising through the high level, out falls
+* ramp rising through the high level, out falls
 meas tran tx1 when diff=0 rise=1 td=45n
-let tlate = tx1 - 5n
-meas tran to1 when v(out)=$&half fall=1 td=$&tlate
+* the output edges are searched from SQ's step on, because at slow ramps an offset
+* can move them well ahead of the crossing
+meas tran to1 when v(out)=$&half fall=1 td=45n
 let dfall = (to1 - tx1)*1e9
 
-* tri falling through the low level, out rises
+* ramp falling through the low level, out rises
 let tnext = tx1 + 4n
 meas tran tx2 when diff=0 fall=1 td=$&tnext
-let tlate = tx2 - 5n
-meas tran to2 when v(out)=$&half rise=1 td=$&tlate
+meas tran to2 when v(out)=$&half rise=1 td=$&to1
 let drise = (to2 - tx2)*1e9
 
 echo "delay_rise_ns = $&drise"
@@ -74,21 +82,19 @@ echo "delay_fall_ns = $&dfall"
 
 * an offset delays one edge and advances the other by offset / slope
 let tback = tx1 - 10n
-meas tran r1 find v(triref) at=$&tback
-meas tran r2 find v(triref) at=$&tx1
+meas tran r1 find v(rampref) at=$&tback
+meas tran r2 find v(rampref) at=$&tx1
 let slope = (r2 - r1)*1e3/10
 let offset = (dfall - drise)/2*slope
 echo "slope_mv_ns = $&slope"
 echo "offset_mv = $&offset"
 
-* kickback in a window around each event, against the window start
+* kickback from each crossing until SQ switches, the part that can push RAMP back
+* across SQ, against the window start
+meas tran tturn when v(sq)=0.9 fall=1
 let k = 0
-meas tran k0 find kick at=39n
-meas tran khi max kick from=39n to=52n
-meas tran klo min kick from=39n to=52n
-let k = max(k, max(abs(khi - k0), abs(klo - k0)))
 let tfrom = tx1 - 3n
-let tto = tx1 + 15n
+let tto = tturn - 0.1n
 meas tran k0 find kick at=$&tfrom
 meas tran khi max kick from=$&tfrom to=$&tto
 meas tran klo min kick from=$&tfrom to=$&tto
@@ -101,6 +107,21 @@ meas tran klo min kick from=$&tfrom to=$&tto
 let k = max(k, max(abs(khi - k0), abs(klo - k0)))
 let kmv = k*1e3
 echo "kick_mv = $&kmv"
+
+* SQ's own switch coupled through the pair onto RAMP, 0.3 V from the next threshold
+let s = 0
+meas tran k0 find kick at=39n
+meas tran khi max kick from=39n to=52n
+meas tran klo min kick from=39n to=52n
+let s = max(s, max(abs(khi - k0), abs(klo - k0)))
+let tfrom = tturn - 0.1n
+let tto = tturn + 15n
+meas tran k0 find kick at=$&tfrom
+meas tran khi max kick from=$&tfrom to=$&tto
+meas tran klo min kick from=$&tfrom to=$&tto
+let s = max(s, max(abs(khi - k0), abs(klo - k0)))
+let smv = s*1e3
+echo "sq_step_mv = $&smv"
 
 * running current of the cell alone, the 2 uA into IB excluded
 let tfrom = 45n

@@ -7,15 +7,22 @@ namespace eval decks {
     variable vsets {0.06 0.15 0.3}
 }
 
-# TRI slope for the X swing of 0.3 V, with the harness load
-proc decks::slope {k yos c_tri vset} {
+# TRI slope for the X swing of 0.3 V, on the whole node with the harness load;
+# parameters is a dict of the model's parameters
+proc decks::slope {parameters vset} {
     variable cload
-    return [expr {$k * 0.3 * ($vset - $yos) / ($c_tri + $cload)}]
+    set node [expr {[dict get $parameters c_tri] + [dict get $parameters c_ramp] + $cload}]
+    return [expr {[dict get $parameters k] * 0.3 * ($vset - [dict get $parameters yos]) / $node}]
 }
 
-# expected period: two 0.3 V ramps and four loop delays, tau ln 2 + tau_m each
-proc decks::period {k yos c_tri vset tau tau_m} {
-    return [expr {0.6 / [slope $k $yos $c_tri $vset] + 4 * (log(2) * $tau + $tau_m)}]
+# expected period: two 0.3 V ramps and four loop delays, tau ln 2 + tau_m each, less
+# four leads of RAMP over TRI, each rz C_T^2 / C with C_T the TRI side and C the whole node
+proc decks::period {parameters vset} {
+    variable cload
+    dict with parameters {}
+    set side [expr {$c_tri + $cload}]
+    set lead [expr {$rz * $side * $side / ($side + $c_ramp)}]
+    return [expr {0.6 / [slope $parameters $vset] - 4 * $lead + 4 * (log(2) * $tau + $tau_m)}]
 }
 
 # write and run one deck in folder; fails on any ngspice error

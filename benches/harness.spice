@@ -19,5 +19,7 @@ rsn  vsetn_drive vsetn 10k
 
 xdut vdd 0 en vsetp vsetn vcm vrefh vrefl tri sq clk sentry_ramp
 
-ctri tri 0 100f
+* PWM comparator input on TRI; the datasheet states the range of this load
+.param tri_load = 100f
+ctri tri 0 {tri_load}
 cclk clk 0 20f

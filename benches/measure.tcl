@@ -10,6 +10,7 @@
 #   tclsh benches/measure.tcl loops FILE ...
 # FILE is written by ngspice's wrdata with wr_singlescale and wr_vecnames set,
 # holding the columns time, v(vdd), v(tri), v(sq) and i(vsup), in any order
+# (osc: v(xdut.ramp) and v(clk) as well)
 # (step: time, i(vout) and v(d)). An offsets FILE is a table vset ipos ineg.
 # A loops FILE, loop_NAME.dat, holds one loop gain: frequency, real and imaginary part.
 
@@ -205,6 +206,104 @@ proc measure::oscillation {columns} {
     return $result
 }
 
+# CLK rising edges in each whole period of TRI after the first, and the count
+# farthest from one; TRI periods run from one rising pass through the level to the
+# next, and a CLK edge is a pass from 40% to 60% of the supply
+proc measure::clock_edges {columns} {
+    variable level
+    variable band
+    set time [column $columns time]
+    set supply [lindex [column $columns v(vdd)] end]
+    set periods [edges $time [column $columns v(tri)] $level $band rise]
+    set clocks [edges $time [column $columns v(clk)] [expr {$supply / 2}] [expr {$supply / 10}] rise]
+    if {[llength $periods] < 4} { error "fewer than three whole periods of TRI" }
+    set worst 1
+    foreach start [lrange $periods 1 end-1] stop [lrange $periods 2 end] {
+        set count 0
+        foreach edge $clocks {
+            if {$edge >= $start && $edge < $stop} { incr count }
+        }
+        if {abs($count - 1) > abs($worst - 1) || (abs($count - 1) == abs($worst - 1) && $count > $worst)} {
+            set worst $count
+        }
+    }
+    return $worst
+}
+
+# centred running mean over width, at every sample whose window lies in the record:
+# those samples' times and the means
+proc measure::running_mean {time values width} {
+    if {$width <= 0} { error "the window must be longer than zero" }
+    set area 0.0
+    set integral [list 0.0]
+    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        lappend integral $area
+    }
+    set half [expr {$width / 2.0}]
+    set first [lindex $time 0]
+    set last [lindex $time end]
+    set count [llength $time]
+    set low 0
+    set high 0
+    set times {}
+    set means {}
+    foreach t $time {
+        set from [expr {$t - $half}]
+        set to [expr {$t + $half}]
+        if {$from < $first || $to > $last} { continue }
+        while {[lindex $time [expr {$low + 1}]] < $from} { incr low }
+        while {$high < $count - 1 && [lindex $time $high] < $to} { incr high }
+        lappend times $t
+        lappend means [expr {([integral_at $time $values $integral [expr {$high - 1}] $to] - \
+            [integral_at $time $values $integral $low $from]) / $width}]
+    }
+    if {[llength $times] == 0} { error "the record is shorter than the window" }
+    return [list $times $means]
+}
+
+# integral from the record's start to t, with t in sample interval k
+proc measure::integral_at {time values integral k t} {
+    set t0 [lindex $time $k]
+    set t1 [lindex $time [expr {$k + 1}]]
+    set v0 [lindex $values $k]
+    set v [expr {$v0 + ([lindex $values [expr {$k + 1}]] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    return [expr {[lindex $integral $k] + 0.5 * ($v0 + $v) * ($t - $t0)}]
+}
+
+# mean time from RAMP crossing SQ to the extreme of TRI that follows, at the top and
+# at the bottom turnovers in the second half of the record: the comparator, driver
+# and multiplier delay that the lead of Rz cancels
+proc measure::peak_delays {columns} {
+    variable level
+    set time [column $columns time]
+    set tri [column $columns v(tri)]
+    set sq [column $columns v(sq)]
+    set difference [lmap r [column $columns v(xdut.ramp)] q $sq {expr {$r - $q}}]
+    set from [expr {([lindex $time 0] + [lindex $time end]) / 2}]
+    set ups [crossings $time $difference 0 rise]
+    set downs [crossings $time $difference 0 fall]
+    set result {}
+    foreach starts [list $ups $downs] stops [list $downs $ups] sign {1 -1} name {top bottom} {
+        set delays {}
+        foreach start $starts {
+            if {$start < $from || [interpolate $time $sq $start] * $sign < $level * $sign} { continue }
+            set stop {}
+            foreach candidate $stops { if {$candidate > $start} { set stop $candidate; break } }
+            if {$stop eq ""} { continue }
+            set best_t {}
+            foreach t $time v $tri {
+                if {$t < $start || $t > $stop} { continue }
+                if {$best_t eq "" || $sign * $v > $sign * $best_v} { set best_t $t; set best_v $v }
+            }
+            lappend delays [expr {$best_t - $start}]
+        }
+        if {[llength $delays] < 2} { error "fewer than two $name turnovers after RAMP crossed SQ" }
+        dict set result $name [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    }
+    return $result
+}
+
 # time from the supply at 90% to the end of the second period within
 # 10% of the final frequency and 20% of the final swing
 # (or from t0, where the restart time is known)
@@ -309,6 +408,45 @@ proc measure::node_current {time voltage source capacitance} {
         lappend result [expr {[lindex $source $i] + $capacitance * $slope}]
     }
     return $result
+}
+
+# a complex number as a pair of real and imaginary parts
+proc measure::complex {value what} {
+    if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]] || ![string is double -strict [lindex $value 1]]} {
+        error "$what is not a pair of real and imaginary parts: '$value'"
+    }
+    return $value
+}
+
+# resistor from a node driven by an AC source to an AC ground, with only capacitance
+# beside it: the inverse of the real part of the node's admittance
+proc measure::series_resistance {admittance} {
+    lassign [complex $admittance admittance] real
+    if {$real <= 0} { error "the admittance has no positive conductance: $real" }
+    return [expr {1.0 / $real}]
+}
+
+# capacitance on either side of a resistor r from a node held by an AC source of 1 V
+# to an inner node that carries only capacitance, at frequency. The resistor's current
+# (1 - inner) / r all goes into the inner node's capacitance, and the rest of the held
+# node's admittance is its own side's. Returns the held side and the inner side.
+proc measure::split_capacitance {frequency admittance inner r} {
+    lassign [complex $admittance admittance] y_re y_im
+    lassign [complex $inner "inner voltage"] v_re v_im
+    foreach {name value} [list frequency $frequency resistance $r] {
+        if {![string is double -strict $value] || $value <= 0} { error "the $name must be positive: '$value'" }
+    }
+    set w [expr {2 * acos(-1) * $frequency}]
+    set i_re [expr {(1 - $v_re) / $r}]
+    set i_im [expr {-$v_im / $r}]
+    set magnitude [expr {$v_re * $v_re + $v_im * $v_im}]
+    if {$magnitude == 0} { error "the inner node does not move" }
+    set held [expr {($y_im - $i_im) / $w}]
+    set inside [expr {($i_im * $v_re - $i_re * $v_im) / $magnitude / $w}]
+    if {$held <= 0 || $inside <= 0} {
+        error "no positive capacitance on both sides: [format %.4g $held] and [format %.4g $inside] F"
+    }
+    return [list $held $inside]
 }
 
 # charge-weighted delay of a current step at t = at: the charge that flows after
@@ -535,7 +673,22 @@ proc measure::main {arguments} {
     set files [lrange $arguments 1 end]
     switch -- $mode {
         osc {
-            dict for {name value} [oscillation [read [lindex $files 0]]] { print $name $value }
+            set columns [read [lindex $files 0]]
+            dict for {name value} [oscillation $columns] { print $name $value }
+            print clk_edges [clock_edges $columns]
+            dict for {name value} [peak_delays $columns] { print peak_${name}_ns [expr {$value * 1e9}] }
+            set time [column $columns time]
+            set ramp [column $columns v(xdut.ramp)]
+            set from [expr {[lindex $time end] / 2}]
+            lassign [extremes $time $ramp $from [lindex $time end]] low high
+            print ramp_low_v $low
+            print ramp_high_v $high
+            # the route switches' charge lifts RAMP for a fraction of a nanosecond while
+            # they are open, so the level that mult works against is RAMP's 1 ns mean
+            lassign [running_mean $time $ramp 1e-9] times means
+            lassign [extremes $times $means $from [lindex $times end]] low high
+            print ramp_mean_low_v $low
+            print ramp_mean_high_v $high
         }
         startup {
             print t_osc_us [startup [read [lindex $files 0]]]

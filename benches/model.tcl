@@ -17,7 +17,27 @@ proc transistors {} {
     return ".include $::header\n.include $::netlist\n.include $::root/netlist/sentry_ramp.spice"
 }
 
-# whole TRI node and the X levels, TRI held at mid-band
+# lead resistor, integ alone with RAMP held and TRI driven
+
+set text [run integ_alone ".include $header
+.include $netlist
+vramp ramp 0 0.9
+vtri tri 0 dc 0.9 ac 1
+xinteg ramp tri 0 integ
+
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let y_re = real(-i(vtri)) * 1e6
+let y_im = imag(-i(vtri)) * 1e6
+echo \"y_re = \$&y_re\"
+echo \"y_im = \$&y_im\"
+.endc"]
+set rz [measure::series_resistance [lmap part {y_re y_im} {expr {[decks::value $text $part] * 1e-6}}]]
+
+# both sides of the lead resistor and the X levels, TRI held at mid-band. The AC point
+# is 1 MHz because part of RAMP's capacitance falls away above a few MHz, and the
+# ramps see the low-frequency value.
 
 set text [run tri_node "[transistors]
 [decks::supplies 0.15]
@@ -33,12 +53,21 @@ echo \"idd_static = \$&idd_static\"
 echo \"xhigh = \$&xhigh\"
 echo \"xlow = \$&xlow\"
 ac lin 1 1meg 1meg
-let c_pf = imag(i(vtri)) / (2 * 3.14159265358979 * 1e6) * 1e12
-echo \"c_pf = \$&c_pf\"
+let y_re = real(-i(vtri)) * 1e6
+let y_im = imag(-i(vtri)) * 1e6
+let drop_re = real(1 - v(xdut.ramp))
+let drop_im = imag(1 - v(xdut.ramp))
+echo \"y_re = \$&y_re\"
+echo \"y_im = \$&y_im\"
+echo \"drop_re = \$&drop_re\"
+echo \"drop_im = \$&drop_im\"
 .endc"]
 # a bias that stayed off in the operating point would leave the X levels at a rail
 if {[decks::value $text idd_static] < 20} { error "the oscillator did not bias up in the operating point" }
-set c_tri [expr {abs([decks::value $text c_pf]) * 1e-12}]
+set admittance [lmap part {y_re y_im} {expr {[decks::value $text $part] * 1e-6}}]
+# RAMP's drop below TRI is printed rather than RAMP itself, to keep its digits at 1 MHz
+set ramp [list [expr {1 - [decks::value $text drop_re]}] [expr {-[decks::value $text drop_im]}]]
+lassign [measure::split_capacitance 1e6 $admittance $ramp $rz] c_tri c_ramp
 set xhigh [decks::value $text xhigh]
 set xlow [decks::value $text xlow]
 
@@ -115,14 +144,15 @@ proc forced {slope} {
     return [list $points $t]
 }
 
+set node [dict create k $k yos $yos c_tri $c_tri c_ramp $c_ramp rz $rz]
 set delays {}
 set levels {}
 set charges {}
 foreach vset $decks::vsets {
-    lassign [forced [decks::slope $k $yos $c_tri $vset]] points stop
+    lassign [forced [decks::slope $node $vset]] points stop
 
     # the same TRI at Vset = 0 carries only the offsets and the route switch charge, so the
-    # difference of the two currents is the reversal alone; linearize puts both on one grid
+    # difference of the two mult currents is the reversal alone; linearize puts both on one grid
     set runs {}
     foreach {run_tag supply} [list [string map {. p} $vset] $vset zero_[string map {. p} $vset] 0] {
         set name delay_$run_tag
@@ -130,27 +160,33 @@ foreach vset $decks::vsets {
 [decks::supplies $supply]
 vtri tri 0 pwl($points)
 .tran 0.02n $stop 0 0.05n
-.save v(tri) v(sq) i(vtri)
+.save v(tri) v(xdut.ramp) v(sq) i(vtri)
 
 .control
 set num_threads=1
 run
-linearize v(tri) v(sq) i(vtri)
+linearize v(tri) v(xdut.ramp) v(sq) i(vtri)
 set wr_singlescale
 set wr_vecnames
-wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
+wrdata $dir/$name.dat v(tri) v(xdut.ramp) v(sq) i(vtri)
 .endc"
         set columns [measure::read [file join $dir $name.dat]]
         set time [measure::column $columns time]
         set tri [measure::column $columns v(tri)]
+        set ramp [measure::column $columns v(xdut.ramp)]
+
+        # through rz into TRI, then what mult drives into RAMP
         set current [measure::node_current $time $tri [measure::column $columns i(vtri)] $c_tri]
-        lappend runs [list $time $tri $current [measure::column $columns v(sq)]]
+        set current [measure::node_current $time $ramp $current $c_ramp]
+        lappend runs [list $time $ramp $current [measure::column $columns v(sq)]]
     }
-    lassign [lindex $runs 0] time tri current sq
-    lassign [lindex $runs 1] zero_time - zero
+    lassign [lindex $runs 0] time ramp current sq
+    lassign [lindex $runs 1] zero_time zero_ramp zero
     set name delay_[string map {. p} $vset]
     if {$zero_time ne $time} { error "$name: the two runs are not on one time grid" }
-    set difference [lmap a $tri b $sq {expr {$a - $b}}]
+
+    # the comparator sees RAMP, which leads TRI by the drop across rz
+    set difference [lmap a $ramp b $sq {expr {$a - $b}}]
 
     # first crossings only: kickback onto SQ can recross it within a nanosecond
     set up [lindex [measure::crossings $time $difference 0 rise] 0]
@@ -158,7 +194,7 @@ wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
     foreach edge [measure::crossings $time $difference 0 fall] {
         if {$up ne "" && $edge > $up + 100e-9} { set down $edge; break }
     }
-    if {$up eq "" || $down eq ""} { error "$name: TRI never crossed SQ both ways" }
+    if {$up eq "" || $down eq ""} { error "$name: RAMP never crossed SQ both ways" }
 
     # SQ halfway after each crossing: the comparator and driver alone
     set switched {}
@@ -176,9 +212,9 @@ wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
         [measure::charge_delay $time $reversal $down 30e-9 100e-9]) / 2}]
     if {$loop <= $logic} { error "$name: the current reverses before SQ switches" }
 
-    # switch charge at each turnover against the TRI level there
+    # switch charge at each turnover against the RAMP level there
     foreach at [list $up $down] {
-        lappend levels [measure::interpolate $time $tri $at]
+        lappend levels [measure::interpolate $time $zero_ramp $at]
         lappend charges [measure::edge_charge $time $zero $at 100e-9]
     }
 
@@ -189,7 +225,7 @@ wrdata $dir/$name.dat v(tri) v(sq) i(vtri)
     dict set delays $vset [list [expr {$logic / log(2)}] [expr {$loop - $logic}]]
 }
 
-# the charge that leaves TRI at an edge, c_sw (TRI - v_sw)
+# the charge that leaves RAMP at an edge, c_sw (RAMP - v_sw)
 lassign [measure::line $levels $charges] slope intercept
 set c_sw [expr {-$slope}]
 set v_sw [expr {-$intercept / $slope}]
@@ -205,7 +241,8 @@ foreach vset $decks::vsets {
     lassign [dict get $delays $vset] tau tau_m
 
     # settle 1 us, then about six periods
-    set period [decks::period $k $yos $c_tri $vset $tau $tau_m]
+    set parameters [dict merge $node [dict create ios $ios tau $tau tau_m $tau_m c_sw $c_sw v_sw $v_sw]]
+    set period [decks::period $parameters $vset]
     set settle 1e-6
     set tstop [expr {$settle + 6.5 * $period}]
 
@@ -217,7 +254,6 @@ foreach vset $decks::vsets {
         set idd [expr {-[measure::mean $time [measure::column $columns i(vsup)] $settle [lindex $time end]]}]
     }
 
-    set parameters [list k $k yos $yos ios $ios c_tri $c_tri tau $tau tau_m $tau_m c_sw $c_sw v_sw $v_sw]
     run model_$tag "[decks::model $osdi $env(SIGNOFF_VDD) $parameters]\n[decks::oscillator $dir model_$tag $tstop $vset]"
     set columns [measure::read [file join $dir model_$tag.dat]]
     set model [measure::frequency [measure::column $columns time] [measure::column $columns v(sq)] $settle]
@@ -235,5 +271,7 @@ measure::print k_ua_v2 [expr {$k * 1e6}]
 measure::print yos_mv [expr {$yos * 1e3}]
 measure::print ios_na [expr {$ios * 1e9}]
 measure::print c_tri_pf [expr {$c_tri * 1e12}]
+measure::print c_ramp_ff [expr {$c_ramp * 1e15}]
+measure::print rz_ohm $rz
 measure::print idd_ua [expr {$idd * 1e6}]
 measure::print freq_err_pct [measure::agreement_pct $models $transistors]

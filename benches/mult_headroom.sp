@@ -1,4 +1,4 @@
-* mult_headroom: Vds - Vdsat of every device of mult, worst over both X states and TRI at 0.70 and 1.10 V
+* mult_headroom: Vds - Vdsat of every device of mult, worst over both X states and the output (RAMP) at 0.70 and 1.10 V
 .param vlift = 0.25
 
 vsup vdd_src 0 {vdd}

@@ -4,8 +4,8 @@
 .param vset = 0.15
 .param tramp = 0.2u
 
-* at least 8 periods at the slowest corner
-.param tstop = {8u * 0.15 / vset + 2u}
+* at least 8 periods at the slowest corner, about five at Vset = 0.02 V
+.param tstop = {min(8u * 0.15 / vset, 36u) + 2u}
 
 ven en_drive vdd 0
 vsp vsetp_drive 0 pwl(0 0 {tramp} {0.9 + vset / 2})
@@ -14,7 +14,7 @@ vsn vsetn_drive 0 pwl(0 0 {tramp} {0.9 - vset / 2})
 * start with TRI inside its band
 .ic v(tri) = 0.85
 
-.save v(vdd) v(tri) v(sq) i(vsup)
+.save v(vdd) v(tri) v(xdut.ramp) v(sq) v(clk) i(vsup)
 .tran 0.5n {tstop}
 
 .control
@@ -22,6 +22,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat v(vdd) v(tri) v(sq) i(vsup)
+wrdata osc.dat v(vdd) v(tri) v(xdut.ramp) v(sq) v(clk) i(vsup)
 .endc
 .end

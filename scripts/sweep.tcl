@@ -28,7 +28,8 @@ proc corner_parameters {folder} {
     set header [read_text [file join $folder header.spice]]
     if {![regexp -line {^\.param vdd=(\S+)$} $header - vdd]} { error "$folder: no supply in header.spice" }
     set result [dict create vdd $vdd]
-    foreach {name figure scale} {k k_ua_v2 1e-6 yos yos_mv 1e-3 ios ios_na 1e-9 c_tri c_tri_pf 1e-12 idd idd_ua 1e-6} {
+    foreach {name figure scale} {k k_ua_v2 1e-6 yos yos_mv 1e-3 ios ios_na 1e-9 c_tri c_tri_pf 1e-12 c_ramp c_ramp_ff 1e-15
+            rz rz_ohm 1 c_sw c_sw_ff 1e-15 v_sw v_sw_v 1 idd idd_ua 1e-6} {
         dict set result $name [expr {[decks::value $log $figure] * $scale}]
     }
     foreach name {tau tau_m} {
@@ -38,11 +39,11 @@ proc corner_parameters {folder} {
 }
 
 proc model_for {corner vset} {
-    set tau [measure::interpolate $decks::vsets [dict get $corner tau] $vset]
-    set tau_m [measure::interpolate $decks::vsets [dict get $corner tau_m] $vset]
-    set parameters [list k [dict get $corner k] yos [dict get $corner yos] ios [dict get $corner ios] \
-        c_tri [dict get $corner c_tri] tau $tau tau_m $tau_m idd [dict get $corner idd]]
-    set period [decks::period [dict get $corner k] [dict get $corner yos] [dict get $corner c_tri] $vset $tau $tau_m]
+    set parameters [dict remove $corner vdd]
+    foreach name {tau tau_m} {
+        dict set parameters $name [measure::interpolate $decks::vsets [dict get $corner $name] $vset]
+    }
+    set period [decks::period $parameters $vset]
     return [list [decks::model $::osdi [dict get $corner vdd] $parameters] $period]
 }
 

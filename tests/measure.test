@@ -176,6 +176,52 @@ test node-2 {unequal lengths fail} -body {
     measure::node_current {0 1 2} {0 1} {0 0 0} 1e-12
 } -returnCodes error -match glob -result {*three or more samples of each*}
 
+# a node of 1.9 pF held by 1 V at 100 MHz, with 1050 ohm from it to an inner node of
+# 60 fF: the held node's admittance and the inner node's voltage
+proc lead_node {} {
+    set w [expr {2 * acos(-1) * 100e6}]
+    set x [expr {$w * 1050 * 60e-15}]
+    set v_re [expr {1 / (1 + $x * $x)}]
+    set v_im [expr {-$x / (1 + $x * $x)}]
+    set y_re [expr {-$w * 60e-15 * $v_im}]
+    set y_im [expr {$w * 1.9e-12 + $w * 60e-15 * $v_re}]
+    return [list [list $y_re $y_im] [list $v_re $v_im]]
+}
+
+test split-1 {capacitance of the held side and of the inner node} -body {
+    lassign [lead_node] admittance inner
+    lassign [measure::split_capacitance 100e6 $admittance $inner 1050] held inside
+    list [format %.4f [expr {$held * 1e12}]] [format %.3f [expr {$inside * 1e15}]]
+} -result {1.9000 60.000}
+
+test split-2 {a swapped sign of the admittance or of the inner voltage fails} -body {
+    lassign [lead_node] admittance inner
+    lassign $admittance y_re y_im
+    lassign $inner v_re v_im
+    list [catch {measure::split_capacitance 100e6 [list [expr {-$y_re}] [expr {-$y_im}]] $inner 1050} message] \
+         [string match {no positive capacitance*} $message] \
+         [catch {measure::split_capacitance 100e6 $admittance [list $v_re [expr {-$v_im}]] 1050} message] \
+         [string match {no positive capacitance*} $message]
+} -result {1 1 1 1}
+
+test split-3 {a missing or garbled input fails} -body {
+    lassign [lead_node] admittance inner
+    list [catch {measure::split_capacitance 100e6 {1.5e-6} $inner 1050} message] $message \
+         [catch {measure::split_capacitance 100e6 $admittance {0.99 x} 1050} message] $message \
+         [catch {measure::split_capacitance 100e6 $admittance $inner {}} message] $message
+} -result {1 {admittance is not a pair of real and imaginary parts: '1.5e-6'} 1 {inner voltage is not a pair of real and imaginary parts: '0.99 x'} 1 {the resistance must be positive: ''}}
+
+test resistance-1 {the inverse of the conductance, whatever the capacitance} -body {
+    set w [expr {2 * acos(-1) * 1e6}]
+    list [format %.2f [measure::series_resistance [list [expr {1 / 1050.0}] [expr {$w * 1.8e-12}]]]] \
+         [format %.2f [measure::series_resistance [list [expr {1 / 1050.0}] 0]]]
+} -result {1050.00 1050.00}
+
+test resistance-2 {no conductance, a swapped sign or a garbled admittance fails} -body {
+    list [catch {measure::series_resistance {0 1e-5}}] [catch {measure::series_resistance {-9.5e-4 -1e-5}}] \
+         [catch {measure::series_resistance {9.5e-4}} message] $message
+} -result {1 1 1 {admittance is not a pair of real and imaginary parts: '9.5e-4'}}
+
 # current +1 before t = 100 ns and -1 long after, reaching it by a delay or a lag
 proc reversal {shape constant {sign 1}} {
     set time {}
@@ -508,5 +554,139 @@ test edge-charge-1 {a pulse after the edge is counted with its sign, one before 
          [format %.2f [expr {[measure::edge_charge $time [lmap i $current {expr {-$i}}] 100e-9 150e-9] * 1e15}]] \
          [catch {measure::edge_charge $time $current 100e-9 250e-9}]
 } -result {-10.00 10.00 1}
+
+# TRI of 1 us periods and CLK with the given count of rising edges in each period;
+# a count above one adds full glitches just after the edge, and "half" one that stops at 55%
+proc clock_case {file counts} {
+    set handle [open $file w]
+    puts $handle " time v(vdd) v(tri) v(clk)"
+    set steps 200
+    set p 0
+    foreach count $counts {
+        for {set k 0} {$k < $steps} {incr k} {
+            set phase [expr {double($k) / $steps}]
+            set t [expr {($p + $phase) * 1e-6}]
+            set tri [expr {$phase < 0.5 ? 0.75 + 0.6 * $phase : 1.35 - 0.6 * $phase}]
+            set clk [expr {$phase >= 0.5 && $count ne "0" ? 1.8 : 0.0}]
+            if {[string is integer $count] && $k > 100 && $k < 100 + 2 * $count && $k % 2 == 0} { set clk 0.0 }
+            if {$count eq "half" && $k == 80} { set clk 0.99 }
+            puts $handle [format "%.12e 1.8 %.6f %.3f" $t $tri $clk]
+        }
+        incr p
+    }
+    close $handle
+}
+
+test clock-1 {one CLK edge in every period} -body {
+    set file [file join $::scratch clock_one.dat]
+    clock_case $file {1 1 1 1 1 1}
+    measure::clock_edges [measure::read $file]
+} -result 1
+
+test clock-2 {a double edge and a missing one, in both orders: the larger miss} -body {
+    set a [file join $::scratch clock_a.dat]
+    set b [file join $::scratch clock_b.dat]
+    clock_case $a {1 1 2 1 0 1 1}
+    clock_case $b {1 1 0 1 3 1 1}
+    list [measure::clock_edges [measure::read $a]] [measure::clock_edges [measure::read $b]]
+} -result {2 3}
+
+test clock-3 {a period without an edge} -body {
+    set file [file join $::scratch clock_none.dat]
+    clock_case $file {1 1 1 0 1 1}
+    measure::clock_edges [measure::read $file]
+} -result 0
+
+test clock-4 {a pulse that stops short of 60% of the supply is no edge} -body {
+    set file [file join $::scratch clock_half.dat]
+    clock_case $file {1 1 half 1 1 1}
+    measure::clock_edges [measure::read $file]
+} -result 1
+
+test clock-5 {no CLK column and too few periods both fail} -body {
+    set short [file join $::scratch clock_short.dat]
+    clock_case $short {1 1 1}
+    set none [file join $::scratch clock_missing.dat]
+    synthetic $none 2e6 0.5 0.3 50e-6 10
+    list [catch {measure::clock_edges [measure::read $none]} m1] $m1 \
+         [catch {measure::clock_edges [measure::read $short]} m2] $m2
+} -result {1 {no column v(clk)} 1 {fewer than three whole periods of TRI}}
+
+test running-mean-1 {a ramp is its own centred mean, and the ends are left out} -body {
+    set time {}
+    set values {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend time [expr {$k * 0.1e-9}]
+        lappend values [expr {2e9 * $k * 0.1e-9}]
+    }
+    lassign [measure::running_mean $time $values 1e-9] times means
+    set worst 0
+    foreach t $times m $means { set worst [expr {max($worst, abs($m - 2e9 * $t))}] }
+    list [llength $times] [near [lindex $times 0] 0.5e-9 1e-9] [expr {$worst < 1e-9}]
+} -result {91 1 1}
+
+test running-mean-2 {a 0.2 ns pulse of 50 mV reads 10 mV over 1 ns, not 50 or 5} -body {
+    set time {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 0.01e-9}]
+        lappend time $t
+        lappend values [expr {$t >= 2e-9 && $t <= 2.2e-9 ? 1.05 : 1.0}]
+    }
+    lassign [measure::running_mean $time $values 1e-9] times means
+    set peak [expr {([tcl::mathfunc::max {*}$means] - 1.0) * 1e3}]
+    expr {abs($peak - 10.0) < 0.6}
+} -result 1
+
+test running-mean-3 {no window, or a record shorter than it, fails} -body {
+    list [catch {measure::running_mean {0 1e-9} {1 1} 0} m1] $m1 \
+         [catch {measure::running_mean {0 1e-9} {1 1} 3e-9} m2] $m2
+} -result {1 {the window must be longer than zero} 1 {the record is shorter than the window}}
+
+# triangle of 1 us periods whose RAMP crosses SQ top before the peak by lead_top and
+# bottom before the trough by lead_bottom; SQ switches 1 ns after each crossing
+proc peak_case {file lead_top lead_bottom periods} {
+    set handle [open $file w]
+    puts $handle " time v(vdd) v(tri) v(xdut.ramp) v(sq)"
+    set steps 2000
+    for {set p 0} {$p < $periods} {incr p} {
+        for {set k 0} {$k < $steps} {incr k} {
+            set phase [expr {double($k) / $steps}]
+            set t [expr {($p + $phase) * 1e-6}]
+            set rising [expr {$phase < 0.5}]
+            set tri [expr {$rising ? 0.75 + 0.6 * $phase : 1.35 - 0.6 * $phase}]
+            set lead [expr {$rising ? $lead_top : $lead_bottom}]
+            set ramp [expr {$tri + ($rising ? 1 : -1) * 0.6e6 * $lead}]
+            set top_cross [expr {0.5 - $lead_top * 1e6}]
+            set bottom_cross [expr {1.0 - $lead_bottom * 1e6}]
+            set sq [expr {$phase < $top_cross + 0.001 || $phase >= $bottom_cross + 0.001 ? 1.05 : 0.75}]
+            puts $handle [format "%.12e 1.8 %.6f %.6f %.3f" $t $tri $ramp $sq]
+        }
+    }
+    close $handle
+}
+
+test peak-delay-1 {top and bottom delays, unequal, in both orders} -body {
+    set a [file join $::scratch peak_a.dat]
+    set b [file join $::scratch peak_b.dat]
+    peak_case $a 4e-9 2e-9 8
+    peak_case $b 2e-9 4e-9 8
+    set ra [measure::peak_delays [measure::read $a]]
+    set rb [measure::peak_delays [measure::read $b]]
+    list [near [dict get $ra top] 4e-9 0.15] [near [dict get $ra bottom] 2e-9 0.3] \
+         [near [dict get $rb top] 2e-9 0.3] [near [dict get $rb bottom] 4e-9 0.15]
+} -result {1 1 1 1}
+
+test peak-delay-2 {no RAMP column, and a record without turnovers, fail} -body {
+    set none [file join $::scratch peak_none.dat]
+    synthetic $none 2e6 0.5 0.3 50e-6 10
+    set flat [file join $::scratch peak_flat.dat]
+    set handle [open $flat w]
+    puts $handle " time v(vdd) v(tri) v(xdut.ramp) v(sq)"
+    foreach t {0 1e-6 2e-6 3e-6} { puts $handle "$t 1.8 0.9 0.9 1.05" }
+    close $handle
+    list [catch {measure::peak_delays [measure::read $none]} m1] $m1 \
+         [catch {measure::peak_delays [measure::read $flat]} m2] $m2
+} -result {1 {no column v(xdut.ramp)} 1 {fewer than two top turnovers after RAMP crossed SQ}}
 
 cleanupTests

@@ -10,10 +10,10 @@ is then an `N` instance of the model `sentry_ramp`.
 
 ## Equations
 
-The comparator state y runs from -1 to +1 and is +1 while SQ is above TRI:
+The comparator state y runs from -1 to +1 and is +1 while SQ is above RAMP:
 
     on     = 1/4 (1 + tanh((V(EN) - V(VDD)/2) / ven)) (1 + tanh((V(VDD) - vdd_on) / ven))
-    tau dy/dt = on tanh((V(SQ) - V(TRI)) / vcomp) - (1 - on) - y
+    tau dy/dt = on tanh((V(SQ) - V(RAMP)) / vcomp) - (1 - on) - y
     logic  = tanh(y / ysq)
 
 The driver switches SQ and CLK, and the X pair with them, as y passes zero:
@@ -21,45 +21,58 @@ The driver switches SQ and CLK, and the X pair with them, as y passes zero:
     V(SQ)  = (V(VREFH) + V(VREFL)) / 2 + (V(VREFH) - V(VREFL)) / 2 logic     through r_sq
     V(CLK) = V(VDD) (1 + logic) / 2                                          through r_clk
 
-The multiplier's current follows the X pair through its own lag, and charges the TRI node:
+The multiplier's current follows the X pair through its own lag and charges the internal node
+RAMP, which reaches the integrating capacitor on TRI through integ's lead resistor rz:
 
     tau_m dr/dt = logic - r
     Io     = on (k (V(VREFH) - V(VREFL)) r (V(VSETP) - V(VSETN) - yos) + ios)
-    c_tri dV(TRI)/dt = Io h(TRI) - c_sw (V(TRI) - v_sw) |d logic/dt| / 2
+    c_ramp dV(RAMP)/dt = Io h(RAMP) - (V(RAMP) - V(TRI)) / rz - c_sw (V(RAMP) - v_sw) |d logic/dt| / 2
+    c_tri dV(TRI)/dt   = (V(RAMP) - V(TRI)) / rz - Iload
 
-where h falls smoothly to zero as TRI comes within vtop of VDD (sourcing) or within vbottom of
-VSS (sinking). The last term is the charge of the multiplier's route switches: at each edge the
-nodes between its cascodes and its route switches move between the mirror gate (near v_sw) and
-TRI, so each edge takes c_sw (V(TRI) - v_sw) from TRI, most of it at the top turnover. The
-model integrates with gear, because trapezoidal integration rings on d logic/dt and the
-magnitude would rectify the ringing into a current. The supply draws idd while enabled and
-idd_off when not.
+where Iload is the current that TRI delivers to the circuit outside, and h falls smoothly to zero
+as RAMP comes within vtop of VDD (sourcing) or within vbottom of VSS (sinking). The last term of
+RAMP's equation is the charge of the multiplier's route switches: at each edge the nodes between
+its cascodes and its route switches move between the mirror gate (near v_sw) and RAMP, so each
+edge takes c_sw (V(RAMP) - v_sw) from RAMP, most of it at the top turnover. The model integrates
+with gear, because trapezoidal integration rings on d logic/dt and the magnitude would rectify
+the ringing into a current. The supply draws idd while enabled and idd_off when not.
 
-In steady state SQ switches tau ln 2 after TRI crosses it, and the current reversal is delayed
-by a further tau_m, so that the charge-weighted loop delay is td = tau ln 2 + tau_m. With C the
-whole TRI node, c_tri plus any load outside the cell,
+The comparator reads RAMP, as it does in the circuit. With C_T the TRI side (c_tri plus any load
+outside the cell) and C = C_T + c_ramp the whole node, RAMP runs Io rz C_T / C ahead of TRI
+between reversals, so the comparator trips while TRI is still that far short of the threshold,
+and TRI covers the rest during the loop delay. A comparator on TRI would lose this lead, which
+takes 4 rz C_T^2 / C off every period. At each reversal RAMP steps back by twice the lead within
+a fraction of a nanosecond, away from the new threshold.
 
-    f = 1 / (2 C / (k Vset) + 4 td)        Vtri,pp = V(VREFH) - V(VREFL) + overshoot
+In steady state SQ switches tau ln 2 after RAMP crosses it, and the current reversal is delayed
+by a further tau_m, so that the charge-weighted loop delay is td = tau ln 2 + tau_m. Between two
+crossings the node must take the charge set by the two thresholds on RAMP, so
 
-and the overshoot, a few millivolts at 0.3 V, comes from the shape of the two lags.
+    f = 1 / (2 C / (k Vset) - 4 rz C_T^2 / C + 4 td)
+    Vtri,pp = V(VREFH) - V(VREFL) - 2 Io rz C_T / C + overshoot
+
+where the overshoot is TRI's travel from the crossing to the turnover, set by the shape of the
+two lags.
 
 ## Parameters
 
-The first nine are set by the model bench at each corner; tau and tau_m at each of the three
-Vset values, where the tt column gives those at 0.3 V. The tt values come from the run named
-under Agreement.
+The first eleven are set by the model bench at each corner; tau and tau_m at each of the three
+Vset values. The defaults are those of `model/sentry_ramp.va`, and the bench's values at each
+corner are tabled under Agreement.
 
-| Parameter | Unit | tt | Set by |
+| Parameter | Unit | Default | Set by |
 |---|---|---|---|
-| k | A/V2 | 63.7e-6 | mult alone: slope of the odd output current against Vset, over the X swing |
-| yos | V | 0.45e-3 | mult alone: the same line's zero, the Y offset |
-| ios | A | -3.1e-9 | mult alone: mean output current of the two X states at Vset 0.14 V |
-| c_tri | F | 1.951e-12 | whole oscillator with TRI held at 0.9 V: capacitance of the TRI node at 1 MHz |
-| tau | s | 3.04e-9 | comparator and driver: time from TRI crossing SQ to SQ halfway, over ln 2 |
-| tau_m | s | 2.54e-9 | loop delay less the SQ delay: the multiplier's reversal |
-| c_sw | F | 110e-15 | charge that the route switches take from TRI at an edge, per volt of TRI - v_sw |
-| v_sw | V | 0.735 | TRI at which an edge takes no charge |
-| idd | A | 129e-6 | transistors at Vset 0.3 V: mean supply current |
+| k | A/V2 | 64e-6 | mult alone: slope of the odd output current against Vset, over the X swing |
+| yos | V | 0 | mult alone: the same line's zero, the Y offset |
+| ios | A | 0 | mult alone: mean output current of the two X states at Vset 0.14 V |
+| rz | ohm | 1.05e3 | integ alone with RAMP held: the inverse of the real part of TRI's admittance |
+| c_tri | F | 1.85e-12 | whole oscillator with TRI held at 0.9 V: the TRI side of integ and its wiring, at 1 MHz |
+| c_ramp | F | 130e-15 | the same run: RAMP's capacitance (mult output, comp input, wiring), at 1 MHz |
+| tau | s | 3e-9 | comparator and driver: time from RAMP crossing SQ to SQ halfway, over ln 2 |
+| tau_m | s | 2e-9 | loop delay less the SQ delay: the multiplier's reversal |
+| c_sw | F | 0 | charge that the route switches take from RAMP at an edge, per volt of RAMP - v_sw |
+| v_sw | V | 0.74 | RAMP at which an edge takes no charge |
+| idd | A | 127e-6 | transistors at Vset 0.3 V: mean supply current |
 | idd_off | A | 5e-8 | fixed, the modes bench's EN-low current at tt |
 | vcomp | V | 2e-3 | fixed, the comparator's input for half a swing |
 | ven | V | 0.05 | fixed, width of the EN and supply thresholds |
@@ -76,22 +89,33 @@ schematics) with the corner's models from `$SIGNOFF_HEADER`, in this order:
 
 | Run | Circuit | Gives |
 |---|---|---|
-| tri_node | whole oscillator, TRI held at 0.9 V, operating point and AC at 1 MHz | c_tri, the driver's X levels |
+| integ_alone | integ with RAMP held at 0.9 V and TRI at 0.9 V, AC at 1 MHz on TRI | rz |
+| tri_node | whole oscillator, TRI held at 0.9 V, operating point and AC at 1 MHz on TRI | c_tri, c_ramp, the driver's X levels |
 | mult_alone | mult with X at those levels, TRI at 0.9 V, Vset 0.06 to 0.3 V in seven steps, both X states | k, yos, ios (line fit) |
 | delay_0p06, delay_0p15, delay_0p3 | whole oscillator with TRI forced through each threshold at the slope of that Vset | tau, tau_m |
 | delay_zero_0p06, delay_zero_0p15, delay_zero_0p3 | the same forced TRI with Vset = 0 | the switch charge and offsets to take out of the reversal, c_sw, v_sw |
 | osc_0p06, osc_0p15, osc_0p3 | whole oscillator free-running, from the operating point | transistor frequency, idd |
 | model_0p06, model_0p15, model_0p3 | the model in the same circuit | model frequency |
 
+With RAMP held, TRI's admittance in integ_alone is jw C + 1/rz exactly, since the kit's poly
+resistor and MIM are linear. In tri_node the current through rz is (1 - V(RAMP)) / rz per volt
+on TRI, and all of it goes into RAMP's capacitance, so c_ramp = Im((1 - V(RAMP)) / (rz V(RAMP))) / w
+and c_tri = Im(Y - (1 - V(RAMP)) / rz) / w, with Y the admittance at TRI. The AC point is 1 MHz
+rather than higher, because part of RAMP's capacitance falls away above a few MHz while the
+ramps see the low-frequency value.
+
 The forced TRI ramps through each threshold, runs on for 5 ns and holds while the current
-reverses. The current that the cell drives into TRI is the forcing source's current plus c_tri
-times the slope. The same run with Vset = 0 carries only the offsets and the route switches'
-charge, so the difference of the two currents, put on one time grid by ngspice's linearize, is
-the reversal alone. Its charge-weighted delay, the charge delivered after the crossing beyond the
-final current over the current step, is what a half period gains from a reversal, and it is the
-time constant of a first-order lag. The charge of the Vset = 0 current after each crossing,
-against the TRI level there, gives c_sw and v_sw by a line through the six crossings. The frequency runs start from the operating point with
-TRI at 0.85 V, because after a supply ramp the X level buffers take about 4 us to settle. Each
+reverses. The delays are timed from RAMP crossing SQ, which is what the comparator sees. The
+current that mult drives into RAMP is the forcing source's current plus c_tri times the slope of
+TRI plus c_ramp times the slope of RAMP. The same run with Vset = 0 carries only the offsets and
+the route switches' charge, so the difference of the two currents, put on one time grid by
+ngspice's linearize, is the reversal alone. Its charge-weighted delay, the charge delivered
+after the crossing beyond the final current over the current step, is what a half period gains
+from a reversal, and it is the time constant of a first-order lag. The lead through rz does not
+change this, because the node is on its steady ramp at each crossing. The charge of the
+Vset = 0 current after each crossing, against the RAMP level there, gives c_sw and v_sw by a line
+through the six crossings. The frequency runs start from the operating point with TRI at
+0.85 V, because after a supply ramp the X level buffers take about 4 us to settle. Each
 frequency is the mean over the whole periods after 1 us. The bench prints every parameter,
 both frequencies at each Vset and their error, and model.freq_err_pct, the worst of the three,
 which the row model_agreement holds to 3%.
@@ -144,5 +168,7 @@ The model has no noise and no mismatch: ios and yos are the corner's systematic 
 duty spread over mismatch and the jitter estimate come only from the transistors. Its
 parameters hold at the corner's supply and temperature, so it does not predict the supply
 sensitivity. The bias start-up is reduced to the supply threshold vdd_on, so start-up times
-from the model are short of the transistors'. The delays depend on the ramp slope; `make sweep`
+from the model are short of the transistors'. c_ramp is linear and taken at 1 MHz, where the
+ramps are set; the transistors' RAMP has less capacitance above a few MHz, so the model's step of
+RAMP at each reversal is slower than theirs, by a fraction of a nanosecond. The delays depend on the ramp slope; `make sweep`
 interpolates tau and tau_m in Vset between the bench's three points and holds them beyond.
