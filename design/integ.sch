@@ -42,7 +42,7 @@ N 120 70 360 70 {}
 N 360 70 600 70 {}
 N 600 70 840 70 {}
 N 0 -30 -80 -30 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} -80 -100 0 0 {name=R1 L=8.1 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -80 -100 0 0 {name=R1 L=9.0 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=C1 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C2 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C3 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
