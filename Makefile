@@ -12,7 +12,7 @@ MODEL    := build/model/sentry_ramp.osdi
 GDS      := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlist layout model layout-png sim sweep plots test check crossings startup-ss-hot schematic-figures clean
+.PHONY: all netlist layout model layout-png sim sweep plots test check crossings startup-ss-hot schematic-figures tri-load clean
 .DELETE_ON_ERROR:
 
 all: netlist layout model
@@ -102,6 +102,19 @@ schematic-figures: netlist
 	  signoff sim $(CONFIG) osc --schematic -j $(JOBS) \
 	  --out build/schematic-duty > build/schematic-duty.log 2>&1; \
 	  grep -h '^row' build/schematic-corners.log build/schematic-duty.log
+
+# frequency and triangle at Vset = 0.3 V against the load on TRI, at the corners that bind,
+# for the load range in the datasheet
+# A load past the range misses freq_min, so signoff's status is not the target's; every
+# run must still give its figures.
+tri-load: netlist layout
+	@mkdir -p build
+	@for corner in ss_hot ss_cold ff_cold; do \
+	  signoff sim $(CONFIG) osc --corner $$corner --at vset=0.3 --at tri_load=0,1e-13,2e-13,3e-13 \
+	    --samples 0 -j $(JOBS) --out build/tri-load/$$corner > build/tri-load-$$corner.log 2>&1; \
+	  grep '^osc .*tri_pp_v=' build/tri-load-$$corner.log | sed 's/, whole_periods.*//'; \
+	  test $$(grep -c '^osc .*tri_pp_v=' build/tri-load-$$corner.log) -eq 4 || exit 1; \
+	done
 
 # unit tests of the project's own measurement code
 test:

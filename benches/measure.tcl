@@ -675,8 +675,18 @@ proc measure::main {arguments} {
         osc {
             set columns [read [lindex $files 0]]
             dict for {name value} [oscillation $columns] { print $name $value }
-            print clk_edges [clock_edges $columns]
-            dict for {name value} [peak_delays $columns] { print peak_${name}_ns [expr {$value * 1e9}] }
+            # a loop that stalls still gives its frequency; the figures of whole periods are
+            # then left out, so that their rows fail for want of a value
+            if {[catch {clock_edges $columns} count]} {
+                puts stderr "measure: no clk_edges: $count"
+            } else {
+                print clk_edges $count
+            }
+            if {[catch {peak_delays $columns} delays]} {
+                puts stderr "measure: no peak delays: $delays"
+            } else {
+                dict for {name value} $delays { print peak_${name}_ns [expr {$value * 1e9}] }
+            }
             set time [column $columns time]
             set ramp [column $columns v(xdut.ramp)]
             set from [expr {[lindex $time end] / 2}]

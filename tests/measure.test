@@ -689,4 +689,15 @@ test peak-delay-2 {no RAMP column, and a record without turnovers, fail} -body {
          [catch {measure::peak_delays [measure::read $flat]} m2] $m2
 } -result {1 {no column v(xdut.ramp)} 1 {fewer than two top turnovers after RAMP crossed SQ}}
 
+test osc-main-1 {a stalled loop still prints its frequency, without the figures of whole periods} -body {
+    set file [file join $::scratch stalled_main.dat]
+    set handle [open $file w]
+    puts $handle " time v(vdd) v(tri) v(xdut.ramp) v(sq) v(clk) i(vsup)"
+    foreach t {0 1e-6 2e-6 3e-6 4e-6} tri {0.2 0.4 0.6 0.8 1.0} {
+        puts $handle "$t 1.8 $tri $tri 1.05 1.8 -1e-4"
+    }
+    close $handle
+    measure::main [list osc $file]
+} -match glob -output "freq_mhz = 0\n*" -errorOutput "*no clk_edges*no peak delays*"
+
 cleanupTests

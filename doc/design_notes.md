@@ -181,6 +181,134 @@ the top edge took 20 to 30 fC against a few fC at the bottom. The non-overlappin
 removed both. The route switches were kept small (8/0.35 pfet, 4/0.15 nfet), because 12/0.35
 and 8/0.15 raised the triangle at ss_cold from 0.3261 to 0.3284 V (osc, schematic).
 
+## integ
+
+integ is the MIM capacitor and a lead resistor Rz in series with it. The multiplier's output and
+the comparator's INN sit on RAMP, Rz (R1, res_high_po_2p85, 2.85/9.0, 1.17 kOhm at tt) joins RAMP to the MIM, and
+the MIM's top plate is the TRI pin. Between reversals the multiplier's current flows through Rz,
+so V(RAMP) = V(TRI) + Io Rz and the comparator trips while TRI is still Io Rz short of SQ. TRI then
+runs on for the delay t_c from the crossing to the reversal of the A half of the current, and
+peaks at
+
+    V(TRI) = VREF + S (t_c - Rz C_T)
+
+with S the ramp slope and C_T the capacitance on the TRI side of Rz (the MIM, the 100 fF load on
+the pin and its wiring). The lead scales with Io, so it cancels the overshoot at every Vset. Rz C_T
+is sized to t_c and not to the whole loop delay td = t_c + tau_B: the B half of the current follows
+the nmos mirror's lag tau_B, which stretches the period but does not move the peak, so a lead of
+td would leave each peak short by S tau_B.
+
+t_c is read by `measure::peak_delays` as the time from RAMP crossing SQ to the extreme of TRI,
+mean over the turnovers in the second half of the record. At tt, from the uncompensated triangle
+of `make check` on commit 2a2c754 (mult and integ extracted, Vset 0.3 V), it is 2.53 ns at the top
+and 1.95 ns at the bottom, 2.24 ns on average. C_T is 1.81 pF of integ plus 0.13 pF, so Rz is
+1.15 kOhm: 130 ohm of end contact and 9.0 um of 2.85 um body at 114 ohm/um. The body is wide so
+that the contacts' spread (1.5% of 130 ohm) and the body's (0.0388 / sqrt(W L), 0.8%) stay small.
+
+Rz C_T follows the passives, t_c the transistors. At the locked corners, where slow transistors
+come with high res and cap, the two track. Rz and C_T (c_tri of the model bench and the 100 fF
+load) are from `make check` on commit c03f4d8, Rz C_T from integ_lead in the same run, and t_c
+from osc at Vset 0.3 V, before Rz on commit 2a2c754 and with it on c03f4d8 (mult and integ
+extracted):
+
+| Corner | Rz (ohm) | C_T (pF) | Rz C_T (ns) | t_c before, top / bottom (ns) | t_c with Rz (ns) | tri_pp before / with Rz (V) | freq_min before / with Rz (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 1168 | 1.94 | 2.27 | 2.53 / 1.95 | 2.65 / 2.01 | 0.3180 / 0.3061 | 4.40 / 4.51 |
+| ss_cold | 1289 | 2.16 | 2.79 | 4.30 / 4.00 | 4.32 / 4.50 | 0.3284 / 0.3092 | 5.29 / 5.53 |
+| ss_hot | 1397 | 2.16 | 3.03 | 3.55 / 2.82 | 3.59 / 2.80 | 0.3153 / 0.3059 | 2.28 / 2.31 |
+| ff_cold | 977 | 1.73 | 1.69 | 1.82 / 1.56 | 1.89 / 1.65 | 0.3227 / 0.3062 | 7.63 / 7.89 |
+| ff_hot | 1058 | 1.73 | 1.84 | 1.68 / 1.77 | 1.46 / 1.91 | 0.3154 / 0.3077 | 3.15 / 3.17 |
+
+ss_cold keeps the largest triangle because its comparator is slowest there and t_c outruns the
+lead by 1.4 ns. Every corner now meets the stretch band of 0.288 to 0.312 V. What is left above
+0.300 V is mostly at the top turnover, where the route switches' charge lands. The lead also
+removes 4 Rz C_T from each period. The linearity at ss_cold went from 5.95% to 4.07% and at
+ff_cold from 4.71% to 2.96% (extracted, the same two runs), because the fixed time added to every
+period is now 4 (td - Rz C_T).
+
+At the passive crossings the lead and the delay part most. From `signoff/crossings.toml` in
+`make check` on commit c03f4d8, on the schematic (Rz C_T from integ_lead, t_c from osc with Rz in
+place, Vset 0.3 V):
+
+| Crossing | Rz C_T (ns) | t_c top / bottom (ns) | tri_pp (V) |
+|---|---|---|---|
+| ff, 1.98 V, res and cap high, -40 C | 2.69 | 1.51 / 1.89 | 0.2955 |
+| ff, 1.98 V, res and cap high, 27 C | 2.77 | 1.25 / 1.62 | 0.2971 |
+| ff, 1.98 V, res and cap high, 125 C | 2.92 | 0.63 / 2.44 | 0.3002 |
+| ss, 1.62 V, res and cap low, -40 C | 1.59 | 3.18 / 2.65 | 0.3140 |
+| ss, 1.62 V, res and cap low, 27 C | 1.63 | 3.04 / 2.18 | 0.3110 |
+| ss, 1.62 V, res and cap low, 125 C | 1.72 | 3.08 / 1.61 | 0.3080 |
+
+Fast devices with high passives at -40 C give the smallest triangle and slow devices with low
+passives at -40 C the largest, as the lead predicts, and both stay well inside 0.27 to 0.33 V
+(row tri_pp_rc). The top delays are read with Rz in place, where the route switches' charge lands
+on the turnover, so they are less regular than the uncompensated ones above.
+
+### RAMP
+
+RAMP carries mult's output, comp's input, Rz's end and about 20 fF of wiring, 0.12 to 0.14 pF in
+all by the model bench. At each reversal it steps by 2 Io Rz. The route switches of mult add a
+spike of a fraction of a nanosecond while they are open, most of it at the top turnover. From the
+osc runs at Vset 0.3 and 0.02 V in `make check` on commit c03f4d8, RAMP's extremes are 0.711 and
+1.140 V (ff_cold low, ff_hot high), and its 1 ns mean stays within 0.741 and 1.072 V. At the
+1.62 V corners the raw peak is 1.093 V at ss_cold and 1.117 V at ss_hot. The headroom bench holds mult's output at 0.70 and 1.10 V, so the row
+mult_headroom covers RAMP while mult drives it. At 1.13 V, which holds the spikes too, the least
+margin is 58 mV at ss_cold and 52 mV at ss_hot, but 21 mV at ff, 1.62 V, 125 C (one run each of
+the headroom bench at that level), so the spike is left to the switches' own open interval.
+
+### Kickback on RAMP
+
+Behind Rz the comparator's input charge no longer meets the MIM at once: RAMP alone takes a fast
+kick for Rz times its capacitance. The comparator's delay bench now drives INN through integ, with
+a capacitor for the rest of RAMP and the pin load on TRI, and takes the kick as the difference to
+an unloaded copy of the same network. The kick that can spoil a decision is the one between the
+crossing and the switch of SQ, since afterwards SQ is 0.3 V away. Its limit is the ramp's travel
+during the comparator's own delay at the slowest ramp: at ss_hot and Vset 0.02 V the ramp runs at
+0.096 mV/ns (TRI 0.305 V at 0.157 MHz, extracted), and the comparator at that slope decides
+3.2 ns after the crossing (mean of 6.46 ns rising and -0.01 ns falling, which differ by its
+offset), a travel of 0.31 mV. The row comp_kick takes 0.3 mV at 0.1 mV/ns at every crossing.
+
+In `make check` on commit c03f4d8 the kick from each crossing until SQ switches reads 0.035 to
+0.139 mV at 0.1 mV/ns over the twelve crossings (schematic), against 0.3 mV. It is largest with
+fast devices, and at the locked slopes of Vset 0.3 V (1.6 to 5.9 mV/ns) it was 0.06 to 0.36 mV
+in single runs at three crossings with the first Rz of 1.05 kOhm, against a travel of 2 to 8 mV there.
+
+The coupling of SQ's own step through the input pair onto RAMP is larger, 0.5 to 0.8 mV, but it
+comes once SQ has switched, 0.3 V from the next threshold, and it is printed by the bench as
+sq_step_mv without a bound. So the comparator was not changed: neither input followers nor a split
+MIM is needed for the kick, and the row clk_edges at Vset 0.02 V reads exactly one CLK edge in
+every period at every corner. comp keeps its 12.9 mV of offset sigma (E4), which moves the
+triangle's centre and neither its amplitude nor the duty. The resize for 3 mV that was withdrawn
+(see comp below) had its kick measured on a 2 pF node over the whole switch of SQ; against the
+decision kick on RAMP it would need measuring again, which was not done in this change.
+
+### Noise
+
+res_high_po makes no noise in .noise: the kit's model builds it from resistors whose value is an
+expression of the voltage across them, and ngspice gives those none. A res_high_po_2p85 of
+about 1.2 kOhm read 1.6e-13 V/rtHz against 4.7e-9 V/rtHz for a plain 1.35 kOhm resistor at tt
+(one run each). The jitter bench therefore adds Rz's 4kTR in series with the comparator's INN,
+through the comparator's own transfer, which it reaches exactly as the input source does.
+In `make check` on commit c03f4d8 Rz adds 129 ps to the period's rms at tt (0.027% of the
+2.07 MHz period) against 698 ps from the multiplier and 785 ps from the comparator, and the
+estimate is 0.182 to 0.278%. The stretch row (0.1%) stays missed, as before.
+
+### TRI load
+
+A load on TRI adds to C_T, so it lengthens the lead and slows the oscillator. From osc at
+Vset 0.3 V with mult and integ extracted (`make tri-load` on commit c03f4d8):
+
+| TRI load | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|
+| 0 fF | 2.416 MHz, 0.3066 V | 5.758 MHz, 0.3097 V | 8.305 MHz, 0.3075 V |
+| 100 fF | 2.311 MHz, 0.3059 V | 5.530 MHz, 0.3092 V | 7.889 MHz, 0.3062 V |
+| 200 fF | 2.220 MHz, 0.3055 V | 5.325 MHz, 0.3074 V | 7.531 MHz, 0.3046 V |
+| 300 fF | **2.132 MHz**, 0.3050 V | 5.129 MHz, 0.3064 V | 7.197 MHz, 0.3036 V |
+
+freq_min binds first, at ss_hot, between 200 and 300 fF (bold: missed). The triangle keeps
+within the stretch band at every load, since each 100 fF lengthens the lead by about 0.1 ns. The
+rows hold for 0 to 200 fF on TRI, and the datasheet gives that range.
+
 ## comp
 
 The comparator is unchanged: an lvt input pair (4/0.25) with pfet_01v8_lvt diode loads, a second
