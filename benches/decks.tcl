@@ -85,12 +85,14 @@ cclk clk 0 20f}]
 
 # free-running oscillator from the operating point, written to name.dat.
 # It starts from the operating point rather than a supply ramp, because the
-# X level buffers take about 4 us to settle after a ramp.
+# X level buffers take about 4 us to settle after a ramp. It integrates with gear, as the
+# harness of the oscillator benches does.
 proc decks::oscillator {folder name tstop vset {after {}} {at {}}} {
     variable cload
     return "[supplies $vset $after $at]
 ctri tri 0 $cload
 .ic v(tri) = 0.85
+.option method=gear
 .save v(vdd) v(tri) v(sq) i(vsup)
 .tran 0.5n $tstop
 

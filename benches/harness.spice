@@ -23,3 +23,7 @@ xdut vdd 0 en vsetp vsetn vcm vrefh vrefl tri sq clk sentry_ramp
 .param tri_load = 100f
 ctri tri 0 {tri_load}
 cclk clk 0 20f
+
+* trapezoidal integration rings on SQ's switching edges at the fast corners and gave false
+* double CLK edges, so the oscillator benches integrate with gear
+.option method=gear

@@ -58,9 +58,8 @@ let sigma_q = sqrt(charge_var[length(charge_var) - 1])
 setplot const
 let sigma_q = noise1.sigma_q
 
-* comparator: first-stage differential noise over its own gain
-* res_high_po is silent in .noise, so Rz's 4kTR is added in series with INN, where it
-* reaches the first stage exactly as the input source does
+* comparator: first-stage differential noise over its own gain, Rz's included
+* rz_part_ps is the share of Rz's 4kTR alone, taken through the same transfer, for the record
 noise v(xcomp.a, xcomp.b) vinn dec 20 1k 1g
 setplot noise3
 let transfer = onoise_spectrum / inoise_spectrum
@@ -74,7 +73,7 @@ let sigma_v = noise3.sigma_v
 let sigma_rz = noise3.sigma_rz
 
 let period = 2 * half
-let sigma_t = sqrt(2 * (sigma_q / abs(current)) ^ 2 + 2 * (sigma_v ^ 2 + sigma_rz ^ 2) / slope ^ 2)
+let sigma_t = sqrt(2 * (sigma_q / abs(current)) ^ 2 + 2 * (sigma_v / slope) ^ 2)
 let freq_est_mhz = 1e-6 / period
 let period_jitter_pct = 100 * sigma_t / period
 let ramp_part_ps = 1e12 * sqrt(2) * sigma_q / abs(current)

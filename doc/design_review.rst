@@ -268,6 +268,15 @@ Findings
      - The budget is moved from the unassigned 15 uA and from the comparator;
        the whole oscillator stays under its 150 uA limit.
      - ``idd``.
+   * - E1
+     - serious
+     - ss_cold, Vset 0.3 V, core extracted: TRI peaked 6.1 ns after it
+       crossed SQ, 16.5 mV over each level, and tri_pp read 0.3307 V against
+       0.33 V; the stretch triangle missed at every corner but two.
+     - The lead resistor Rz in series with the MIM (integ ``RAMP TRI VSS``),
+       with mult and comp on RAMP, so the comparator trips Io Rz early.
+     - ``tri_pp`` and ``tri_pp_stretch`` at every corner with the core
+       extracted (0.3059 to 0.3092 V, stretch met at every corner); ``tri_pp_rc`` at the six passive crossings.
    * - E2
      - serious
      - tt, 30 samples, mult and integ extracted: duty 55.43% in sample 20;
@@ -289,6 +298,34 @@ Findings
        the part that changes sign.
      - ``make startup-ss-hot`` (recorded: 25 of 30 seeds within 29.7 us, one at 31.0 us, four with three edges or fewer in 48 us, against nine over 30 us before); ``mult_e`` at ss_hot;
        ``startup_mismatch`` at tt.
+   * - E4
+     - minor
+     - comp's 12.9 mV offset sigma moves the triangle's centre, the
+       controller's PWM offset.
+     - Not changed: the kick on RAMP that the low-kick pair or input
+       followers would cure stays within its limit, so comp was left as it
+       is; the 3 mV resize was not retried against the new kick row.
+     - open (design notes, integ, Kickback on RAMP).
+   * - S1
+     - serious
+     - Rz C sized to the whole loop delay (2.7 kOhm at tt) would leave each peak
+       short by S tau_B, 0.286 V at tt.
+     - Rz C_T is sized to the crossing-to-peak delay at tt, 2.24 ns by
+       ``measure::peak_delays`` on the uncompensated triangle, so Rz is
+       1.17 kOhm. The design notes table the lead against t_c at the five
+       corners and six passive crossings.
+     - ``tri_pp`` and ``tri_pp_stretch``; ``tri_pp_rc``, ``integ_lead`` and
+       ``peak_delay_top``/``_bottom`` in ``signoff/crossings.toml``.
+   * - S2
+     - serious
+     - Vset 0.02 V, ss_hot: the ramp moves 0.36 mV during the comparator's
+       delay, while a fast kick on RAMP behind Rz could reach several mV.
+     - comp's kick is measured with INN driven through integ, from each
+       crossing until SQ switches, at 0.1 mV/ns; its limit, 0.3 mV, is the
+       ramp's travel during the comparator's own delay at ss_hot and
+       Vset 0.02 V. The kick met it, so no cure was fitted.
+     - ``comp_kick`` (0.035 to 0.139 mV) at the twelve crossings; own row ``clk_edges``
+       at Vset 0.02 V at every corner (exactly one edge).
    * - S3
      - serious
      - Sources and mirror at eight times their area for 70 nA would slow the
@@ -317,6 +354,39 @@ Findings
        reverses.
      - ``function`` and ``function_tt`` at every corner; ``mult_step``;
        ``mult_headroom``.
+   * - S6
+     - minor
+     - 2 Io Rz at each reversal takes RAMP to about 1.07 V at ss_cold.
+     - osc prints RAMP's extremes and their 1 ns mean; the headroom bench
+       holds mult's output at 0.70 and 1.10 V, which covers the mean at every
+       corner. The route switches' spike above it comes while they are open.
+     - ``mult_headroom``; osc's ramp figures (design notes, RAMP).
+   * - S7
+     - minor
+     - A 200 fF user load on TRI moves the zero by about 5%.
+     - The TRI load is a bench parameter, and ``make tri-load`` runs osc at
+       0 to 300 fF at the corners that bind; the datasheet states 0 to
+       200 fF.
+     - ``make tri-load`` (recorded); datasheet conditions.
+   * - S8
+     - minor
+     - Rz's noise adds about 0.04% of period jitter at 2 MHz.
+     - res_high_po is silent in .noise, so the jitter bench adds Rz's 4kTR
+       at the comparator's input through its own transfer.
+     - ``jitter`` (Rz 129 ps rms at tt; 0.182 to 0.278%, stretch missed).
+   * - S9
+     - minor
+     - A narrow res_high_po Rz has about 4% sigma from its contacts.
+     - Rz is 2.85 um wide: 0.8% sigma from the body and 0.2% from the one
+       end contact of 130 ohm, with a dummy on each side in the layout.
+     - integ's schematic and ``layout/integ.tcl``; ``integ_lead`` at the
+       crossings.
+   * - S10
+     - minor
+     - A model without Rz misses model_agreement by about 4 Rz C_T / T.
+     - The model gains RAMP, rz and c_ramp; the model bench takes rz from
+       integ alone and splits the node into c_tri and c_ramp.
+     - ``model_agreement`` (0.64 to 1.31%).
    * - S11
      - minor
      - The exchange's switch charge: a net charge moves the duty by about 1%

@@ -12,7 +12,10 @@ cancels:
 
     f = k Vset / (2 C_TRI)        Vtri,pp = VREFH - VREFL = 2 VSQ
 
-where C_TRI is the whole TRI node. The technique follows the journal paper that compares two
+where C_TRI is the whole ramp node. The multiplier and the comparator sit on the node RAMP, which
+a resistor Rz joins to the MIM's top plate, the TRI pin. RAMP runs Io Rz ahead of TRI, so the
+comparator trips early by Rz C_T (C_T the TRI side), which cancels the delay from the crossing to
+the reversal of the current. The technique follows the journal paper that compares two
 electronically tunable triangular and square wave generators built from the modular cells of one
 IC, Section 3.1 ("Resistor-Less Generator Using Voltage Tunable OTA-Based Integrator and
 Differential Voltage Current Conveyor in Schmitt Trigger"), where a multiplier serves as the
@@ -27,31 +30,34 @@ The whole oscillator runs at transistor level at the five locked corners and ove
 mismatch run, with the core (mult and integ) drawn in Magic, DRC and LVS clean, and simulated from
 its extraction. It is not yet signed off: the last line of `signoff run signoff/sentry_ramp.toml`
 is SIGNOFF OPEN, and every open row, with its figure and reason, is in `signoff/pending`. Every
-binding row of the specification is met with the core extracted, with the triangle at ss_cold at
-0.3284 V against 0.33 V and the linearity at ss_cold at 5.95% against 6%, the two closest. The
-multiplier keeps its fold currents constant across each edge: its drain pairs, its folds and its
-nmos mirror are exchanged at every CLK edge, so the duty over 30 samples is 49.01 to 52.46%. Its
-own offset and reversal rows and the new row on the offset that changes sign with X (mult_e)
-stay open against budgets that this topology does not reach, and start-up over mismatch at ss_hot
-is recorded outside CI (see `doc/design_notes.md`). `signoff/core.toml` (DRC, LVS and extraction
-of the core), `signoff/headroom.toml` and the block benches at the eight crossings
+binding row of the specification is met with the core extracted. A lead resistor Rz in series
+with the MIM cancels the loop's crossing-to-peak delay, so the triangle is 0.3059 to 0.3092 V at
+Vset 0.3 V and meets the stretch band of 4% at every corner, and the linearity is 4.07% at worst
+(ss_cold). The multiplier keeps its fold currents constant across each edge: its drain pairs, its
+folds and its nmos mirror are exchanged at every CLK edge, so the duty over 30 samples is 49.02
+to 52.29%. Its own offset and reversal rows and the row on the offset that changes sign with X
+(mult_e) stay open against budgets that this topology does not reach, and start-up over mismatch
+at ss_hot is recorded outside CI (see `doc/design_notes.md`). `signoff/core.toml` (DRC, LVS and
+extraction of the core), `signoff/headroom.toml` and the block benches at the twelve crossings
 (`signoff/crossings.toml`) give SIGNOFF PASS. The Verilog-A model (`model/sentry_ramp.va`,
-described in `doc/model.md`) takes its parameters from block benches at each corner, including
-the charge of the multiplier's route switches, and agrees with the transistors within 1.62% at
-every corner.
+described in `doc/model.md`) takes its parameters from block benches at each corner, Rz and the
+split of the ramp node included, and agrees with the transistors within 1.31% at every corner.
 
 ## Block diagram
 
-    VSETP VSETN                                         VREFH VREFL VCM
-       |    |                                             |    |    |
-       v    v                                             v    v    v
-     +--------+   Io   +-------+  TRI  +------+   D   +-------------+
-     |  mult  |------->| integ |------>| comp |------>|   driver    |---> SQ (comp INP)
-     +--------+        +-------+  INN  +------+       |             |---> CLK
-      ^  ^  ^                             ^ INP       |             |
-      |  |  +------------ XP, XN ---------|-----------|             |
-      |  +--------------- CK (CLK) -------|-----------|             |
-      |                                   +--- SQ ----+-------------+
+    VSETP VSETN                                VREFH VREFL VCM
+       |    |                                    |     |    |
+       v    v                                    v     v    v
+     +--------+  Io   RAMP  +------+   D   +-------------+
+     |  mult  |-------+---->| comp |------>|   driver    |---> SQ (comp INP)
+     +--------+       | INN +------+       |             |---> CLK
+      ^  ^  ^    +---------+   ^ INP       |             |
+      |  |  |    |  integ  |   |           |             |
+      |  |  |    | Rz, MIM |------> TRI    |             |
+      |  |  |    +---------+   |           |             |
+      |  |  +------------ XP, XN ----------|             |
+      |  +--------------- CK (CLK) --------|             |
+      |                        +---- SQ ---+-------------+
       bias: IBM to mult, IBC to comp, IBD to driver; EN powers every block down
 
 | Cell | View | Ports |
@@ -59,7 +65,7 @@ every corner.
 | `sentry_ramp` | hand-written SPICE, `netlist/sentry_ramp.spice` | VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK |
 | `bias` | xschem | VDD VSS EN IBM IBC IBD |
 | `mult` | xschem, Magic (`layout/mult.tcl`) | VDD VSS XP XN YP YN OUT IB CK |
-| `integ` | xschem, Magic (`layout/integ.tcl`) | TRI VSS |
+| `integ` | xschem, Magic (`layout/integ.tcl`) | RAMP TRI VSS |
 | `comp` | xschem | VDD VSS INP INN OUT IB EN |
 | `driver` | xschem | VDD VSS D VREFH VREFL VCM SQ XP XN CLK IB EN |
 
@@ -80,59 +86,55 @@ failure met so far are in `doc/design_notes.md`; the reviews are in `doc/design_
 
 ## Results
 
-The extracted figures below come from `make check` on commit 2a2c754, whose `signoff run
+The extracted figures below come from `make check` on commit c03f4d8, whose `signoff run
 signoff/sentry_ramp.toml` simulates mult and integ from their extraction (C only) and bias, comp
 and driver from their schematics, at the five locked corners, with 30 fixed-seed mismatch samples
-at tt for duty, start-up at 0.02 V and the multiplier offsets, and at ss_hot for mult_e. The final
-`.ci/run` in a fresh clone gave the same figures. The wire loads between blocks in
-`netlist/sentry_ramp.spice` are still estimates and stay until the top level is drawn. The
-schematic figures come from `make schematic-figures` on the same commit, which runs the same
-benches with every block from its schematic. "Worst" is the worst corner or sample.
+at tt for duty, start-up at 0.02 V and the multiplier offsets, and at ss_hot for mult_e. The wire
+loads between blocks in `netlist/sentry_ramp.spice` are still estimates and stay until the top
+level is drawn. The schematic figures come from `make schematic-figures` on the same commit, which
+runs the same benches with every block from its schematic. "Worst" is the worst corner or sample.
 
 Each cell gives the schematic figure, then the extracted one.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.73 / 4.40 MHz | 5.68 / 5.29 MHz | 2.42 / 2.28 MHz | **10.93** / 7.63 MHz | 3.38 / 3.15 MHz | met |
-| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.3130 / 0.3180 V | 0.3262 / 0.3284 V | 0.3133 / 0.3153 V | 0.3218 / 0.3227 V | 0.3113 / 0.3154 V | met |
-| linearity (0.06 to 0.3 V) | 6% | 2.42% / 2.78% | 5.41% / 5.95% | 1.00% / 1.20% | **22.19%** / 4.71% | 1.68% / 1.32% | met extracted |
-| supply_sens (Vset 0.15 V) | 4% | 1.93% / 1.38% | 2.95% / 3.36% | 1.86% / 1.34% | 1.89% / 2.00% | 1.25% / 1.25% | met |
-| startup (Vset 0.02 V) | 30 us | 9.4 / 10.5 us | 8.9 / 9.3 us | 19.6 / 20.3 us | 5.5 / 6.0 us | 13.0 / 13.6 us | met |
-| startup (Vset 0.3 V) | 30 us | 1.01 / 1.09 us | 1.47 / 1.36 us | 1.70 / 1.81 us | 0.63 / 0.71 us | 1.01 / 1.07 us | met |
+| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.86 / 4.51 MHz | 5.97 / 5.53 MHz | 2.46 / 2.31 MHz | 8.62 / 7.89 MHz | 3.43 / 3.17 MHz | met |
+| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.3027 / 0.3061 V | 0.3058 / 0.3092 V | 0.3038 / 0.3059 V | 0.3018 / 0.3062 V | 0.3047 / 0.3077 V | met |
+| linearity (0.06 to 0.3 V) | 6% | 0.90% / 1.20% | 3.50% / 4.07% | 0.40% / 0.19% | 2.06% / 2.96% | 0.84% / 0.54% | met |
+| supply_sens (Vset 0.15 V) | 4% | 1.81% / 1.30% | 3.19% / 3.30% | 1.69% / 1.04% | 1.99% / 2.36% | 1.31% / 1.39% | met |
+| startup (Vset 0.02 V) | 30 us | 9.5 / 10.7 us | 9.0 / 9.4 us | 19.9 / 20.6 us | 5.6 / 6.1 us | 13.3 / 13.9 us | met |
+| startup (Vset 0.3 V) | 30 us | 0.99 / 1.08 us | 1.28 / 1.50 us | 1.70 / 1.81 us | 0.62 / 0.69 us | 1.01 / 1.09 us | met |
+| clk_edges (Vset 0.02 V) | exactly 1 a period | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
 
-The schematic at ff_cold and Vset 0.3 V gives a double CLK edge in some periods: the
-comparator's output returns high for about 0.3 ns while SQ is half way down, so the oscillator
-reads 10.93 MHz there and the 0.3 V point spoils the linearity fit. The extracted core does not
-show it at any corner. It appeared when the driver's CLK inverter was widened three times to
-shorten the multiplier's phase path, it is open in `signoff/pending`, and its record is in
-`doc/design_notes.md`.
+Before Rz (commit 2a2c754) the extracted triangle reached 0.3284 V and the linearity 5.95% at
+ss_cold, and the schematic gave a double CLK edge at ff_cold; the lead removed all three.
 
 | Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
-| duty (tt, Vset 0.15 V, 30 samples) | 45 to 55% | 48.47 to 52.51% (sigma 1.21%) | 49.01 to 52.46% (sigma 0.84%) | met |
+| duty (tt, Vset 0.15 V, 30 samples) | 45 to 55% | 48.54 to 52.46% (sigma 1.13%) | 49.02 to 52.29% (sigma 0.85%) | met |
 
 The other rows, with mult and integ extracted:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| idd (Vset 0.3 V) | 150 uA | 129.0 uA |  | tt only | met |
-| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.27 MHz |  | tt only | met |
-| function (Vset 0.15 V) | 1.1 MHz min | 2.27 MHz | 1.16 MHz | ss_hot | met |
+| idd (Vset 0.3 V) | 150 uA | 129.2 uA |  | tt only | met |
+| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.28 MHz |  | tt only | met |
+| function (Vset 0.15 V) | 1.1 MHz min | 2.28 MHz | 1.16 MHz | ss_hot | met |
 | stability | 60 deg min | 68.3 deg | 64.6 deg | ss_cold | met |
 | bias_loop | 0.8 | 0.48 | 0.49 | ff_hot | met |
 | bias_start (1 and 100 us ramps) | 10 us | 0.55 us | 0.69 us | ss_cold | met |
-| model_agreement (0.06, 0.15 and 0.3 V) | 3% | 0.45% | 1.62% | ff_hot | met |
-| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.318 V | 0.3284 V | ss_cold | missed at every corner, gates nothing |
+| model_agreement (0.06, 0.15 and 0.3 V) | 3% | 0.64% | 1.31% | ff_cold | met |
+| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.3061 V | 0.3092 V | ss_cold | met at every corner |
 | jitter (stretch, .noise estimate) | 0.1% | 0.22% | 0.28% | ff_hot | missed, gates nothing |
 
 The project's own rows:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| restart_en | 30 us | 1.97 us | 2.11 us | ss_hot | met |
-| restart_vset (-20 mV to 0.02 V) | 30 us | 10.8 us | 18.8 us | ss_hot | met |
+| restart_en | 30 us | 1.90 us | 2.09 us | ss_hot | met |
+| restart_vset (-20 mV to 0.02 V) | 30 us | 11.0 us | 19.0 us | ss_hot | met |
 | idd_off (EN low) | 1 uA | 0.22 uA | 0.28 uA | ff_hot | met |
-| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 19.3 us | sample 18 | met |
+| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 19.9 us | sample 18 | met |
 | mult_ios (30 samples, offset that keeps its sign) | 70 nA |  | 113 nA | sample 23 | missed |
 | mult_yos (30 samples) | 3 mV |  | 7.0 mV | sample 8 | missed |
 | mult_e (30 samples at ss_hot, offset that changes sign) | 80 nA |  | 96 nA | sample 8 | missed |
@@ -146,18 +148,16 @@ LVS matched, SIGNOFF PASS):
 | Cell | Area | Wiring capacitance | Block row |
 |---|---|---|---|
 | mult | 21252 um2 | 2065 fF (XP 33.5, XN 33.1 fF) | output current at Vset 0.3 V, 3.39 to 9.11 uA (limit 3.0 to 10 uA) |
-| integ | 1096 um2 | 108 fF | capacitance 1.60 to 2.03 pF (limit 1.55 to 2.15 pF) |
+| integ | 1468 um2 | 94 fF (TRI 92.3, RAMP 2.0 fF) | capacitance 1.61 to 2.04 pF (limit 1.55 to 2.15 pF) |
 
-`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, mult and integ extracted, commit 2a2c754)
-is a recorded run outside CI: 25 seeds start in 10.9 to 29.7 us, seed 21 takes 31.0 us, and four
-(seeds 12, 15, 18 and 27) give three rising edges or fewer within the 48 us of the bench, so
-start-up over mismatch at the hot corner stays open with the multiplier's offsets. The same run
-of commit 8babb03 had nine seeds over 30 us.
+`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, mult and integ extracted) is a recorded
+run outside CI; its last record is in `signoff/pending` and `doc/design_notes.md`.
 
-At tt the oscillator runs at 2.27 MHz and 4.40 MHz for Vset of 0.15 and 0.3 V (extracted), with a
-triangle of 0.318 V at 0.3 V. The block benches at the eight crossings (`signoff/crossings.toml`)
-all pass on the schematic; their table is in `doc/design_notes.md`. The CI time is given with the
-final run in `doc/design_notes.md`.
+At tt the oscillator runs at 2.28 MHz and 4.51 MHz for Vset of 0.15 and 0.3 V (extracted), with a
+triangle of 0.306 V at 0.3 V. The block benches at the twelve crossings (`signoff/crossings.toml`),
+among them the whole oscillator's triangle at the six crossings of the passives against the
+transistors, all pass on the schematic; their table is in `doc/design_notes.md`. The CI time is
+given with the final run in `doc/design_notes.md`.
 
 The unmet rows have their reasons in `signoff/pending` and their causes and attempts in
 `doc/design_notes.md`.
@@ -171,6 +171,7 @@ The unmet rows have their reasons in `signoff/pending` and their causes and atte
     make crossings          # block benches at the crossings, tabled in doc/design_notes.md
     make schematic-figures  # the rows of the results table on the schematic, every corner
     make startup-ss-hot     # start-up at Vset 0.02 V over 30 seeds at ss_hot
+    make tri-load           # frequency and triangle against the load on TRI, 0 to 300 fF
     make model              # the Verilog-A model compiled by OpenVAF, build/model/sentry_ramp.osdi
     make sweep JOBS=5       # the model over Vset and Vset steps at every corner, recorded in doc/sweep.md
     make plots              # the datasheet's curves in doc/, from make sweep and a start-up run
@@ -197,7 +198,7 @@ that failed is listed in `signoff/pending`.
 | `signoff/sentry_ramp.toml` | models | every locked row and the project's own rows, on the whole circuit with mult and integ extracted |
 | `signoff/core.toml` | analog | DRC, LVS and extraction of mult and integ, one row on each, and the layout fault |
 | `signoff/headroom.toml` | models | Vds - Vdsat of every device of mult at the five corners, on the schematic, which keeps the device names |
-| `signoff/crossings.toml` | models | each block's shortest bench at the eight crossings of the ranges, on the schematic |
+| `signoff/crossings.toml` | models | each block's shortest bench at the twelve crossings of the ranges, and the whole oscillator's triangle at the six of the passives against the transistors, on the schematic |
 
 Each planted fault is a patch that signoff applies to a copy of the project, and each is caught
 in `make check` on commit 2a2c754:

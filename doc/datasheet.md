@@ -24,10 +24,15 @@ in which the reference difference cancels:
 
     f = k Vset / (2 C)            Vtri,pp = VREFH - VREFL (0.3 V)
 
-where C is the whole TRI node. Each reversal of the current adds the loop delay td of the
-comparator, the driver and the multiplier, so that f = 1 / (2 C / (k Vset) + 4 td) and the
-triangle overshoots each level by the ramp's travel during that delay, up to 15 mV at the
-steepest ramp (ss_cold, Vset = 0.3 V). The technique
+where C is the whole ramp node. Each reversal of the current adds the loop delay td of the
+comparator, the driver and the multiplier. A resistor Rz in series with the MIM puts the
+multiplier and the comparator on the node RAMP, which runs Io Rz ahead of TRI, so the comparator
+trips early by Rz C_T, with C_T the capacitance on the TRI side. Rz C_T is sized to the delay from
+the crossing to the reversal of the current, which cancels the triangle's overshoot, and
+
+    f = 1 / (2 C / (k Vset) + 4 (td - Rz C_T))
+
+The technique
 follows the journal paper that compares two electronically tunable triangular and square wave
 generators built from the modular cells of one IC, Section 3.1 ("Resistor-Less Generator Using
 Voltage Tunable OTA-Based Integrator and Differential Voltage Current Conveyor in Schmitt
@@ -35,23 +40,26 @@ Trigger").
 
 ## Block diagram
 
-    VSETP VSETN                                         VREFH VREFL VCM
-       |    |                                             |    |    |
-       v    v                                             v    v    v
-     +--------+   Io   +-------+  TRI  +------+   D   +-------------+
-     |  mult  |------->| integ |------>| comp |------>|   driver    |---> SQ (comp INP)
-     +--------+        +-------+  INN  +------+       |             |---> CLK
-      ^  ^  ^                             ^ INP       |             |
-      |  |  +------------ XP, XN ---------|-----------|             |
-      |  +--------------- CK (CLK) -------|-----------|             |
-      |                                   +--- SQ ----+-------------+
+    VSETP VSETN                                VREFH VREFL VCM
+       |    |                                    |     |    |
+       v    v                                    v     v    v
+     +--------+  Io   RAMP  +------+   D   +-------------+
+     |  mult  |-------+---->| comp |------>|   driver    |---> SQ (comp INP)
+     +--------+       | INN +------+       |             |---> CLK
+      ^  ^  ^    +---------+   ^ INP       |             |
+      |  |  |    |  integ  |   |           |             |
+      |  |  |    | Rz, MIM |------> TRI    |             |
+      |  |  |    +---------+   |           |             |
+      |  |  +------------ XP, XN ----------|             |
+      |  +--------------- CK (CLK) --------|             |
+      |                        +---- SQ ---+-------------+
       bias: IBM to mult, IBC to comp, IBD to driver; EN powers every block down
 
 | Block | Function |
 |---|---|
 | bias | beta-multiplier constant-gm reference on res_high_po, with start-up |
 | mult | cross-coupled nfet_01v8_lvt quad with flipped-follower Y inputs and a wide-swing folded pmos output; its drain pairs, folds and nmos mirror are exchanged at each CLK edge, so the folds carry a constant current |
-| integ | four cap_mim_m3_1 units, 1.6 to 2.0 pF |
+| integ | lead resistor Rz (res_high_po, 0.98 to 1.40 kOhm) from RAMP to four cap_mim_m3_1 units of 1.6 to 2.0 pF on TRI |
 | comp | two-stage continuous-time comparator with no hysteresis of its own |
 | driver | transmission gates from VREFH and VREFL to SQ, and buffered X levels 0.25 V above them |
 
@@ -64,7 +72,7 @@ Trigger").
 | VSETP, VSETN | input | control voltage Vset = VSETP - VSETN about VCM |
 | VCM | input | 0.9 V common-mode reference |
 | VREFH, VREFL | input | the square's levels, VCM ± VSQ with VSQ = 0.15 V |
-| TRI | output | triangle between VREFL and VREFH |
+| TRI | output | triangle between VREFL and VREFH, the MIM's top plate |
 | SQ | output | square at VREFH while TRI rises and VREFL while it falls |
 | CLK | output | SQ at rail levels |
 
@@ -79,7 +87,7 @@ Every figure below was simulated under these conditions.
 | VCM, VREFH, VREFL | 0.9, 1.05 and 0.75 V, each through 5 kohm |
 | Vset | 0.02 to 0.3 V, each side through 10 kohm |
 | EN | 1.8 V logic through 1 kohm |
-| TRI load | 100 fF (the PWM comparator) |
+| TRI load | 0 to 200 fF (the PWM comparator); 100 fF in every run below |
 | CLK load | 20 fF |
 
 The five corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold
@@ -153,7 +161,7 @@ Start-up from a 1 us supply ramp at tt, Vset = 0.3 V, transistors with mult and 
 
 ![Start-up](startup.png)
 
-The drawn core: mult (14,593 um2) and integ (1,096 um2).
+The drawn core: mult (21,252 um2) and integ (1,468 um2).
 
 ![mult layout](mult_layout.png)
 
@@ -178,8 +186,12 @@ more. A negative Vset reverses the loop: the oscillator stops
 with TRI held near a rail (1.61 V at tt with Vset = -20 mV) and recovers once Vset is positive
 again (restart row above).
 
-Any load on TRI adds to C_TRI and lowers the frequency in proportion; the figures above include
-100 fF. CLK is a logic-level copy of SQ for the controller's latch.
+Any load on TRI adds to the ramp node and lowers the frequency in proportion, and it lengthens
+the lead of Rz by about 0.1 ns for each 100 fF. The figures above include 100 fF. From 0 to
+200 fF every row holds: at ss_hot and Vset 0.3 V the frequency is 2.42 MHz with no load and
+2.22 MHz with 200 fF, and the triangle stays within 0.3046 to 0.3097 V at the corners that bind
+(`make tri-load` on commit c03f4d8). With 300 fF the frequency at ss_hot falls to 2.13 MHz, below
+the 2.2 MHz minimum. CLK is a logic-level copy of SQ for the controller's latch.
 
 With EN low every block is powered down and the cell draws under 0.3 uA. SQ rests at VREFL and
 CLK is low; TRI is no longer driven and falls to about 0.71 V at tt. When EN rises the
@@ -189,7 +201,7 @@ oscillator resumes with SQ high and is running again within 2.6 us.
 
 `model/sentry_ramp.va` is a Verilog-A model for OpenVAF with the same ports. Its parameters are
 taken from block benches at each corner, and its frequency agrees with the transistors within
-0.45% at tt and 1.62% at worst (ff_hot) at Vset of 0.06, 0.15 and 0.3 V, against a limit of 3%.
+0.64% at tt and 1.31% at worst (ff_cold) at Vset of 0.06, 0.15 and 0.3 V, against a limit of 3%.
 Its equations, parameters and limits are in [the model manual](model.md), and its sweep over
 Vset and its response to the Vset steps of a frequency-lock loop are in
 [the sweep record](sweep.md). Those sweep figures come from the model alone.
@@ -203,5 +215,6 @@ and each stands in `signoff/pending` with its reason:
   sign 113 nA against 70 nA, Y offset 7.0 mV against 3 mV, offset that changes sign 96 nA at
   ss_hot against 80 nA, and current reversal 5.9 to 10.9 ns against 1.4 ns.
 - Start-up over mismatch at ss_hot and Vset = 0.02 V, recorded outside CI by
-  `make startup-ss-hot`: 5 of 30 seeds miss 30 us.
-- The stretch rows (triangle within 4%, jitter below 0.1%) are missed; they gate nothing.
+  `make startup-ss-hot` (see `signoff/pending`).
+- The jitter stretch row (below 0.1%) is missed and gates nothing. The stretch triangle row
+  (within 4%) is met at every corner.

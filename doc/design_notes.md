@@ -88,7 +88,7 @@ at ss_hot (e), `signoff sim signoff/headroom.toml mult_headroom` with the output
 
 ### Headroom
 
-Vds - Vdsat in mV, worst over both X states and TRI at 0.70 and 1.10 V, Vset = 0.3 V, from
+Vds - Vdsat in mV, worst over both X states and the output at 0.70 and 1.10 V, Vset = 0.3 V, from
 `signoff run signoff/headroom.toml` in `make check` on commit 2a2c754 (schematic, since the bench needs the devices by name and the
 extraction changes capacitance only). Every device keeps the 50 mV of the row mult_headroom at
 every corner, and at the eight crossings (see below). The switches are left out, as they are meant
@@ -109,8 +109,9 @@ to run in triode.
 | bias and start-up MB1 to MB10 | 402 | 157 | 226 | 507 | 170 |
 | least (row mult_headroom) | 88 | 60 | 65 | 69 | 64 |
 
-With the output at 1.12 V, which a series resistor on the integrator will reach, the least margin
-is 59 mV at ss_cold and 64 mV at ff_hot (once by hand, on the final schematic). The drain switches
+The output is RAMP, whose 1 ns mean stays within 0.741 and 1.072 V at every corner (see integ,
+RAMP below), so the two levels of the bench cover it. With the output at 1.12 V the least margin
+was 59 mV at ss_cold and 64 mV at ff_hot (once by hand, on the schematic before Rz). The drain switches
 hold Q14 and Q23 one lvt Vgs below VDD (0.98 V at ss_hot), which takes the quad's margin from
 about 500 to 185 mV there and leaves it far above the row.
 
@@ -202,8 +203,9 @@ t_c is read by `measure::peak_delays` as the time from RAMP crossing SQ to the e
 mean over the turnovers in the second half of the record. At tt, from the uncompensated triangle
 of `make check` on commit 2a2c754 (mult and integ extracted, Vset 0.3 V), it is 2.53 ns at the top
 and 1.95 ns at the bottom, 2.24 ns on average. C_T is 1.81 pF of integ plus 0.13 pF, so Rz is
-1.15 kOhm: 130 ohm of end contact and 9.0 um of 2.85 um body at 114 ohm/um. The body is wide so
-that the contacts' spread (1.5% of 130 ohm) and the body's (0.0388 / sqrt(W L), 0.8%) stay small.
+1.15 kOhm. In the kit's model that the benches load, res_high_po is a head of about 115 ohm at one
+end and a body of 325 ohm/sq over L + 0.25 um, so 9.0 um of 2.85 um body give 1168 ohm at tt. The
+body is wide so that its mismatch (2.06% / sqrt(W L), 0.4%) and the head's stay small.
 
 Rz C_T follows the passives, t_c the transistors. At the locked corners, where slow transistors
 come with high res and cap, the two track. Rz and C_T (c_tri of the model bench and the 100 fF
@@ -284,14 +286,14 @@ decision kick on RAMP it would need measuring again, which was not done in this 
 
 ### Noise
 
-res_high_po makes no noise in .noise: the kit's model builds it from resistors whose value is an
-expression of the voltage across them, and ngspice gives those none. A res_high_po_2p85 of
-about 1.2 kOhm read 1.6e-13 V/rtHz against 4.7e-9 V/rtHz for a plain 1.35 kOhm resistor at tt
-(one run each). The jitter bench therefore adds Rz's 4kTR in series with the comparator's INN,
-through the comparator's own transfer, which it reaches exactly as the input source does.
-In `make check` on commit c03f4d8 Rz adds 129 ps to the period's rms at tt (0.027% of the
-2.07 MHz period) against 698 ps from the multiplier and 785 ps from the comparator, and the
-estimate is 0.182 to 0.278%. The stretch row (0.1%) stays missed, as before.
+Rz makes its thermal noise in .noise with the kit's models that the benches load: integ alone,
+driven on RAMP, gives 4.4 nV/rtHz on TRI at tt, which is 4kT times 1168 ohm (one run). The
+comparator's input in the jitter bench is RAMP of an integ instance, so Rz's noise is part of the
+comparator's share. The bench also prints the part that Rz's 4kTR alone takes through the
+comparator's transfer, rz_part_ps, for the record. In `make check` on commit c03f4d8 that part was
+129 ps of the period's rms at tt (0.027% of the 2.07 MHz period), against 698 ps from the
+multiplier and 785 ps from the comparator with Rz. That run also added the 4kTR term a second time,
+which the bench no longer does; the figures of the final run are in the README.
 
 ### TRI load
 
@@ -397,18 +399,24 @@ the schematic.
 
 integ is a 2 x 2 array of cap_mim_m3_1 units with their top plates (TRI) joined by metal4 straps
 and their bottom plates on one metal3 sheet (VSS). The extraction adds about 0.1 pF of plate fringe
-to TRI, so the units went from 15 to 14.5 um to keep the ramp node at its 2.0 pF.
+to TRI, so the units went from 15 to 14.5 um to keep the ramp node at its 2.0 pF. Rz is the middle
+of three res_high_po_2p85 bodies drawn by one generator call left of the array, with a dummy of the
+same length on each side whose ends and body sit on VSS, so its edges see the same poly on both
+sides. Its lower end is level with the strap across the row gap and joins it by one metal4 run,
+and its upper end is the RAMP port on metal3. The generator's guard ring, tied to the bottom-plate
+sheet, is the cell's only substrate tap. The body length is one variable of the script.
 
 ![integ](integ_layout.png)
 
 ### Extracted figures
 
-From `signoff run signoff/core.toml` in `make check` on commit 2a2c754:
+From `signoff run signoff/core.toml` in `make check` on commit 2a2c754, and for integ on commit
+c03f4d8 (mult unchanged):
 
 | | mult | integ |
 |---|---|---|
-| area | 21,252 um2 | 1,096 um2 |
-| wiring capacitance, whole cell | 2,065 fF | 108 fF |
+| area | 21,252 um2 | 1,468 um2 |
+| wiring capacitance, whole cell | 2,065 fF | 94 fF (TRI 92.3 fF, RAMP 2.0 fF) |
 
 | Net of mult | Wiring capacitance |
 |---|---|
@@ -493,7 +501,12 @@ widened three times for that reason (see the failures below).
 | mult | linearity 6.22% at ss_cold and tri_pp 0.3305 V with mult extracted, against 5.57% and 0.3274 V on the schematic; the charge-weighted reversal at ss_cold grew from 3.1 to 4.4 ns | the phase nets' wiring (about 20 fF on each of S, SN, SB and SNB, 14 fF on CK) slowed the phase path: taking the wiring off the phase nets of the extracted netlist gave back 0.9 ns, and off NB 0.3 ns | the driver's CLK inverter three times wider (6/0.25 and 3/0.15): 5.95% and 0.3284 V extracted; phase gates twice as wide gave 0.5 ns more in the same test and stay undrawn |
 | model | model bench stopped at Vset 0.06 V: the current reverses before SQ switches | the route switches take 10 to 35 fC from TRI at each edge, which at a small product current reads as a reversal ahead of the comparator | the reversal is the difference of forced runs at the bench Vset and at zero, and the model takes the charge as c_sw (TRI - v_sw) at each edge |
 | model | the model sat at VREFL and never oscillated once the switch charge was added | trapezoidal integration rang on d logic/dt, and its magnitude rectified the ringing into a current | model runs integrate with gear |
-| oscillator | on the schematic at ff_cold and Vset 0.3 V, a double CLK edge in some periods (two half periods of 60 and 61 ns among periods of 121 ns), so osc read 10.93 MHz and the linearity fit 22.2% (`make schematic-figures` on commit 2a2c754); the extracted core does not show it at any corner | the comparator's output D returns high for about 0.3 ns while SQ is half way down and 0.22 V below TRI; it appeared with the driver's CLK inverter at three times its width, and the coupling that flips D was not isolated | open: with the CLK inverter at twice its width the schematic runs clean at ff_cold (8.25 MHz, linearity 4.69%) but the extracted linearity at ss_cold is 6.14%, and at its old width 6.22% |
+| oscillator | on the schematic at ff_cold and Vset 0.3 V, a double CLK edge in some periods (two half periods of 60 and 61 ns among periods of 121 ns), so osc read 10.93 MHz and the linearity fit 22.2% (`make schematic-figures` on commit 2a2c754); the extracted core does not show it at any corner | the comparator's output D returns high for about 0.3 ns while SQ is half way down and 0.22 V below TRI; it appeared with the driver's CLK inverter at three times its width, and the coupling that flips D was not isolated | gone with Rz: RAMP steps by 2 Io Rz away from SQ at each reversal; `make schematic-figures` on commit c03f4d8 reads 8.62 MHz and a linearity of 2.06% at ff_cold, and exactly one CLK edge a period at Vset 0.02 V at every corner (with the CLK inverter at twice its width the schematic had run clean, but the extracted linearity at ss_cold was 6.14%) |
+| integ | Rz first 8.1 um long, a lead of 2.07 ns against 2.24 ns of crossing-to-peak delay at tt | the delay was first read at the first sample past the crossing, 0.25 ns short of the interpolated crossing that `measure::peak_delays` takes | 9.0 um: 2.27 ns at tt (integ_lead) |
+| comp bench | the kick on RAMP read 0.5 to 0.8 mV against the 0.3 mV limit | the window ran 15 ns past the crossing and took in SQ's own 0.3 V step, which couples through the input pair; the decision itself moves RAMP by under 0.15 mV | the kick is taken from the crossing until SQ switches; SQ's coupling is printed apart as sq_step_mv |
+| comp bench | at 0.1 mV/ns and cap high the bench found no falling crossing, and where the offset moved an output edge more than 5 ns ahead of its crossing, no edge | a stop time and an edge search fitted to the nominal 2 pF node and to fast ramps | the stop runs 1.5 times the nominal travel, SQ switches a fifth of the approach after the nominal crossing, and the output edges are searched from SQ's step |
+| model | model_agreement 2.82% at ss_cold with c_ramp from the node's admittance at 100 MHz | part of RAMP's capacitance, about 30 fF behind mult's route switches, drops out above a few MHz, so the model's ramp node was too small and it ran fast | the split at 1 MHz, where c_ramp is flat from 10 kHz to 4 MHz: 1.15% |
+| measure | the planted XN fault on VCM gave no frequency at all | the CLK edge count, new in osc, failed on a stalled loop and took the whole post down with it | the figures of whole periods are left out with a message, so only their own rows fail for want of a value |
 
 ## Unmet rows and their attempts
 
