@@ -8,11 +8,12 @@ the revised plan added C1 and C2. The first landed circuit was then reviewed fro
 its netlists and from the waveforms of a whole ``signoff run`` (D1 to D6), and
 the changed multiplier was reviewed from the specification, these documents and
 the new netlists alone, at the worst corners (V rows). The complete build with
-its core drawn was reviewed from a whole run (E rows, of which E2 and E3 are
-answered here), and the revision of the plan that followed was reviewed before
+its core drawn was reviewed from a whole run (E rows), and the revision of the plan that followed was reviewed before
 it was built (S rows). The multiplier with constant folds was then reviewed from
 the specification, these documents and its netlists alone, at the worst corners,
-by simulation of the schematic (W rows). Rows named here
+by simulation of the schematic (W rows). The lead resistor Rz was reviewed in the same way, from
+the specification, these documents and the new netlists alone, with runs at the worst corners
+(X rows). Rows named here
 are in ``signoff/sentry_ramp.toml`` or in the locked limits it includes. Status
 is as of the last full ``signoff run`` recorded in the README.
 
@@ -472,3 +473,43 @@ Findings
        figure. A CK held at a rail is not caught by any row; no fault is
        planted for it, because no row would catch it reliably.
      - open.
+   * - X1
+     - serious
+     - ff_cold, Vset 0.3 V: osc read two CLK edges in one period of 41,
+       extracted and on the schematic, with SQ 37 to 49 mV the wrong way at
+       that edge; the same decks with gear gave one edge a period.
+     - The oscillator benches and the model bench's transistor runs integrate
+       with gear; clk_edges covers Vset 0.3 V as well as 0.02 V.
+     - ``clk_edges`` at Vset 0.02 and 0.3 V at every corner.
+   * - X2
+     - minor
+     - The route switches' charge now lands on RAMP (0.13 pF) and dips it by
+       37 to 100 mV for about 0.3 ns after the top edge; the least RAMP - SQ
+       margin after a top edge fell from 23.6 to 13.8 mV at ff_cold
+       (extracted, gear), and 9.1 mV on the schematic.
+     - Not changed. The margin stays positive at every corner and crossing
+       that was run; the cures would be charge-cancelling dummies on the
+       route switches or part of the MIM on RAMP with Rz re-sized.
+     - ``clk_edges`` at Vset 0.3 V; no row bounds the margin itself (open).
+   * - X3
+     - minor
+     - res_high_po makes its noise with the models that the benches load, so
+       the 4kTR term that the jitter bench added counted Rz twice; the notes
+       quoted Rz's make-up from the kit's other model file.
+     - The bench keeps the device's noise and prints the 4kTR share apart;
+       the notes take Rz's head, body and mismatch from the loaded model.
+     - ``jitter``; design notes, integ.
+   * - X4
+     - serious
+     - The datasheet, model manual and sweep record still described the
+       circuit before Rz, and the TRI load range was not stated.
+     - Documents brought to the run with Rz; the datasheet states 0 to 200 fF
+       from ``make tri-load``.
+     - README, datasheet, model manual and sweep record name their run.
+   * - X5
+     - minor
+     - The model's triangle is 4.4 to 5.3 mV short of the transistors', all
+       at the top turnover, and the closed form for f in the model manual
+       leaves out the switch charge (5.43 against 5.57 MHz at ss_cold).
+     - Stated in the model manual; the model bench judges frequency only.
+     - ``model_agreement``; open for the triangle.

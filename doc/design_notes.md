@@ -501,11 +501,13 @@ widened three times for that reason (see the failures below).
 | mult | linearity 6.22% at ss_cold and tri_pp 0.3305 V with mult extracted, against 5.57% and 0.3274 V on the schematic; the charge-weighted reversal at ss_cold grew from 3.1 to 4.4 ns | the phase nets' wiring (about 20 fF on each of S, SN, SB and SNB, 14 fF on CK) slowed the phase path: taking the wiring off the phase nets of the extracted netlist gave back 0.9 ns, and off NB 0.3 ns | the driver's CLK inverter three times wider (6/0.25 and 3/0.15): 5.95% and 0.3284 V extracted; phase gates twice as wide gave 0.5 ns more in the same test and stay undrawn |
 | model | model bench stopped at Vset 0.06 V: the current reverses before SQ switches | the route switches take 10 to 35 fC from TRI at each edge, which at a small product current reads as a reversal ahead of the comparator | the reversal is the difference of forced runs at the bench Vset and at zero, and the model takes the charge as c_sw (TRI - v_sw) at each edge |
 | model | the model sat at VREFL and never oscillated once the switch charge was added | trapezoidal integration rang on d logic/dt, and its magnitude rectified the ringing into a current | model runs integrate with gear |
-| oscillator | on the schematic at ff_cold and Vset 0.3 V, a double CLK edge in some periods (two half periods of 60 and 61 ns among periods of 121 ns), so osc read 10.93 MHz and the linearity fit 22.2% (`make schematic-figures` on commit 2a2c754); the extracted core does not show it at any corner | the comparator's output D returns high for about 0.3 ns while SQ is half way down and 0.22 V below TRI; it appeared with the driver's CLK inverter at three times its width, and the coupling that flips D was not isolated | gone with Rz: RAMP steps by 2 Io Rz away from SQ at each reversal; `make schematic-figures` on commit c03f4d8 reads 8.62 MHz and a linearity of 2.06% at ff_cold, and exactly one CLK edge a period at Vset 0.02 V at every corner (with the CLK inverter at twice its width the schematic had run clean, but the extracted linearity at ss_cold was 6.14%) |
+| oscillator | on the schematic at ff_cold and Vset 0.3 V, a double CLK edge in some periods (two half periods of 60 and 61 ns among periods of 121 ns), so osc read 10.93 MHz and the linearity fit 22.2% (`make schematic-figures` on commit 2a2c754); the extracted core does not show it at any corner | the comparator's output D returns high for about 0.3 ns while SQ is half way down and 0.22 V below TRI; it appeared with the driver's CLK inverter at three times its width, and the coupling that flips D was not isolated | closed: with Rz, `make schematic-figures` on commit c03f4d8 read 8.62 MHz and a linearity of 2.06% at ff_cold, and the review of Rz traced the double edge to trapezoidal ringing on SQ's edges (the benches row below), which gear removes |
 | integ | Rz first 8.1 um long, a lead of 2.07 ns against 2.24 ns of crossing-to-peak delay at tt | the delay was first read at the first sample past the crossing, 0.25 ns short of the interpolated crossing that `measure::peak_delays` takes | 9.0 um: 2.27 ns at tt (integ_lead) |
 | comp bench | the kick on RAMP read 0.5 to 0.8 mV against the 0.3 mV limit | the window ran 15 ns past the crossing and took in SQ's own 0.3 V step, which couples through the input pair; the decision itself moves RAMP by under 0.15 mV | the kick is taken from the crossing until SQ switches; SQ's coupling is printed apart as sq_step_mv |
 | comp bench | at 0.1 mV/ns and cap high the bench found no falling crossing, and where the offset moved an output edge more than 5 ns ahead of its crossing, no edge | a stop time and an edge search fitted to the nominal 2 pF node and to fast ramps | the stop runs 1.5 times the nominal travel, SQ switches a fifth of the approach after the nominal crossing, and the output edges are searched from SQ's step |
 | model | model_agreement 2.82% at ss_cold with c_ramp from the node's admittance at 100 MHz | part of RAMP's capacitance, about 30 fF behind mult's route switches, drops out above a few MHz, so the model's ramp node was too small and it ran fast | the split at 1 MHz, where c_ramp is flat from 10 kHz to 4 MHz: 1.15% |
+| benches | at ff_cold and Vset 0.3 V, one period in 42 gave two CLK edges (extracted, and on the schematic), with SQ 37 to 49 mV the wrong way at that edge and at most 2 mV in every other period | trapezoidal integration rang on SQ's switching edges; with gear the same decks give one edge a period and SQ's excursion stays within 2.2 mV (review of the change, and one run at ff_cold) | the oscillator benches (through the harness) and the model bench's transistor runs integrate with gear; clk_edges covers Vset 0.3 V as well. The double edge on the schematic at ff_cold, open since the CLK inverter was widened, was most likely the same artifact |
+| jitter | Rz's noise counted twice in the jitter estimate of commit c03f4d8 | res_high_po was checked for noise with the kit's other model file, which builds it from voltage-dependent resistors that ngspice keeps silent; the models that the benches load make its 4kTR | the bench keeps the device's own noise and prints the 4kTR share apart |
 | measure | the planted XN fault on VCM gave no frequency at all | the CLK edge count, new in osc, failed on a stalled loop and took the whole post down with it | the figures of whole periods are left out with a message, so only their own rows fail for want of a value |
 
 ## Unmet rows and their attempts
