@@ -9,13 +9,14 @@ T {lead resistor: RAMP runs
 Io Rz ahead of TRI, so the
 comparator trips early by
 the crossing-to-peak delay} -200 -200 0 0 0.2 0.2 {}
-T {wide body, few squares:
-contact spread stays small} -200 -60 0 0 0.2 0.2 {}
+T {9 um: Rz C_T equals the
+crossing-to-peak delay at tt;
+wide body for small mismatch} -200 -60 0 0 0.2 0.2 {}
 T {0.43 pF each; with the
 0.1 pF of plate fringe that
 the extraction adds, four
 units give 1.83 pF of the
-2.0 pF TRI node} 100 90 0 0 0.2 0.2 {}
+2.0 pF ramp node} 100 90 0 0 0.2 0.2 {}
 T {unit repeated, not m=,
 so the layout can
 centroid it} 340 90 0 0 0.2 0.2 {}

@@ -277,7 +277,7 @@ Findings
      - The lead resistor Rz in series with the MIM (integ ``RAMP TRI VSS``),
        with mult and comp on RAMP, so the comparator trips Io Rz early.
      - ``tri_pp`` and ``tri_pp_stretch`` at every corner with the core
-       extracted (0.3059 to 0.3092 V, stretch met at every corner); ``tri_pp_rc`` at the six passive crossings.
+       extracted (0.3048 to 0.3076 V, stretch met at every corner); ``tri_pp_rc`` at the six passive crossings.
    * - E2
      - serious
      - tt, 30 samples, mult and integ extracted: duty 55.43% in sample 20;
@@ -297,7 +297,7 @@ Findings
        took 30.6 to 36.7 us.
      - The same change, with the sources at four times their area to cut
        the part that changes sign.
-     - ``make startup-ss-hot`` (recorded: 25 of 30 seeds within 29.7 us, one at 31.0 us, four with three edges or fewer in 48 us, against nine over 30 us before); ``mult_e`` at ss_hot;
+     - ``make startup-ss-hot`` (recorded on commit 2a2c754: 25 of 30 seeds within 29.7 us, one at 31.0 us, four with three edges or fewer in 48 us, against nine over 30 us before; with Rz on eb60863: 24 within 28.2 us, three at 31.1 to 35.1 us, three with three edges or fewer); ``mult_e`` at ss_hot;
        ``startup_mismatch`` at tt.
    * - E4
      - minor
@@ -372,9 +372,9 @@ Findings
    * - S8
      - minor
      - Rz's noise adds about 0.04% of period jitter at 2 MHz.
-     - res_high_po is silent in .noise, so the jitter bench adds Rz's 4kTR
-       at the comparator's input through its own transfer.
-     - ``jitter`` (Rz 129 ps rms at tt; 0.182 to 0.278%, stretch missed).
+     - Rz on the comparator's input in the jitter bench makes its own noise
+       (X3), and the bench prints its 4kTR share.
+     - ``jitter`` (Rz's 4kTR share 129 ps rms at tt; 0.180 to 0.277%, stretch missed).
    * - S9
      - minor
      - A narrow res_high_po Rz has about 4% sigma from its contacts.
@@ -387,7 +387,7 @@ Findings
      - A model without Rz misses model_agreement by about 4 Rz C_T / T.
      - The model gains RAMP, rz and c_ramp; the model bench takes rz from
        integ alone and splits the node into c_tri and c_ramp.
-     - ``model_agreement`` (0.64 to 1.31%).
+     - ``model_agreement`` (0.72 to 1.18%).
    * - S11
      - minor
      - The exchange's switch charge: a net charge moves the duty by about 1%

@@ -28,7 +28,7 @@ proc crossings::rows {file} {
             continue
         }
         if {[dict size $row] == 0} { continue }
-        if {![regexp {^(name|figure|unit|min|max|stretch)\s*=\s*(.*)$} $line - key value]} { continue }
+        if {![regexp {^(name|figure|unit|min|max|stretch|corners)\s*=\s*(.*)$} $line - key value]} { continue }
         set value [regsub {\s+#.*$} $value {}]
         switch -- $key {
             name - figure - unit {
@@ -43,6 +43,12 @@ proc crossings::rows {file} {
             }
             stretch {
                 if {$value ni {true false}} { error "$file: line $number: stretch is not true or false" }
+            }
+            corners {
+                if {![regexp {^\[\s*("[^"]+"\s*(,\s*"[^"]+"\s*)*)\]$} $value - list]} {
+                    error "$file: line $number: corners is not a list of quoted names"
+                }
+                set value [regexp -all -inline {[^",\s]+} $list]
             }
         }
         dict set row $key $value
@@ -160,6 +166,8 @@ proc crossings::table {rows values command} {
         foreach corner $corners {
             if {[dict exists $cells $line $corner]} {
                 lappend fields [dict get $cells $line $corner]
+            } elseif {[dict exists $row corners] && $corner ni [dict get $row corners]} {
+                lappend fields "not run"
             } else {
                 lappend fields "no value"
             }

@@ -31,7 +31,7 @@ test table-1 {known values give the known table} -body {
 | delay | `comp_delay.delay_rise_ns` | 4 ns max | **4.50 missed** | 2.00 |
 | swing, vset=0.02 | `osc.tri_pp_v` | 0.27 to 0.33 V | 0.301 | **0.269 missed** |
 | swing, vset=0.3 | `osc.tri_pp_v` | 0.27 to 0.33 V | **0.331 missed** | no value |
-| cap | `integ_cap.c_pf` | printed | no value | 1.84 |}
+| cap | `integ_cap.c_pf` | printed | not run | 1.84 |}
 
 test missed-1 {a value on its limit holds, half or twice it misses} -body {
     set low [dict create min 50]
@@ -56,6 +56,18 @@ test values-3 {a short line fails with its line} -body {
 test values-4 {a file that is not values.csv fails} -body {
     crossings::values [file join $cases crossings.toml]
 } -returnCodes error -match glob -result {*header is not*}
+
+test rows-2 {a corners line that is not a list of quoted names fails with its line} -body {
+    set file [file join $::scratch corners.toml]
+    set handle [open $file w]
+    puts $handle "\[\[spec\]\]\nname = \"cap\"\nfigure = \"integ_cap.c_pf\"\ncorners = \[fast, slow\]"
+    close $handle
+    crossings::rows $file
+} -returnCodes error -match glob -result {*line 4: corners is not a list of quoted names}
+
+test rows-3 {the corners of a row are read as a list} -body {
+    dict get [dict get [crossings::rows [file join $cases crossings.toml]] cap] corners
+} -result fast
 
 test rows-1 {a missing configuration fails} -body {
     crossings::rows [file join $cases no_such.toml]

@@ -29,3 +29,4 @@ name = "cap"
 figure = "integ_cap.c_pf"
 unit = "pF"
 stretch = true
+corners = ["fast"]

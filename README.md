@@ -31,17 +31,17 @@ mismatch run, with the core (mult and integ) drawn in Magic, DRC and LVS clean, 
 its extraction. It is not yet signed off: the last line of `signoff run signoff/sentry_ramp.toml`
 is SIGNOFF OPEN, and every open row, with its figure and reason, is in `signoff/pending`. Every
 binding row of the specification is met with the core extracted. A lead resistor Rz in series
-with the MIM cancels the loop's crossing-to-peak delay, so the triangle is 0.3059 to 0.3092 V at
-Vset 0.3 V and meets the stretch band of 4% at every corner, and the linearity is 4.07% at worst
+with the MIM cancels the loop's crossing-to-peak delay, so the triangle is 0.3048 to 0.3076 V at
+Vset 0.3 V and meets the stretch band of 4% at every corner, and the linearity is 3.89% at worst
 (ss_cold). The multiplier keeps its fold currents constant across each edge: its drain pairs, its
-folds and its nmos mirror are exchanged at every CLK edge, so the duty over 30 samples is 49.02
-to 52.29%. Its own offset and reversal rows and the row on the offset that changes sign with X
+folds and its nmos mirror are exchanged at every CLK edge, so the duty over 30 samples is 48.95
+to 52.27%. Its own offset and reversal rows and the row on the offset that changes sign with X
 (mult_e) stay open against budgets that this topology does not reach, and start-up over mismatch
 at ss_hot is recorded outside CI (see `doc/design_notes.md`). `signoff/core.toml` (DRC, LVS and
 extraction of the core), `signoff/headroom.toml` and the block benches at the twelve crossings
 (`signoff/crossings.toml`) give SIGNOFF PASS. The Verilog-A model (`model/sentry_ramp.va`,
 described in `doc/model.md`) takes its parameters from block benches at each corner, Rz and the
-split of the ramp node included, and agrees with the transistors within 1.31% at every corner.
+split of the ramp node included, and agrees with the transistors within 1.18% at every corner.
 
 ## Block diagram
 
@@ -86,55 +86,58 @@ failure met so far are in `doc/design_notes.md`; the reviews are in `doc/design_
 
 ## Results
 
-The extracted figures below come from `make check` on commit c03f4d8, whose `signoff run
+The extracted figures below come from `make check` on commit 31e55e1, whose `signoff run
 signoff/sentry_ramp.toml` simulates mult and integ from their extraction (C only) and bias, comp
 and driver from their schematics, at the five locked corners, with 30 fixed-seed mismatch samples
 at tt for duty, start-up at 0.02 V and the multiplier offsets, and at ss_hot for mult_e. The wire
 loads between blocks in `netlist/sentry_ramp.spice` are still estimates and stay until the top
-level is drawn. The schematic figures come from `make schematic-figures` on the same commit, which
-runs the same benches with every block from its schematic. "Worst" is the worst corner or sample.
+level is drawn. The schematic figures come from `make schematic-figures` on commit eb60863, whose
+circuits and benches are those of 31e55e1, which runs the same benches with every block from its
+schematic. Every oscillator bench integrates with gear. "Worst" is the worst corner or sample.
 
 Each cell gives the schematic figure, then the extracted one.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.86 / 4.51 MHz | 5.97 / 5.53 MHz | 2.46 / 2.31 MHz | 8.62 / 7.89 MHz | 3.43 / 3.17 MHz | met |
-| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.3027 / 0.3061 V | 0.3058 / 0.3092 V | 0.3038 / 0.3059 V | 0.3018 / 0.3062 V | 0.3047 / 0.3077 V | met |
-| linearity (0.06 to 0.3 V) | 6% | 0.90% / 1.20% | 3.50% / 4.07% | 0.40% / 0.19% | 2.06% / 2.96% | 0.84% / 0.54% | met |
-| supply_sens (Vset 0.15 V) | 4% | 1.81% / 1.30% | 3.19% / 3.30% | 1.69% / 1.04% | 1.99% / 2.36% | 1.31% / 1.39% | met |
-| startup (Vset 0.02 V) | 30 us | 9.5 / 10.7 us | 9.0 / 9.4 us | 19.9 / 20.6 us | 5.6 / 6.1 us | 13.3 / 13.9 us | met |
-| startup (Vset 0.3 V) | 30 us | 0.99 / 1.08 us | 1.28 / 1.50 us | 1.70 / 1.81 us | 0.62 / 0.69 us | 1.01 / 1.09 us | met |
+| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.84 / 4.51 MHz | 5.97 / 5.55 MHz | 2.46 / 2.31 MHz | 8.57 / 7.90 MHz | 3.41 / 3.17 MHz | met |
+| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.3035 / 0.3048 V | 0.3054 / 0.3073 V | 0.3041 / 0.3054 V | 0.3037 / 0.3051 V | 0.3044 / 0.3076 V | met |
+| linearity (0.06 to 0.3 V) | 6% | 1.02 / 1.23% | 3.33 / 3.89% | 0.10 / 0.15% | 2.61 / 2.95% | 0.72 / 0.86% | met |
+| supply_sens (Vset 0.15 V) | 4% | 1.09 / 1.10% | 2.87 / 3.16% | 1.31 / 1.34% | 1.87 / 1.92% | 1.06 / 1.21% | met |
+| startup (Vset 0.02 V) | 30 us | 9.9 / 10.4 us | 8.9 / 9.4 us | 19.5 / 20.5 us | 5.6 / 6.0 us | 13.3 / 13.9 us | met |
+| startup (Vset 0.3 V) | 30 us | 0.96 / 1.05 us | 1.44 / 1.34 us | 1.72 / 1.80 us | 0.61 / 0.70 us | 1.01 / 1.12 us | met |
 | clk_edges (Vset 0.02 V) | exactly 1 a period | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
+| clk_edges (Vset 0.3 V) | exactly 1 a period | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
 
 Before Rz (commit 2a2c754) the extracted triangle reached 0.3284 V and the linearity 5.95% at
-ss_cold, and the schematic gave a double CLK edge at ff_cold; the lead removed all three.
+ss_cold. The double CLK edge that the schematic gave at ff_cold came from trapezoidal integration,
+which the benches no longer use.
 
 | Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
-| duty (tt, Vset 0.15 V, 30 samples) | 45 to 55% | 48.54 to 52.46% (sigma 1.13%) | 49.02 to 52.29% (sigma 0.85%) | met |
+| duty (tt, Vset 0.15 V, 30 samples) | 45 to 55% | 48.57 to 52.59% (sigma 1.14%) | 48.95 to 52.27% (sigma 0.86%) | met |
 
 The other rows, with mult and integ extracted:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| idd (Vset 0.3 V) | 150 uA | 129.2 uA |  | tt only | met |
-| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.28 MHz |  | tt only | met |
-| function (Vset 0.15 V) | 1.1 MHz min | 2.28 MHz | 1.16 MHz | ss_hot | met |
+| idd (Vset 0.3 V) | 150 uA | 129.0 uA |  | tt only | met |
+| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.29 MHz |  | tt only | met |
+| function (Vset 0.15 V) | 1.1 MHz min | 2.29 MHz | 1.16 MHz | ss_hot | met |
 | stability | 60 deg min | 68.3 deg | 64.6 deg | ss_cold | met |
 | bias_loop | 0.8 | 0.48 | 0.49 | ff_hot | met |
 | bias_start (1 and 100 us ramps) | 10 us | 0.55 us | 0.69 us | ss_cold | met |
-| model_agreement (0.06, 0.15 and 0.3 V) | 3% | 0.64% | 1.31% | ff_cold | met |
-| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.3061 V | 0.3092 V | ss_cold | met at every corner |
+| model_agreement (0.06, 0.15 and 0.3 V) | 3% | 0.78% | 1.18% | ss_hot | met |
+| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.3048 V | 0.3076 V | ff_hot | met at every corner |
 | jitter (stretch, .noise estimate) | 0.1% | 0.22% | 0.28% | ff_hot | missed, gates nothing |
 
 The project's own rows:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| restart_en | 30 us | 1.90 us | 2.09 us | ss_hot | met |
-| restart_vset (-20 mV to 0.02 V) | 30 us | 11.0 us | 19.0 us | ss_hot | met |
+| restart_en | 30 us | 1.69 us | 2.06 us | ss_hot | met |
+| restart_vset (-20 mV to 0.02 V) | 30 us | 10.9 us | 19.0 us | ss_hot | met |
 | idd_off (EN low) | 1 uA | 0.22 uA | 0.28 uA | ff_hot | met |
-| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 19.9 us | sample 18 | met |
+| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 19.4 us | sample 18 | met |
 | mult_ios (30 samples, offset that keeps its sign) | 70 nA |  | 113 nA | sample 23 | missed |
 | mult_yos (30 samples) | 3 mV |  | 7.0 mV | sample 8 | missed |
 | mult_e (30 samples at ss_hot, offset that changes sign) | 80 nA |  | 96 nA | sample 8 | missed |
@@ -153,8 +156,8 @@ LVS matched, SIGNOFF PASS):
 `make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, mult and integ extracted) is a recorded
 run outside CI; its last record is in `signoff/pending` and `doc/design_notes.md`.
 
-At tt the oscillator runs at 2.28 MHz and 4.51 MHz for Vset of 0.15 and 0.3 V (extracted), with a
-triangle of 0.306 V at 0.3 V. The block benches at the twelve crossings (`signoff/crossings.toml`),
+At tt the oscillator runs at 2.29 MHz and 4.51 MHz for Vset of 0.15 and 0.3 V (extracted), with a
+triangle of 0.305 V at 0.3 V. The block benches at the twelve crossings (`signoff/crossings.toml`),
 among them the whole oscillator's triangle at the six crossings of the passives against the
 transistors, all pass on the schematic; their table is in `doc/design_notes.md`. The CI time is
 given with the final run in `doc/design_notes.md`.
@@ -201,10 +204,10 @@ that failed is listed in `signoff/pending`.
 | `signoff/crossings.toml` | models | each block's shortest bench at the twelve crossings of the ranges, and the whole oscillator's triangle at the six of the passives against the transistors, on the schematic |
 
 Each planted fault is a patch that signoff applies to a copy of the project, and each is caught
-in `make check` on commit 2a2c754:
+in `make check` on commit 31e55e1:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/xn_on_vcm.patch` | mult's XN input left on VCM | function_tt: 0 MHz at tt |
-| `tests/faults/tri_load_typo.patch` | the TRI wire load typed as 300 fF for 30 fF, which moves C_TRI of the model bench | freq_min: 2.04 MHz at ss_hot |
+| `tests/faults/tri_load_typo.patch` | the TRI wire load typed as 300 fF for 30 fF, which moves C_TRI of the model bench | freq_min: 2.08 MHz at ss_hot |
 | `tests/faults/quad_gates_swapped.patch` | two gate drops of the quad on each other's X track, in the layout | LVS of mult, in `signoff/core.toml` |

@@ -3,10 +3,10 @@
 sentry-ramp is the PWM ramp oscillator of a buck controller, in SKY130 with 1.8 V devices. It
 delivers a triangle (TRI) for the PWM comparator and a square (SQ, and CLK at rail levels) whose
 frequency is proportional to a differential control voltage Vset, 0.93 MHz at Vset = 0.06 V
-and 4.4 MHz at 0.3 V at tt. The triangle amplitude is set by two reference levels and
+and 4.5 MHz at 0.3 V at tt. The triangle amplitude is set by two reference levels and
 does not follow the frequency or the supply, so the modulator gain of the controller stays put
 while its frequency-lock loop moves Vset. The controller's loop absorbs the temperature and
-process spread of the gain, which is 7.5 to 24.8 MHz/V over the corners.
+process spread of the gain, which is 7.7 to 26.0 MHz/V over the corners.
 
 The IP is not signed off. Its rows that are still open are listed at the end of this document.
 
@@ -14,7 +14,7 @@ The IP is not signed off. Its rows that are still open are listed at the end of 
 
 A four-quadrant square-law multiplier is the transconductor of a grounded MIM integrator. Its X
 input is the square itself, driven differentially between VREFL and VREFH, and its Y input is
-Vset, so it charges the TRI node with
+Vset, so it charges the ramp node with
 
     Io = k (XP - XN) Vset = ±k (VREFH - VREFL) Vset
 
@@ -97,37 +97,38 @@ values and the fast corners low ones. The mismatch run is 30 fixed-seed samples 
 ## Electrical characteristics
 
 Min and max are over the five corners, or over the 30 mismatch samples where the conditions say
-so. Typ is tt. Unless a row says otherwise the figures come from `make check` on commit 2a2c754,
+so. Typ is tt. Unless a row says otherwise the figures come from `make check` on commit 31e55e1,
 whose `signoff run signoff/sentry_ramp.toml` simulates mult and integ from their extracted layout
 (C only) and bias, comp and driver from their schematics. Rows marked model come from `make
 sweep`, whose record ([the sweep record](sweep.md)) names the commit that it ran on.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Frequency | Vset = 0.3 V | 2.28 | 4.40 | 7.63 | MHz | 2.2 min |
-| Frequency | Vset = 0.15 V | 1.16 | 2.27 | 4.04 | MHz | |
-| Frequency | Vset = 0.06 V | 0.470 | 0.932 | 1.68 | MHz | |
-| Frequency gain | straight-line fit, Vset 0.06 to 0.3 V | 7.54 | 14.42 | 24.85 | MHz/V | |
-| Fit error | same fit, % of reading | 1.20 | 2.78 | 5.95 | % | 6 max |
-| Triangle peak-to-peak | Vset = 0.3 V | 0.3153 | 0.3180 | 0.3284 | V | 0.27 to 0.33 |
-| Triangle peak-to-peak | Vset = 0.15 V | 0.3105 | 0.3124 | 0.3178 | V | |
-| Triangle peak-to-peak | Vset 0.01 to 0.35 V, model | 0.2998 | | 0.3333 | V | |
-| Duty cycle | Vset = 0.15 V, 30 mismatch samples (sigma 0.84%) | 49.01 | 50.61 | 52.46 | % | 45 to 55 |
-| Supply sensitivity | Vset = 0.15 V, (max - min) / mean over 1.62, 1.8, 1.98 V | 1.25 | 1.38 | 3.36 | % | 4 max |
-| Start-up | from a 1 us supply ramp, Vset = 0.02 V | 5.97 | 10.5 | 20.3 | us | 30 max |
-| Start-up | from a 1 us supply ramp, Vset = 0.3 V | 0.71 | 1.09 | 1.81 | us | 30 max |
-| Start-up | Vset = 0.02 V, 30 mismatch samples | 6.4 | | 19.3 | us | 30 max |
-| Restart | EN high again mid-ramp, Vset = 0.3 V | 1.14 | 1.97 | 2.11 | us | |
-| Restart | Vset from -20 mV to 0.02 V | 6.7 | 10.8 | 18.8 | us | |
-| Supply current | enabled, Vset = 0.3 V | 107.8 | 129.0 | 168.3 | uA | 150 max at tt |
-| Supply current | enabled, Vset = 0.15 V | 91.1 | 113.7 | 154.3 | uA | |
+| Frequency | Vset = 0.3 V | 2.31 | 4.51 | 7.90 | MHz | 2.2 min |
+| Frequency | Vset = 0.15 V | 1.16 | 2.29 | 4.09 | MHz | |
+| Frequency | Vset = 0.06 V | 0.467 | 0.927 | 1.67 | MHz | |
+| Frequency gain | straight-line fit, Vset 0.06 to 0.3 V | 7.69 | 14.93 | 25.99 | MHz/V | |
+| Fit error | same fit, % of reading | 0.15 | 1.23 | 3.89 | % | 6 max |
+| Triangle peak-to-peak | Vset = 0.3 V | 0.3048 | 0.3048 | 0.3076 | V | 0.27 to 0.33 |
+| Triangle peak-to-peak | Vset = 0.15 V | 0.3051 | 0.3051 | 0.3073 | V | |
+| Triangle peak-to-peak | Vset 0.01 to 0.35 V, model | 0.2996 | | 0.3044 | V | |
+| CLK edges a period | Vset = 0.02 and 0.3 V | 1 | 1 | 1 | | exactly 1 |
+| Duty cycle | Vset = 0.15 V, 30 mismatch samples (sigma 0.86%) | 48.95 | 50.67 | 52.27 | % | 45 to 55 |
+| Supply sensitivity | Vset = 0.15 V, (max - min) / mean over 1.62, 1.8, 1.98 V | 1.10 | 1.10 | 3.16 | % | 4 max |
+| Start-up | from a 1 us supply ramp, Vset = 0.02 V | 5.99 | 10.4 | 20.5 | us | 30 max |
+| Start-up | from a 1 us supply ramp, Vset = 0.3 V | 0.70 | 1.05 | 1.80 | us | 30 max |
+| Start-up | Vset = 0.02 V, 30 mismatch samples | 6.7 | | 19.4 | us | 30 max |
+| Restart | EN high again mid-ramp, Vset = 0.3 V | 1.13 | 1.69 | 2.06 | us | |
+| Restart | Vset from -20 mV to 0.02 V | 6.8 | 10.9 | 19.0 | us | |
+| Supply current | enabled, Vset = 0.3 V | 107.9 | 129.0 | 167.9 | uA | 150 max at tt |
+| Supply current | enabled, Vset = 0.15 V | 91.1 | 113.6 | 154.1 | uA | |
 | Supply current | EN low | 0.19 | 0.22 | 0.28 | uA | |
 | Period jitter | rms, about 2 MHz, estimate from .noise | 0.18 | 0.22 | 0.28 | % | 0.1 max (stretch) |
 
 The start-up time runs from the supply at 90% to the end of the second period within 10% of the
 final frequency and 20% of the final swing. The jitter is an estimate: ngspice has no periodic
 noise analysis and its devices are silent in transient, so the bench integrates the
-multiplier's current noise on the TRI node over a half period and adds the comparator's input
+multiplier's current noise on the ramp node over a half period and adds the comparator's input
 noise at the decision, both from operating points.
 
 Internal figures from the model bench in the same run, at each corner:
@@ -135,10 +136,15 @@ Internal figures from the model bench in the same run, at each corner:
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
 | k, multiplier gain | 63.7 | 88.8 | 36.0 | 101.3 | 40.3 | uA/V2 |
-| C_TRI, whole TRI node | 1.951 | 2.159 | 2.166 | 1.733 | 1.734 | pF |
-| c_sw, route switch charge per volt of TRI - v_sw | 110 | 97 | 107 | 107 | 98 | fF |
-| Loop delay at Vset = 0.3 V | 5.21 | 6.28 | 6.63 | 4.04 | 4.99 | ns |
-| of which TRI crossing to SQ | 2.06 | 3.15 | 2.79 | 1.54 | 1.74 | ns |
+| Rz, integ's lead resistor | 1168 | 1289 | 1397 | 977 | 1058 | ohm |
+| c_tri, TRI side of the cell | 1.841 | 2.064 | 2.064 | 1.632 | 1.632 | pF |
+| c_ramp, RAMP node | 140 | 126 | 138 | 137 | 131 | fF |
+| c_sw, route switch charge per volt of RAMP - v_sw | 119 | 105 | 114 | 114 | 109 | fF |
+| Loop delay at Vset = 0.3 V | 4.68 | 5.77 | 6.01 | 3.57 | 4.50 | ns |
+| of which RAMP crossing to SQ | 2.11 | 3.25 | 2.87 | 1.58 | 1.78 | ns |
+
+The lead Rz C_T (C_T being c_tri and the 100 fF load) is 2.27, 2.79, 3.03, 1.69 and 1.84 ns at
+the same corners, so the loop delay that remains in each period is 4 (td - Rz C_T).
 
 ## Typical curves
 
@@ -168,7 +174,7 @@ The drawn core: mult (21,252 um2) and integ (1,468 um2).
 ![integ layout](integ_layout.png)
 
 `make plots` draws the curves from the runs of `make sweep` and from one start-up run at tt;
-`make layout-png` draws the layout. The curves here were drawn on commit 2a2c754.
+`make layout-png` draws the layout. The curves here were drawn on commit eb60863.
 
 ## Application
 
@@ -189,8 +195,8 @@ again (restart row above).
 Any load on TRI adds to the ramp node and lowers the frequency in proportion, and it lengthens
 the lead of Rz by about 0.1 ns for each 100 fF. The figures above include 100 fF. From 0 to
 200 fF every row holds: at ss_hot and Vset 0.3 V the frequency is 2.42 MHz with no load and
-2.22 MHz with 200 fF, and the triangle stays within 0.3046 to 0.3097 V at the corners that bind
-(`make tri-load` on commit c03f4d8). With 300 fF the frequency at ss_hot falls to 2.13 MHz, below
+2.22 MHz with 200 fF, and the triangle stays within 0.3022 to 0.3083 V at the corners that bind
+(`make tri-load` on commit eb60863). With 300 fF the frequency at ss_hot falls to 2.14 MHz, below
 the 2.2 MHz minimum. CLK is a logic-level copy of SQ for the controller's latch.
 
 With EN low every block is powered down and the cell draws under 0.3 uA. SQ rests at VREFL and
@@ -201,7 +207,7 @@ oscillator resumes with SQ high and is running again within 2.6 us.
 
 `model/sentry_ramp.va` is a Verilog-A model for OpenVAF with the same ports. Its parameters are
 taken from block benches at each corner, and its frequency agrees with the transistors within
-0.64% at tt and 1.31% at worst (ff_cold) at Vset of 0.06, 0.15 and 0.3 V, against a limit of 3%.
+0.78% at tt and 1.18% at worst (ss_hot) at Vset of 0.06, 0.15 and 0.3 V, against a limit of 3%.
 Its equations, parameters and limits are in [the model manual](model.md), and its sweep over
 Vset and its response to the Vset steps of a frequency-lock loop are in
 [the sweep record](sweep.md). Those sweep figures come from the model alone.

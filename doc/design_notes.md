@@ -209,51 +209,53 @@ body is wide so that its mismatch (2.06% / sqrt(W L), 0.4%) and the head's stay 
 
 Rz C_T follows the passives, t_c the transistors. At the locked corners, where slow transistors
 come with high res and cap, the two track. Rz and C_T (c_tri of the model bench and the 100 fF
-load) are from `make check` on commit c03f4d8, Rz C_T from integ_lead in the same run, and t_c
-from osc at Vset 0.3 V, before Rz on commit 2a2c754 and with it on c03f4d8 (mult and integ
-extracted):
+load) are from `make check` on commit 31e55e1, Rz C_T from integ_lead in the same run, and t_c
+from osc at Vset 0.3 V, before Rz on commit 2a2c754 and with it on 31e55e1 (mult and integ
+extracted; the run before Rz integrated with the trapezoidal rule, the one with Rz with gear):
 
 | Corner | Rz (ohm) | C_T (pF) | Rz C_T (ns) | t_c before, top / bottom (ns) | t_c with Rz (ns) | tri_pp before / with Rz (V) | freq_min before / with Rz (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1168 | 1.94 | 2.27 | 2.53 / 1.95 | 2.65 / 2.01 | 0.3180 / 0.3061 | 4.40 / 4.51 |
-| ss_cold | 1289 | 2.16 | 2.79 | 4.30 / 4.00 | 4.32 / 4.50 | 0.3284 / 0.3092 | 5.29 / 5.53 |
-| ss_hot | 1397 | 2.16 | 3.03 | 3.55 / 2.82 | 3.59 / 2.80 | 0.3153 / 0.3059 | 2.28 / 2.31 |
-| ff_cold | 977 | 1.73 | 1.69 | 1.82 / 1.56 | 1.89 / 1.65 | 0.3227 / 0.3062 | 7.63 / 7.89 |
-| ff_hot | 1058 | 1.73 | 1.84 | 1.68 / 1.77 | 1.46 / 1.91 | 0.3154 / 0.3077 | 3.15 / 3.17 |
+| tt | 1168 | 1.94 | 2.27 | 2.53 / 1.95 | 2.51 / 2.12 | 0.3180 / 0.3048 | 4.40 / 4.51 |
+| ss_cold | 1289 | 2.16 | 2.79 | 4.30 / 4.00 | 4.27 / 3.02 | 0.3284 / 0.3073 | 5.29 / 5.55 |
+| ss_hot | 1397 | 2.16 | 3.03 | 3.55 / 2.82 | 3.52 / 2.80 | 0.3153 / 0.3054 | 2.28 / 2.31 |
+| ff_cold | 977 | 1.73 | 1.69 | 1.82 / 1.56 | 1.86 / 1.65 | 0.3227 / 0.3051 | 7.63 / 7.90 |
+| ff_hot | 1058 | 1.73 | 1.84 | 1.68 / 1.77 | 1.67 / 1.96 | 0.3154 / 0.3076 | 3.15 / 3.17 |
 
 ss_cold keeps the largest triangle because its comparator is slowest there and t_c outruns the
-lead by 1.4 ns. Every corner now meets the stretch band of 0.288 to 0.312 V. What is left above
-0.300 V is mostly at the top turnover, where the route switches' charge lands. The lead also
-removes 4 Rz C_T from each period. The linearity at ss_cold went from 5.95% to 4.07% and at
-ff_cold from 4.71% to 2.96% (extracted, the same two runs), because the fixed time added to every
+lead by 1.5 ns at the top. Every corner now meets the stretch band of 0.288 to 0.312 V. What is
+left above 0.300 V is mostly at the top turnover, where the route switches' charge lands. The lead
+also removes 4 Rz C_T from each period. The linearity at ss_cold went from 5.95% to 3.89% and at
+ff_cold from 4.71% to 2.95% (extracted, the same two runs), because the fixed time added to every
 period is now 4 (td - Rz C_T).
 
 At the passive crossings the lead and the delay part most. From `signoff/crossings.toml` in
-`make check` on commit c03f4d8, on the schematic (Rz C_T from integ_lead, t_c from osc with Rz in
+`make check` on commit 31e55e1, on the schematic (Rz C_T from integ_lead, t_c from osc with Rz in
 place, Vset 0.3 V):
 
 | Crossing | Rz C_T (ns) | t_c top / bottom (ns) | tri_pp (V) |
 |---|---|---|---|
-| ff, 1.98 V, res and cap high, -40 C | 2.69 | 1.51 / 1.89 | 0.2955 |
-| ff, 1.98 V, res and cap high, 27 C | 2.77 | 1.25 / 1.62 | 0.2971 |
-| ff, 1.98 V, res and cap high, 125 C | 2.92 | 0.63 / 2.44 | 0.3002 |
-| ss, 1.62 V, res and cap low, -40 C | 1.59 | 3.18 / 2.65 | 0.3140 |
-| ss, 1.62 V, res and cap low, 27 C | 1.63 | 3.04 / 2.18 | 0.3110 |
-| ss, 1.62 V, res and cap low, 125 C | 1.72 | 3.08 / 1.61 | 0.3080 |
+| ff, 1.98 V, res and cap high, -40 C | 2.69 | 1.61 / 1.94 | 0.2953 |
+| ff, 1.98 V, res and cap high, 27 C | 2.77 | 1.47 / 2.21 | 0.2985 |
+| ff, 1.98 V, res and cap high, 125 C | 2.92 | 0.78 / 2.86 | 0.3014 |
+| ss, 1.62 V, res and cap low, -40 C | 1.59 | 3.18 / 2.32 | 0.3132 |
+| ss, 1.62 V, res and cap low, 27 C | 1.63 | 3.04 / 2.07 | 0.3099 |
+| ss, 1.62 V, res and cap low, 125 C | 1.72 | 3.07 / 1.83 | 0.3086 |
 
 Fast devices with high passives at -40 C give the smallest triangle and slow devices with low
 passives at -40 C the largest, as the lead predicts, and both stay well inside 0.27 to 0.33 V
-(row tri_pp_rc). The top delays are read with Rz in place, where the route switches' charge lands
-on the turnover, so they are less regular than the uncompensated ones above.
+(row tri_pp_rc). The stretch band is met at every locked corner, not at these crossings (0.3132 V
+with slow devices and low passives at -40 C). The top delays are read with Rz in place, where the
+route switches' charge lands on the turnover, so they are less regular than the uncompensated
+ones above.
 
 ### RAMP
 
 RAMP carries mult's output, comp's input, Rz's end and about 20 fF of wiring, 0.12 to 0.14 pF in
 all by the model bench. At each reversal it steps by 2 Io Rz. The route switches of mult add a
 spike of a fraction of a nanosecond while they are open, most of it at the top turnover. From the
-osc runs at Vset 0.3 and 0.02 V in `make check` on commit c03f4d8, RAMP's extremes are 0.711 and
-1.140 V (ff_cold low, ff_hot high), and its 1 ns mean stays within 0.741 and 1.072 V. At the
-1.62 V corners the raw peak is 1.093 V at ss_cold and 1.117 V at ss_hot. The headroom bench holds mult's output at 0.70 and 1.10 V, so the row
+osc runs at Vset 0.3 and 0.02 V in `make check` on commit 31e55e1, RAMP's extremes are 0.714 and
+1.138 V (ff_cold low, ff_hot high), and its 1 ns mean stays within 0.740 and 1.071 V. At the
+1.62 V corners the raw peak is 1.094 V at ss_cold and 1.115 V at ss_hot. The headroom bench holds mult's output at 0.70 and 1.10 V, so the row
 mult_headroom covers RAMP while mult drives it. At 1.13 V, which holds the spikes too, the least
 margin is 58 mV at ss_cold and 52 mV at ss_hot, but 21 mV at ff, 1.62 V, 125 C (one run each of
 the headroom bench at that level), so the spike is left to the switches' own open interval.
@@ -270,7 +272,7 @@ during the comparator's own delay at the slowest ramp: at ss_hot and Vset 0.02 V
 3.2 ns after the crossing (mean of 6.46 ns rising and -0.01 ns falling, which differ by its
 offset), a travel of 0.31 mV. The row comp_kick takes 0.3 mV at 0.1 mV/ns at every crossing.
 
-In `make check` on commit c03f4d8 the kick from each crossing until SQ switches reads 0.035 to
+In `make check` on commit 31e55e1 the kick from each crossing until SQ switches reads 0.035 to
 0.139 mV at 0.1 mV/ns over the twelve crossings (schematic), against 0.3 mV. It is largest with
 fast devices, and at the locked slopes of Vset 0.3 V (1.6 to 5.9 mV/ns) it was 0.06 to 0.36 mV
 in single runs at three crossings with the first Rz of 1.05 kOhm, against a travel of 2 to 8 mV there.
@@ -278,8 +280,8 @@ in single runs at three crossings with the first Rz of 1.05 kOhm, against a trav
 The coupling of SQ's own step through the input pair onto RAMP is larger, 0.5 to 0.8 mV, but it
 comes once SQ has switched, 0.3 V from the next threshold, and it is printed by the bench as
 sq_step_mv without a bound. So the comparator was not changed: neither input followers nor a split
-MIM is needed for the kick, and the row clk_edges at Vset 0.02 V reads exactly one CLK edge in
-every period at every corner. comp keeps its 12.9 mV of offset sigma (E4), which moves the
+MIM is needed for the kick, and the row clk_edges reads exactly one CLK edge in every period at
+Vset 0.02 and 0.3 V at every corner (`make check` on commit 31e55e1). comp keeps its 12.9 mV of offset sigma (E4), which moves the
 triangle's centre and neither its amplitude nor the duty. The resize for 3 mV that was withdrawn
 (see comp below) had its kick measured on a 2 pF node over the whole switch of SQ; against the
 decision kick on RAMP it would need measuring again, which was not done in this change.
@@ -287,25 +289,26 @@ decision kick on RAMP it would need measuring again, which was not done in this 
 ### Noise
 
 Rz makes its thermal noise in .noise with the kit's models that the benches load: integ alone,
-driven on RAMP, gives 4.4 nV/rtHz on TRI at tt, which is 4kT times 1168 ohm (one run). The
+driven on RAMP, gives 4.4 nV/rtHz on TRI at tt, the square root of 4kT times 1168 ohm (one run). The
 comparator's input in the jitter bench is RAMP of an integ instance, so Rz's noise is part of the
 comparator's share. The bench also prints the part that Rz's 4kTR alone takes through the
-comparator's transfer, rz_part_ps, for the record. In `make check` on commit c03f4d8 that part was
-129 ps of the period's rms at tt (0.027% of the 2.07 MHz period), against 698 ps from the
-multiplier and 785 ps from the comparator with Rz. That run also added the 4kTR term a second time,
-which the bench no longer does; the figures of the final run are in the README.
+comparator's transfer, rz_part_ps, for the record. In `make check` on commit 31e55e1 that part
+was 129 ps of the period's rms at tt (0.027% of the 2.07 MHz period), within the comparator's
+785 ps, beside 698 ps from the multiplier. The estimate is 0.180 to 0.277% over the corners, and
+the stretch row (0.1%) stays missed, as before.
 
 ### TRI load
 
 A load on TRI adds to C_T, so it lengthens the lead and slows the oscillator. From osc at
-Vset 0.3 V with mult and integ extracted (`make tri-load` on commit c03f4d8):
+Vset 0.3 V with mult and integ extracted (`make tri-load` on commit eb60863, whose circuits and
+benches are those of 31e55e1):
 
 | TRI load | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|
-| 0 fF | 2.416 MHz, 0.3066 V | 5.758 MHz, 0.3097 V | 8.305 MHz, 0.3075 V |
-| 100 fF | 2.311 MHz, 0.3059 V | 5.530 MHz, 0.3092 V | 7.889 MHz, 0.3062 V |
-| 200 fF | 2.220 MHz, 0.3055 V | 5.325 MHz, 0.3074 V | 7.531 MHz, 0.3046 V |
-| 300 fF | **2.132 MHz**, 0.3050 V | 5.129 MHz, 0.3064 V | 7.197 MHz, 0.3036 V |
+| 0 fF | 2.416 MHz, 0.3060 V | 5.782 MHz, 0.3083 V | 8.311 MHz, 0.3065 V |
+| 100 fF | 2.315 MHz, 0.3054 V | 5.553 MHz, 0.3073 V | 7.900 MHz, 0.3052 V |
+| 200 fF | 2.222 MHz, 0.3048 V | 5.345 MHz, 0.3061 V | 7.537 MHz, 0.3022 V |
+| 300 fF | **2.135 MHz**, 0.3043 V | 5.145 MHz, 0.3055 V | 7.190 MHz, 0.3032 V |
 
 freq_min binds first, at ss_hot, between 200 and 300 fF (bold: missed). The triangle keeps
 within the stretch band at every load, since each 100 fF lengthens the lead by about 0.1 ns. The
@@ -411,7 +414,7 @@ sheet, is the cell's only substrate tap. The body length is one variable of the 
 ### Extracted figures
 
 From `signoff run signoff/core.toml` in `make check` on commit 2a2c754, and for integ on commit
-c03f4d8 (mult unchanged):
+31e55e1 (mult unchanged):
 
 | | mult | integ |
 |---|---|---|
@@ -579,7 +582,11 @@ oscillator starts within 6.4 to 19.3 us. At ss_hot, `make startup-ss-hot` on the
 48 us of the bench in seeds 12, 15, 18 and 27. Before the constant folds the same run (commit
 8babb03) had six seeds over 30 us and three at one period or less. On the final schematic it was
 27 seeds within 30 us, two over (31.2 and 32.8 us) and one slow (sample 4, whose rising half ran
-on 77 nA, for an e of about -94 nA). It stays recorded, and out of CI, until every seed starts.
+on 77 nA, for an e of about -94 nA). With Rz and with gear integration (`make startup-ss-hot` on
+commit eb60863, whose circuits and benches are those of 31e55e1) 24 seeds start within 11.6 to
+28.2 us, seeds 15, 16 and 21 take 31.1, 32.3 and 35.1 us, and seeds 12, 18 and 27 give three
+rising edges or fewer within 48 us. At tt the 30 seeds start within 6.7 to 19.4 us (`make check`
+on commit 31e55e1). It stays recorded, and out of CI, until every seed starts.
 
 ## Time steps
 
@@ -603,7 +610,8 @@ figures equal to those of `make check` on commit 2a2c754.
 
 Each block's shortest bench also runs at the crossings of the ranges, which the locked corners do
 not pair: fast devices at 1.62 V, slow devices at 1.98 V, tt at both temperatures, and passives
-against the transistors (slow devices with low res and cap, fast with high). They form
+against the transistors (slow devices with low res and cap, fast with high) at 27 C and at both
+temperature ends, where the whole oscillator's triangle is run as well. They form
 `signoff/crossings.toml`, which CI runs too, and `make crossings` writes the table below. The first
 pass missed two rows, both mended since (see the failures above): the folded cascode MCA of mult at
 15 mV at ff, 1.62 V, 125 C, and the driver's level buffers in opposition at 56.2 and 59.7 deg.
@@ -613,18 +621,22 @@ there, the least margin of the cell at any corner or crossing, and 52.0 mV with 
 half as wide again.
 
 <!-- crossings begin -->
-From the schematic, made by `make check` on commit 2a2c754 with no mismatch. Missed values are in bold.
+From the schematic, made by `make check` on commit 31e55e1 with no mismatch. Missed values are in bold.
 
-| Row | Figure | Limit | ff_1v62_cold | ff_1v62_hot | ss_1v98_cold | ss_1v98_hot | tt_cold | tt_hot | ss_rclow | ff_rchigh |
-|---|---|---|---|---|---|---|---|---|---|---|
-| integ_cap | `integ_cap.c_pf` | printed | 1.51 | 1.51 | 1.94 | 1.94 | 1.72 | 1.72 | 1.51 | 1.94 |
-| mult_headroom | `mult_headroom.margin_min_mv` | 50 mV min | 64.8 | 50.0 | 80.9 | 59.2 | 76.3 | 87.1 | 74.7 | 64.1 |
-| mult_cx | `mult_dc.cx_ff` | 300 fF max | 240 | 226 | 239 | 225 | 239 | 226 | 234 | 233 |
-| comp_delay_rise | `comp_delay.delay_rise_ns` | 4 ns max | 1.22 | 1.59 | 2.05 | 3.41 | 1.51 | 2.13 | 2.05 | 1.55 |
-| comp_delay_fall | `comp_delay.delay_fall_ns` | 4 ns max | 1.68 | 1.56 | 1.15 | 0.436 | 1.61 | 1.33 | 2.28 | 1.10 |
-| comp_kick | `comp_delay.kick_mv` | 3 mV max | 0.284 | 0.302 | 0.291 | 0.316 | 0.295 | 0.309 | 0.305 | 0.287 |
-| driver_sq_settle | `driver_settle.sq_settle_ns` | 3 ns max | 1.87 | 1.89 | 1.54 | 1.73 | 1.73 | 1.81 | 2.17 | 1.59 |
-| stability | `loops.pm_min_deg` | 60 deg min | 68.2 | 73.9 | 64.9 | 69.2 | 66.3 | 71.9 | 70.2 | 67.1 |
-| bias_start, tramp_us=1 | `bias_start.t_start_us` | 10 us max | 0.622 | 0.482 | 0.543 | 0.510 | 0.578 | 0.486 | 0.537 | 0.592 |
-| bias_start, tramp_us=100 | `bias_start.t_start_us` | 10 us max | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Row | Figure | Limit | ff_1v62_cold | ff_1v62_hot | ss_1v98_cold | ss_1v98_hot | tt_cold | tt_hot | ss_rclow | ff_rchigh | ff_rchigh_cold | ff_rchigh_hot | ss_rclow_cold | ss_rclow_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| integ_cap | `integ_cap.c_pf` | printed | 1.51 | 1.51 | 1.94 | 1.94 | 1.72 | 1.72 | 1.51 | 1.94 | 1.94 | 1.94 | 1.51 | 1.51 |
+| integ_lead | `integ_cap.lead_ns` | printed | 1.60 | 1.74 | 2.67 | 2.90 | 2.11 | 2.28 | 1.63 | 2.77 | 2.69 | 2.92 | 1.59 | 1.72 |
+| mult_headroom | `mult_headroom.margin_min_mv` | 50 mV min | 64.8 | 50.0 | 80.9 | 59.2 | 76.3 | 87.1 | 74.7 | 64.1 | 69.4 | 63.6 | 60.0 | 64.8 |
+| mult_cx | `mult_dc.cx_ff` | 300 fF max | 240 | 226 | 239 | 225 | 239 | 226 | 234 | 233 | 239 | 225 | 240 | 226 |
+| comp_delay_rise | `comp_delay.delay_rise_ns` | 4 ns max | 1.23 | 1.58 | 2.08 | 3.52 | 1.51 | 2.10 | 2.01 | 1.57 | 1.35 | 2.03 | 2.24 | 2.36 |
+| comp_delay_fall | `comp_delay.delay_fall_ns` | 4 ns max | 1.60 | 1.52 | 1.14 | 0.361 | 1.59 | 1.34 | 2.18 | 1.09 | 1.09 | 0.929 | 2.66 | 1.93 |
+| comp_kick, slope_mv_ns=0.1 | `comp_delay.kick_mv` | 0.3 mV max | 0.139 | 0.136 | 0.0364 | 0.0352 | 0.0796 | 0.0775 | 0.134 | 0.0371 | 0.0376 | 0.0360 | 0.136 | 0.133 |
+| driver_sq_settle | `driver_settle.sq_settle_ns` | 3 ns max | 1.87 | 1.89 | 1.54 | 1.73 | 1.73 | 1.81 | 2.17 | 1.59 | 1.54 | 1.64 | 2.29 | 2.16 |
+| stability | `loops.pm_min_deg` | 60 deg min | 68.2 | 73.9 | 64.9 | 69.2 | 66.3 | 71.9 | 70.2 | 67.1 | 64.3 | 77.2 | 68.8 | 71.4 |
+| bias_start, tramp_us=1 | `bias_start.t_start_us` | 10 us max | 0.622 | 0.482 | 0.543 | 0.510 | 0.578 | 0.486 | 0.537 | 0.592 | 0.601 | 0.533 | 0.571 | 0.456 |
+| bias_start, tramp_us=100 | `bias_start.t_start_us` | 10 us max | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| tri_pp_rc, vset=0.3 | `osc.tri_pp_v` | 0.27 to 0.33 V | not run | not run | not run | not run | not run | not run | 0.310 | 0.299 | 0.295 | 0.301 | 0.313 | 0.309 |
+| peak_delay_top, vset=0.3 | `osc.peak_top_ns` | printed | not run | not run | not run | not run | not run | not run | 3.04 | 1.47 | 1.61 | 0.778 | 3.18 | 3.07 |
+| peak_delay_bottom, vset=0.3 | `osc.peak_bottom_ns` | printed | not run | not run | not run | not run | not run | not run | 2.07 | 2.21 | 1.94 | 2.86 | 2.32 | 1.83 |
 <!-- crossings end -->

@@ -122,42 +122,45 @@ which the row model_agreement holds to 3%.
 
 ## Agreement
 
-From `make check` on commit 2a2c754 (mult and integ extracted, bias, comp and driver from their
-schematics). Frequencies in MHz, transistors against model.
+From `make check` on commit 31e55e1 (mult and integ extracted, bias, comp and driver from their
+schematics, every run integrated with gear). Frequencies in MHz, transistors against model.
 
 | Corner | 0.06 V | 0.15 V | 0.3 V | Worst error |
 |---|---|---|---|---|
-| tt | 0.9320 / 0.9278 | 2.2678 / 2.2707 | 4.3848 / 4.3837 | 0.45% |
-| ss_cold | 1.1907 / 1.2044 | 2.8514 / 2.8309 | 5.2820 / 5.3312 | 1.15% |
-| ss_hot | 0.4705 / 0.4677 | 1.1584 / 1.1666 | 2.2802 / 2.2885 | 0.70% |
-| ff_cold | 1.6749 / 1.6953 | 4.0431 / 4.0304 | 7.6195 / 7.6292 | 1.22% |
-| ff_hot | 0.6530 / 0.6518 | 1.5985 / 1.6240 | 3.1337 / 3.1846 | 1.62% |
+| tt | 0.9276 / 0.9203 | 2.2900 / 2.2767 | 4.5095 / 4.4757 | 0.78% |
+| ss_cold | 1.1915 / 1.2027 | 2.9059 / 2.8763 | 5.5473 / 5.5689 | 1.02% |
+| ss_hot | 0.4674 / 0.4619 | 1.1610 / 1.1609 | 2.3137 / 2.3074 | 1.18% |
+| ff_cold | 1.6678 / 1.6737 | 4.0878 / 4.0431 | 7.8957 / 7.8484 | 1.09% |
+| ff_hot | 0.6466 / 0.6435 | 1.6009 / 1.6122 | 3.1668 / 3.1897 | 0.72% |
 
 The parameters that the bench took at the same corners:
 
-| Corner | k (uA/V2) | yos (mV) | ios (nA) | c_tri (pF) | c_sw (fF) | v_sw (V) | tau at 0.06 / 0.15 / 0.3 V (ns) | tau_m at 0.06 / 0.15 / 0.3 V (ns) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 63.69 | 0.45 | -3.1 | 1.951 | 110 | 0.735 | 3.54 / 3.24 / 3.04 | 3.52 / 2.86 / 2.54 |
-| ss_cold | 88.83 | -2.49 | -0.7 | 2.159 | 97 | 0.774 | 7.14 / 5.52 / 4.66 | 3.18 / 2.83 / 2.54 |
-| ss_hot | 35.96 | 1.55 | -3.6 | 2.166 | 107 | 0.730 | 4.97 / 4.46 / 4.13 | 4.17 / 3.65 / 3.13 |
-| ff_cold | 101.34 | -1.44 | -2.6 | 1.733 | 107 | 0.738 | 2.55 / 2.39 / 2.28 | 2.64 / 2.32 / 2.04 |
-| ff_hot | 40.32 | 1.36 | -3.8 | 1.734 | 98 | 0.692 | 3.37 / 2.70 / 2.57 | 3.44 / 2.98 / 2.49 |
+| Corner | k (uA/V2) | yos (mV) | ios (nA) | rz (ohm) | c_tri (pF) | c_ramp (fF) | c_sw (fF) | v_sw (V) | tau at 0.06 / 0.15 / 0.3 V (ns) | tau_m at 0.06 / 0.15 / 0.3 V (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 63.69 | 0.45 | -3.1 | 1168 | 1.841 | 140 | 119 | 0.747 | 3.55 / 3.24 / 3.04 | 3.31 / 2.91 / 2.57 |
+| ss_cold | 88.83 | -2.49 | -0.7 | 1289 | 2.064 | 126 | 105 | 0.780 | 7.17 / 5.55 / 4.68 | 3.21 / 2.83 / 2.52 |
+| ss_hot | 35.96 | 1.55 | -3.6 | 1397 | 2.064 | 138 | 114 | 0.734 | 4.98 / 4.47 / 4.14 | 4.15 / 3.66 / 3.14 |
+| ff_cold | 101.34 | -1.44 | -2.6 | 977 | 1.632 | 137 | 114 | 0.755 | 2.55 / 2.39 / 2.28 | 2.71 / 2.31 / 1.99 |
+| ff_hot | 40.32 | 1.36 | -3.8 | 1058 | 1.632 | 131 | 109 | 0.715 | 3.40 / 2.70 / 2.57 | 3.51 / 3.09 / 2.72 |
 
-v_sw comes out at the nmos mirror's gate voltage, as it should. Its peak-to-peak triangle after
-the 1 us settling, from the waveforms of the same runs measured by `measure.tcl`'s oscillation
-procedure, in V, transistors against model:
+v_sw comes out at the nmos mirror's gate voltage, as it should. The triangle's peak-to-peak
+after the 1 us settling, from the waveforms of the same runs measured by `measure.tcl`'s
+oscillation procedure, in V, transistors against model:
 
 | Corner | 0.06 V | 0.15 V | 0.3 V |
 |---|---|---|---|
-| tt | 0.3085 / 0.3040 | 0.3126 / 0.3080 | 0.3191 / 0.3138 |
-| ss_cold | 0.3105 / 0.3066 | 0.3182 / 0.3129 | 0.3281 / 0.3228 |
-| ss_hot | 0.3079 / 0.3030 | 0.3102 / 0.3059 | 0.3145 / 0.3099 |
-| ff_cold | 0.3101 / 0.3049 | 0.3154 / 0.3102 | 0.3236 / 0.3183 |
-| ff_hot | 0.3098 / 0.3051 | 0.3128 / 0.3075 | 0.3154 / 0.3111 |
+| tt | 0.3049 / 0.3009 | 0.3051 / 0.3013 | 0.3047 / 0.3011 |
+| ss_cold | 0.3060 / 0.3026 | 0.3072 / 0.3032 | 0.3073 / 0.3036 |
+| ss_hot | 0.3053 / 0.3012 | 0.3055 / 0.3016 | 0.3054 / 0.3014 |
+| ff_cold | 0.3051 / 0.3008 | 0.3053 / 0.3012 | 0.3051 / 0.3012 |
+| ff_hot | 0.3070 / 0.3024 | 0.3066 / 0.3027 | 0.3068 / 0.3030 |
 
-The model's triangle is 4 to 5 mV short of the transistors' at every corner and Vset, since the
-switch charge went in. The model takes that charge during the turnover itself; where the
-transistors differ from it was not isolated.
+The model's triangle is 3.4 to 4.6 mV short of the transistors' at every corner and Vset, all of
+it at the top turnover, where the route switches' charge lands on RAMP. The model takes that
+charge during the turnover itself; where the transistors differ from it was not isolated. The
+closed form for f above leaves the switch charge out, so it reads a little fast (at ss_cold and
+Vset 0.3 V, 5.43 MHz against 5.57 MHz for the model run, in the review of the change), and the
+model runs, not the closed form, are what the row model_agreement judges.
 
 Its sweep over Vset and its response to the Vset steps of a frequency-lock loop are in
 [the sweep record](sweep.md).
