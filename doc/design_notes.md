@@ -604,7 +604,10 @@ most. A corner takes 1.5 to 2.5 minutes, and the five run in parallel with the o
 The `.ci/run` of commit 842d6e0 took 1345 s in all, and that of f6b6a75, before the model, 1436 s.
 The model bench now adds a forced run at Vset = 0 beside each of its three forced runs. The
 `.ci/run` of commit 0887386 in a fresh clone, with an empty HOME, took 863 s on 8 cores and gave
-figures equal to those of `make check` on commit 2a2c754.
+figures equal to those of `make check` on commit 2a2c754. With Rz, gear integration in the oscillator benches, the four
+crossings at -40 and 125 C, the oscillator at six crossings, the kick at the slowest ramp and
+clk_edges at Vset 0.02 V, the `.ci/run` of commit 7c8cde7 in a fresh clone, with an empty HOME,
+took 990 s on 8 cores and gave values equal to those of `make check` on commit 31e55e1.
 
 ## Crossings
 
