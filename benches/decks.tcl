@@ -86,7 +86,8 @@ cclk clk 0 20f}]
 # free-running oscillator from the operating point, written to name.dat.
 # It starts from the operating point rather than a supply ramp, because the
 # X level buffers take about 4 us to settle after a ramp. It integrates with gear, as the
-# harness of the oscillator benches does.
+# harness of the oscillator benches does: trapezoidal integration rings on SQ's edges, and
+# on the derivative of the model's X state, whose magnitude the switch charge takes.
 proc decks::oscillator {folder name tstop vset {after {}} {at {}}} {
     variable cload
     return "[supplies $vset $after $at]
@@ -105,13 +106,11 @@ wrdata [file join $folder $name.dat] v(vdd) v(tri) v(sq) i(vsup)
 .endc"
 }
 
-# the Verilog-A model in place of the cell, with parameters as name value pairs
+# the Verilog-A model in place of the cell, with parameters as name value pairs; it is
+# run with decks::oscillator, which sets the integration method
 proc decks::model {osdi vdd parameters} {
     set values [join [lmap {name value} $parameters {string cat $name = $value}]]
-    # trapezoidal integration rings on the derivative of the X state, which the switch
-    # charge takes the magnitude of, so the model integrates with gear
     return ".param vdd = $vdd
-.option method=gear
 .subckt sentry_ramp VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK
 nramp VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK ramp
 .ends
