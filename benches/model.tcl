@@ -13,8 +13,9 @@ proc run {name body} {
     decks::run $::dir $name $body
 }
 
+# the top cell is one of the bench's cells, so the netlist holds it
 proc transistors {} {
-    return ".include $::header\n.include $::netlist\n.include $::root/netlist/sentry_ramp.spice"
+    return ".include $::header\n.include $::netlist"
 }
 
 # lead resistor, integ alone with RAMP held and TRI driven

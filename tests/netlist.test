@@ -38,18 +38,26 @@ test netlist-1 {the leaf cells hold only kit devices} -body {
     set foreign
 } -result {}
 
-test netlist-2 {the top level joins the five cells, with wire-load estimates only} -body {
+test netlist-2 {the top level joins the five cells and holds nothing else} -body {
     set other {}
     set used {}
     foreach line [body_lines [file join $::root netlist sentry_ramp.spice]] {
         if {[regexp {^x\S+\s.*\s(\S+)$} $line - cell] && $cell in $::cells} {
             lappend used $cell
-        } elseif {![regexp {^cw_\S+\s+\S+\s+VSS\s+[0-9.]+f$} $line]} {
+        } else {
             lappend other $line
         }
     }
     list [lsort $used] $other
 } -result {{bias comp driver integ mult} {}}
+
+test netlist-4 {the wiring estimate of the schematic runs is capacitors to VSS only} -body {
+    set other {}
+    foreach line [body_lines [file join $::root netlist wire_estimate.spice]] {
+        if {![regexp {^cw_\S+\s+\S+\s+VSS\s+[0-9.]+f$} $line]} { lappend other $line }
+    }
+    set other
+} -result {}
 
 test netlist-3 {an ideal resistor or a 5 V device in a cell is caught} -body {
     set file [makeFile "XM1 a b c d sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1\nR1 a b 1k\nXM2 a b c d sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1\n" ideal.spice]
