@@ -3,7 +3,7 @@ CELLS    := bias mult integ comp driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN    := mult integ
+DRAWN    := $(CELLS) sentry_ramp
 CONFIG   := signoff/sentry_ramp.toml
 JOBS     ?= 2
 
@@ -12,7 +12,7 @@ MODEL    := build/model/sentry_ramp.osdi
 GDS      := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlist layout model layout-png sim sweep plots test check crossings startup-ss-hot schematic-figures tri-load clean
+.PHONY: all netlist layout wiring model layout-png sim sweep plots test check crossings startup-ss-hot schematic-figures tri-load clean
 .DELETE_ON_ERROR:
 
 all: netlist layout model
@@ -39,6 +39,18 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# the top reads the cells' GDS
+build/layout/sentry_ramp.gds: $(CELLS:%=build/layout/%.gds)
+
+# wiring capacitance of the nets between cells, from signoff's extraction of the top less
+# each cell's own, against the estimate of the schematic runs
+WIRES := xp=driver/XP,mult/XP xn=driver/XN,mult/XN ramp=mult/OUT,integ/RAMP,comp/INN \
+         TRI=integ/TRI SQ=driver/SQ,comp/INP CLK=driver/CLK,mult/CK d=comp/OUT,driver/D \
+         ibm=bias/IBM,mult/IB ibc=bias/IBC,comp/IB ibd=bias/IBD,driver/IB
+wiring: netlist layout
+	@signoff extract signoff/core.toml > build/wiring.log 2>&1 || { tail -5 build/wiring.log; exit 1; }
+	@tclsh scripts/wiring.tcl build/extracted sentry_ramp netlist/wire_estimate.spice $(WIRES)
 
 # the Verilog-A model, compiled for ngspice
 model: $(MODEL)

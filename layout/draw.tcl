@@ -28,9 +28,9 @@ proc via3 {x y} {
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# Magic's via4 is drawn as its metal4 landing, and the 0.8 um cut is placed 0.19 um inside
 proc via4 {x y} {
-    rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect via4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 }
 
@@ -56,11 +56,11 @@ proc device {name model w l nf x y} {
     box {*}[um $x $y $x $y]
     getcell $def child 0 0 parent {*}[um $x $y]
     identify $name
-    # Fingers shorter than 0.26 um get their gate contacts at alternate ends and a 0.48 um
-    # pitch, so a metal1 loop around the device joins the two ends. Their gate drops land on
-    # a side of the loop.
+    # Fingers shorter than 0.26 um get their gate contacts at alternate ends and a pitch of
+    # at least 0.48 um, so a metal1 loop around the device joins the two ends. Their gate
+    # drops land on a side of the loop.
     set loop [expr {$nf > 1 && $l < 0.26}]
-    set pitch [expr {$loop ? 0.48 : $l + 0.29}]
+    set pitch [expr {$loop ? max(0.48, $l + 0.29) : $l + 0.29}]
     for {set k 0} {$k <= $nf} {incr k} {
         set ::sx($name,$k) [expr {$x + ($k - $nf / 2.0) * $pitch}]
     }
@@ -119,6 +119,20 @@ proc gate {name side net channel {dx 0}} {
         rect metal1 $x [expr {$g - 0.115}] [expr {$x + $dx}] [expr {$g + 0.115}]
     }
     drop $net $channel [expr {$x + $dx}] $g
+}
+
+# The two strips of a 0.42 um device are too close for two full via1 pads, so such a drop
+# lands on a pad trimmed to the width of the via.
+proc slim {name k net channel} {
+    set x $::sx($name,$k)
+    set y $::sy($name)
+    set ty $::track($channel,$net)
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+    via2 $x $ty
+    lappend ::reach($channel,$net) $x
 }
 
 # metal3 tracks, from the first to the last drop
@@ -191,4 +205,14 @@ proc pin {name layer x y} {
     box {*}[um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
     label $name c $layer
     port make
+}
+
+# the cell saved, and written to build/layout as GDS; the scratch cell of the generator
+# is not part of it
+proc finish {} {
+    cellname delete scratch
+    cd build/layout
+    save $::cell
+    gds write $::cell.gds
+    quit -noprompt
 }

@@ -360,8 +360,4 @@ pin OUT metal3 [lindex [lsort -real $reach(pc,OUT)] 0] $track(pc,OUT)
 pin IB metal3 [lindex [lsort -real $reach(pd,IB)] 0] $track(pd,IB)
 pin CK metal3 [lindex [lsort -real $reach(pd,CK)] 0] $track(pd,CK)
 
-cellname delete scratch
-cd build/layout
-save mult
-gds write mult.gds
-quit -noprompt
+finish

@@ -24,7 +24,7 @@ def main():
 
     # drawn layers only: wells, diffusion, poly, interconnect and the MIM
     shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
-             (71, 20), (89, 44)}
+             (71, 20), (72, 20), (89, 44)}
     it = view.begin_layers()
     while not it.at_end():
         node = it.current()

@@ -1,0 +1,3 @@
+* estimate
+cw_a A VSS 2f
+cw_b B VSS 1f
