@@ -24,17 +24,20 @@ of the buffer} 1530 385 0 0 0.2 0.2 {}
 T {0.5 pF, 50 ns} 1750 470 0 0 0.2 0.2 {}
 T {4 uA tail} 2090 510 0 0 0.2 0.2 {}
 T {long L for offset} 2370 372 0 0 0.2 0.2 {}
-T {280 k, sets the first stage gain near
-crossover so the output pole dominates; at
-200 k the lines in opposition had 56 deg
-with slow devices and low passives} 1860 262 0 0 0.2 0.2 {}
-T {1.8 pF, zero near 0.3 MHz, full gain at dc
+T {210 k, sets the first stage gain near
+crossover so the output pole dominates; 250 k
+left the lines in phase at 50 deg once drawn,
+and less costs the lines in opposition their
+margin with slow devices and low passives} 1860 262 0 0 0.2 0.2 {}
+T {1.8 pF, zero near 0.4 MHz, full gain at dc
 for the average line current} 2335 185 0 0 0.2 0.2 {}
 T {output stage off while EN is low} 2550 100 0 0 0.2 0.2 {}
 T {cuts the 3 uA that M2H leaks at ff_hot
 with EN low, and is wide so that it
 barely degenerates M2H} 2920 20 0 0 0.2 0.2 {}
-T {4x the mirror, about 8 uA} 2920 140 0 0 0.2 0.2 {}
+T {4x the mirror, about 8 uA; narrow so that
+its gate adds little to GH, whose pole with
+RGH limits the lines in phase} 2920 140 0 0 0.2 0.2 {}
 T {32 k at 7.7 uA, the 0.25 V lift} 2920 285 0 0 0.2 0.2 {}
 T {cascode from VCM, so both lifts
 see the same sink drain voltage} 2920 400 0 0 0.2 0.2 {}
@@ -485,7 +488,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 360 0 1 {name=M1AH W=8 L=1 nf=2 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 2060 470 0 0 {name=MTH W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 2080 60 0 0 {name=l37 lab=DH}
 C {lab_wire.sym} 2420 150 0 0 {name=l38 lab=GH}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1940 210 0 0 {name=RGH W=0.35 L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1940 210 0 0 {name=RGH W=0.35 L=210 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 210 2 1 {name=CZH model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_wire.sym} 2110 240 0 0 {name=l39 lab=ZH}
 C {lab_pin.sym} 1920 210 0 0 {name=l40 lab=VSS}
@@ -499,7 +502,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2520 60 0 0 {name=MUH W=0.42 L=0.25 nf=1 mult=1 a
 C {lab_pin.sym} 2500 60 0 0 {name=l47 lab=EN}
 C {lab_pin.sym} 2630 60 0 1 {name=l48 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 60 0 0 {name=MEH W=64 L=0.25 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 150 0 0 {name=M2H W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 150 0 0 {name=M2H W=6 L=0.5 nf=4 mult=1 ad=0.87 as=1.305 pd=7.16 ps=10.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2780 300 0 0 {name=RSH W=0.35 L=31.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2760 420 0 0 {name=MCH W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 500 0 0 {name=MSH W=32 L=2 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -531,7 +534,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 1060 0 1 {name=M1AL W=8 L=1 nf=2 mult=1 
 C {sky130_fd_pr/nfet_01v8.sym} 2060 1170 0 0 {name=MTL W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 2080 760 0 0 {name=l64 lab=DL}
 C {lab_wire.sym} 2420 850 0 0 {name=l65 lab=GL}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1940 910 0 0 {name=RGL W=0.35 L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1940 910 0 0 {name=RGL W=0.35 L=210 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 910 2 1 {name=CZL model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_wire.sym} 2110 940 0 0 {name=l66 lab=ZL}
 C {lab_pin.sym} 1920 910 0 0 {name=l67 lab=VSS}
@@ -545,7 +548,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2520 760 0 0 {name=MUL W=0.42 L=0.25 nf=1 mult=1 
 C {lab_pin.sym} 2500 760 0 0 {name=l74 lab=EN}
 C {lab_pin.sym} 2630 760 0 1 {name=l75 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 760 0 0 {name=MEL W=64 L=0.25 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 850 0 0 {name=M2L W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 850 0 0 {name=M2L W=6 L=0.5 nf=4 mult=1 ad=0.87 as=1.305 pd=7.16 ps=10.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2780 1000 0 0 {name=RSL W=0.35 L=31.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2760 1120 0 0 {name=MCL W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 1200 0 0 {name=MSL W=32 L=2 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

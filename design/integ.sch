@@ -9,9 +9,10 @@ T {lead resistor: RAMP runs
 Io Rz ahead of TRI, so the
 comparator trips early by
 the crossing-to-peak delay} -200 -200 0 0 0.2 0.2 {}
-T {9 um: Rz C_T equals the
-crossing-to-peak delay at tt;
-wide body for small mismatch} -200 -60 0 0 0.2 0.2 {}
+T {14 um: Rz C_T matches the
+crossing-to-peak delay of the
+drawn loop; wide body for
+small mismatch} -200 -60 0 0 0.2 0.2 {}
 T {0.43 pF each; with the
 0.1 pF of plate fringe that
 the extraction adds, four
@@ -43,7 +44,7 @@ N 120 70 360 70 {}
 N 360 70 600 70 {}
 N 600 70 840 70 {}
 N 0 -30 -80 -30 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} -80 -100 0 0 {name=R1 L=9.0 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -80 -100 0 0 {name=R1 L=14.0 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=C1 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C2 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C3 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}

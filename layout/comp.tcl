@@ -47,7 +47,7 @@ array set track {nb,NB -2.0}
 foreach {nets y} {{T1 IB} 2.1 {T2 NB} 2.8 VSS 3.5} { foreach net $nets { set track(nm,$net) $y } }
 # C and D, which move apart, are kept off neighbouring tracks, and X, Y and OUT have no
 # moving neighbour over their spans
-foreach {nets y} {ENB 7.95 {INP INN OUT} 8.65 {B X} 9.35 {EN C} 10.05 {A E Y} 10.75 D 11.45} {
+foreach {nets y} {ENB 7.95 {INP INN OUT X} 8.65 B 9.35 {EN C} 10.05 {A E Y} 10.75 D 11.45} {
     foreach net $nets { set track(pm,$net) $y }
 }
 # OUT crosses the cell in pt, away from the first and second stage, whose nodes it kicked
@@ -56,7 +56,7 @@ foreach {nets y} {{VP OM} 15.2 VDD 15.9 OUT 16.6} { foreach net $nets { set trac
 
 # input pair on the axis, M1 and M2 mirrored with their drains inside and a dummy at each
 # end; the second pair the same way to its left
-foreach {n w x} {D1a 4 -2.4  M1 4 -0.8  M2 4 0.8  D1b 4 2.4  D3a 1 -9.6  M3 1 -8.0  M4 1 -6.4  D3b 1 -4.8} {
+foreach {n w x} {D1a 4 -2.4  M1 4 -0.8  M2 4 0.8  D1b 4 2.4  D3a 1.5 -9.6  M3 1.5 -8.0  M4 1.5 -6.4  D3b 1.5 -4.8} {
     nrow $n nfet_01v8_lvt $w 0.25 $x
 }
 foreach {n s d dx gnet dnet snet} {
@@ -88,20 +88,23 @@ slim MEN 1 VSS nm
 gate MEN top EN pm 0.75
 
 # push-pull pull-downs and the output gate right of the pairs, each under its pmos
-nrow M7 nfet_01v8 1 0.25 6.45
-nrow M8 nfet_01v8 0.85 0.25 7.95
-nrow MXO nfet_01v8 0.42 0.15 9.6
-nrow MI1N nfet_01v8 0.42 0.15 11.2
-nrow MO3 nfet_01v8 0.84 0.15 12.8
-nrow MO4 nfet_01v8 0.42 0.15 14.4
+# M7 and M8 in two fingers with their drains in the middle, under M6 and M5
+foreach {n w x} {M7 1 5.41  M8 0.85 7.76} {
+    device $n nfet_01v8 $w 0.25 2 $x [expr {$ytop - $w / 2.0}]
+}
+strip M7 0 VSS nm 0
+strip M8 0 VSS nm 0
+nrow MXO nfet_01v8 0.42 0.15 9.45
+nrow MI1N nfet_01v8 0.42 0.15 11.5
+nrow MO3 nfet_01v8 0.84 0.15 13.0
+nrow MO4 nfet_01v8 0.42 0.15 14.5
 # M8's gate reaches the diode M7 along the gate row, so that E has no drop beside X
+rect metal1 5.41 [expr {$gy(M7,top) - 0.115}] 7.76 [expr {$gy(M7,top) + 0.115}]
 diode M7 1 top
-rect metal1 [expr {6.45 - 0.145}] [expr {$gy(M7,top) - 0.115}] [expr {7.95 + 0.145}] [expr {$gy(M7,top) + 0.115}]
-strip M7 1 E pm 1
-strip M7 0 VSS nm -1
-foreach n {M7 M8} { lengthen $n bottom }
+strip M7 1 E pm 0
+strip M8 1 X pm 0
 foreach {n d s dx gnet dnet} {
-    M8 0 1 0 - X  MXO 0 1 0.75 ENB X  MI1N 0 1 0.75 X Y  MO3 0 1 0.75 Y OUT  MO4 0 1 0.75 ENB OUT
+    MXO 0 1 0.75 ENB X  MI1N 1 0 -0.75 X Y  MO3 1 0 0 - OUT  MO4 1 0 -0.75 ENB OUT
 } {
     if {$hw($n) < 0.3} {
         slim $n $d $dnet pm
@@ -116,10 +119,11 @@ foreach {n d s dx gnet dnet} {
 # tails side by side under the input pair, drains up to nm and gates down to nb, and the
 # bias diode left of them
 device MT1 nfet_01v8 2 1 4 -3.0 $yn1
-device MT2 nfet_01v8 2 1 4 3.0 $yn1
+device MT2 nfet_01v8 2 1 6 4.29 $yn1
 foreach {n net dx} {MT1 T1 -0.645 MT2 T2 0.645} {
-    foreach k {0 2 4} { strip $n $k VSS nm 0.5 }
-    foreach k {1 3} { strip $n $k $net nm 0.5 }
+    for {set k 0} {$k <= $fingers($n)} {incr k} {
+        strip $n $k [expr {$k % 2 ? $net : "VSS"}] nm 0.5
+    }
     gate $n bottom NB nb $dx
 }
 device MB nfet_01v8 2 1 1 -11.0 $yn1
@@ -128,12 +132,20 @@ lengthen MB top
 strip MB 0 IB nm 0.5
 strip MB 1 VSS nm 0.5
 
+# the outer sources of M7 and M8 meet the VSS track in metal2 beside MT2's vias, which are
+# too near for vias of their own
+foreach {n k} {M7 4 M8 6} {
+    via1 $sx($n,2) $sy($n)
+    rect metal2 [expr {$sx($n,2) - 0.13}] $track(nm,VSS) [expr {$sx($n,2) + 0.13}] $sy($n)
+    rect metal2 $sx(MT2,$k) [expr {$track(nm,VSS) - 0.19}] [expr {$sx($n,2) + 0.13}] [expr {$track(nm,VSS) + 0.19}]
+}
+
 # pmos row: loads over their pairs in the same orientation, dummies at the row ends of each
 # group, sources up to pt and drains and gates down to pm
 foreach {n w x} {
-    PD1a 0.6 -2.4  MD1 0.6 -0.8  MD2 0.6 0.8  PD1b 0.6 2.4
-    PD3a 1 -9.6    MD3 1 -8.0    MD4 1 -6.4   PD3b 1 -4.8
-    PD5a 2 4.8     M6 2 6.4      M5 2 8.0     PD5b 2 9.6
+    PD1a 0.42 -2.4  MD1 0.42 -0.8  MD2 0.42 0.8  PD1b 0.42 2.4
+    PD3a 1.5 -9.6   MD3 1.5 -8.0   MD4 1.5 -6.4  PD3b 1.5 -4.8
+    PD5a 2 3.6      PD5b 2 9.68
 } {
     prow $n pfet_01v8_lvt $w 0.35 $x
 }
@@ -142,13 +154,14 @@ foreach {n source drain} {MD1 VDD A  MD2 VDD B  MD3 VP C  MD4 VP D} {
     strip $n 0 $source pt 1
     strip $n 1 $drain pm -1
 }
-# M6 and M5 mirrored like the pairs below them
-foreach {n s d dx gnet dnet} {M6 0 1 -0.75 C E  M5 1 0 0.75 D X} {
-    strip $n $s VP pt 1
-    strip $n $d $dnet pm -1
+# M6 and M5 in two fingers, drains in the middle over those of M7 and M8
+foreach {n x dx gnet dnet} {M6 5.52 -0.75 C E  M5 7.76 0.75 D X} {
+    device $n pfet_01v8_lvt 2 0.35 2 $x [expr {$ybot + 1.0}]
+    foreach k {0 2} { strip $n $k VP pt 1 }
+    strip $n 1 $dnet pm -1
     gate $n bottom $gnet pm $dx
 }
-foreach n {MD1 MD2 MD3 MD4 M6 M5} { lengthen $n top }
+foreach n {MD1 MD2 MD3 MD4} { lengthen $n top }
 foreach {n k} {PD1a 0 PD1b 1 PD3a 0 PD3b 1 PD5a 0 PD5b 1} {
     tie $n
     strip $n $k VDD pt 1
@@ -157,9 +170,9 @@ foreach {n k} {PD1a 0 PD1b 1 PD3a 0 PD3b 1 PD5a 0 PD5b 1} {
 # header and enable inverter on the left, output gate on the right over its nmos
 prow MH pfet_01v8 4 0.3 -13.0
 prow MEP pfet_01v8 0.42 0.15 -11.4
-prow MI1P pfet_01v8 1 0.15 11.2
-prow MO2 pfet_01v8 2 0.15 12.8
-prow MO1 pfet_01v8 2 0.15 14.4
+prow MI1P pfet_01v8 1 0.15 11.5
+prow MO2 pfet_01v8 2 0.15 13.0
+prow MO1 pfet_01v8 2 0.15 14.5
 strip MH 0 VDD pt 1
 strip MH 1 VP pt 1
 gate MH bottom ENB pm
@@ -167,15 +180,23 @@ lengthen MH top
 slim MEP 0 ENB pm
 slim MEP 1 VDD pt
 gate MEP bottom EN pm 0.75
-strip MI1P 0 Y pm -1
-strip MI1P 1 VDD pt 1
-gate MI1P bottom X pm 0.75
-strip MO2 0 OUT pm -1
-strip MO2 1 OM pt 1
-gate MO2 bottom Y pm 0.75
-strip MO1 0 VDD pt 1
-strip MO1 1 OM pt -1
-gate MO1 bottom ENB pm 0.75
+strip MI1P 1 Y pm -1
+strip MI1P 0 VDD pt 1
+gate MI1P bottom X pm -0.75
+strip MO2 1 OUT pm -1
+strip MO2 0 OM pt 1
+
+# Y reaches the gates of MO3 and MO2 in metal1 beside each row, from the drains of MI1N and
+# MI1P, rather than in a second column across the channel
+set yx [expr {$sx(MO3,0) - 0.53}]
+foreach {n g d dy} [list MO3 $gy(MO3,top) MI1N $sy(MI1N) MO2 $gy(MO2,bottom) MI1P [expr {$sy(MI1P) - $hw(MI1P) + 0.14}]] {
+    rect metal1 [expr {$yx - 0.115}] [expr {$g - 0.115}] [expr {$sx($n,0) + 0.22}] [expr {$g + 0.115}]
+    rect metal1 [expr {$yx - 0.115}] [expr {min($g, $dy) - 0.115}] [expr {$yx + 0.115}] [expr {max($g, $dy) + 0.115}]
+    rect metal1 $sx($d,1) [expr {$dy - 0.115}] [expr {$yx + 0.115}] [expr {$dy + 0.115}]
+}
+strip MO1 1 VDD pt 1
+strip MO1 0 OM pt -1
+gate MO1 bottom ENB pm -0.75
 
 # tap rings, the nmos ring round both nmos rows
 set xl -16.0

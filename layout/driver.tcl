@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] draw.tcl]
 set yn 23.6
 set yp 34.88
 set y 3.0
-foreach net {VSS XN XP SHIELD SQ IB ENB VCM VREFL VREFH P PN XL XH {RH RL NAND} {FH FL NA}
+foreach net {VSS XN XP SHIELD SQ ENB IB VCM VREFL VREFH P PN XL XH {RH RL NAND} {FH FL NA}
              {GH GL} {DH DL EN} {TH TL D} {SH SL CLK}} {
     foreach n $net { set track(nb,$n) $y }
     set y [expr {$y + 0.7}]
@@ -72,7 +72,7 @@ proc buffer {s bx ref} {
 
     # pmos row: header ME, M2, the load pair as A B B A between dummies, MU
     device ME$s pfet_01v8 8 0.25 8 [at -12.0] $::yp
-    device M2$s pfet_01v8_lvt 4 0.5 4 [at -6.5] $::yp
+    device M2$s pfet_01v8_lvt 1.5 0.5 4 [at -6.5] $::yp
     foreach {n x} [list QP${s}1 -2.0 M3A${s}1 0.0 M3B${s}1 2.0 M3B${s}2 4.0 M3A${s}2 6.0 QP${s}2 8.0] {
         device $n pfet_01v8_lvt 2 0.5 1 [at $x] $::yp
     }
@@ -103,7 +103,7 @@ proc buffer {s bx ref} {
 
     # resistors: RF, RS and RG in segments of about 10 um, a dummy at each end of a group
     foreach {n l count x bottom top} [list RF$s 10 9 -12.0 $ref R$s  RS$s 10.5 3 -4.5 F$s X$s \
-                                         RG$s 10 25 12.355 G$s Z$s] {
+                                         RG$s 10 21 12.355 G$s Z$s] {
         set def [unit res_high_po_0p35 w 0.35 l $l nx [expr {$count + 2}] guard 0]
         box {*}[um [at $x] $::yr [at $x] $::yr]
         getcell $def child 0 0 parent {*}[um [at $x] $::yr]

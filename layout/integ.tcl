@@ -1,7 +1,7 @@
 set side 14.5
 set pitch_x [expr {$side + 3.5}]
 set pitch_y [expr {$side + 2.5}]
-set resistor_length 9.0
+set resistor_length 14.0
 
 load integ -silent
 

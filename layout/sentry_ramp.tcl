@@ -67,13 +67,15 @@ place driver [expr {$mult_x1 - $channel - $dx2}] [expr {$xp_y - $driver_xp}]
 lassign [port_at mult OUT] ramp_x ramp_low
 lassign [outline integ] ix1 iy1 ix2 iy2
 lassign [label_at integ RAMP] iu iv
-set ramp_y 131.0
-place integ [expr {$ramp_x - $iu}] [expr {$ramp_y - $iv}]
+# integ 5 um above mult, with room for the VSS row between them
+set vss_low [expr {$mult_y2 + 2.5}]
+place integ [expr {$ramp_x - $iu}] [expr {$mult_y2 + 5.0 - $iy1}]
+set ramp_y [expr {$mult_y2 + 5.0 - $iy1 + $iv}]
 lassign [outline comp] cx1 cy1 cx2 cy2
 lassign [label_at comp INN] cu cv
 place comp [expr {$ramp_x - $iu + $ix1 - 4.0 - $cx2}] [expr {$ramp_y - $cv}]
 lassign [outline bias] bx1 by1 bx2 by2
-place bias [expr {$mult_x1 + 2.5 + $bx2}] [expr {160.0 + $by2}] 180
+place bias [expr {$mult_x1 + 2.5 + $bx2}] [expr {$ramp_y - $cv + $cy2 + 15.0 + $by2}] 180
 
 set left [expr {$mult_x1 - $channel}]
 set top [expr {[lindex $::origin(driver) 1] + $dy2}]
@@ -176,7 +178,6 @@ rect metal5 [expr {$vx - 0.8}] $bottom [expr {$vx + 0.8}] $vy
 stack $mx $my
 row $my $vx $mx
 via4 $col(VSS) $my
-set vss_low 101.5
 lassign [port_at comp VSS] x y
 via4 $x $y
 rect metal5 [expr {$x - 0.8}] $vss_low [expr {$x + 0.8}] $y

@@ -62,12 +62,12 @@ split of the ramp node included, and agrees with the transistors within 1.18% at
 
 | Cell | View | Ports |
 |---|---|---|
-| `sentry_ramp` | hand-written SPICE, `netlist/sentry_ramp.spice` | VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK |
-| `bias` | xschem | VDD VSS EN IBM IBC IBD |
+| `sentry_ramp` | hand-written SPICE (`netlist/sentry_ramp.spice`), Magic (`layout/sentry_ramp.tcl`) | VDD VSS EN VSETP VSETN VCM VREFH VREFL TRI SQ CLK |
+| `bias` | xschem, Magic (`layout/bias.tcl`) | VDD VSS EN IBM IBC IBD |
 | `mult` | xschem, Magic (`layout/mult.tcl`) | VDD VSS XP XN YP YN OUT IB CK |
 | `integ` | xschem, Magic (`layout/integ.tcl`) | RAMP TRI VSS |
-| `comp` | xschem | VDD VSS INP INN OUT IB EN |
-| `driver` | xschem | VDD VSS D VREFH VREFL VCM SQ XP XN CLK IB EN |
+| `comp` | xschem, Magic (`layout/comp.tcl`) | VDD VSS INP INN OUT IB EN |
+| `driver` | xschem, Magic (`layout/driver.tcl`) | VDD VSS D VREFH VREFL VCM SQ XP XN CLK IB EN |
 
 | Pin | Level | Function |
 |---|---|---|
@@ -80,8 +80,8 @@ split of the ramp node included, and agrees with the transistors within 1.18% at
 | CLK | 0 or VDD | the square at rail levels |
 
 The leaf cells are xschem schematics drawn as circuits, with the reason for each size beside the
-device and a symbol for each cell. The core, mult and integ, is drawn in Magic by one Tcl script a
-cell (`make layout`). Block notes, the layout, the multiplier's headroom table and every design
+device and a symbol for each cell. Every cell and the top are drawn in Magic by one Tcl script
+each (`make layout`), and `make layout-png` draws each of them into `doc/`. Block notes, the layout, the multiplier's headroom table and every design
 failure met so far are in `doc/design_notes.md`; the reviews are in `doc/design_review.rst`.
 
 ## Results

@@ -338,20 +338,32 @@ The level buffers are unchanged in principle. An enable header of pfet_01v8 (64/
 each lvt output stage, and a pull-down holds each level low while EN is low, because a floating
 level drifts up to VDD and turns on the quad of mult, which has no bias then. The compensation
 resistor and capacitor (RGH, CZH and their copies) grew to 280 k and 1.8 pF after the crossings:
-with slow devices and low passives the lines in opposition had only 56 deg. The CLK inverter
+with slow devices and low passives the lines in opposition had only 56 deg. Once the driver was
+drawn, the lines in phase had 50.3 deg at ss_cold (extracted). That loop is limited by the pole of
+RG with the capacitance on GH, to which the drawn wiring adds 24 fF, and each 10 um segment of the
+drawn RG adds its own ends, so it reads 9% above the schematic value. The output stage M2H, M2L went
+from 16/0.5 to 6/0.5 (four fingers), which cuts GH's gate load, and RG to 210 um (21 segments),
+which lowers the crossover and moves the GH pole up. RG cannot go much lower, since the lines in
+opposition need RG squared times CZ: at 150 um they fell to 56.0 deg at ss_rclow_hot on the
+schematic. The worst margin is then 66.0 deg extracted (ss_cold) and 63.2 deg on the schematic at
+the crossings (ss_rclow_hot), from `signoff sim ... loops` at each corner. The loop in opposition
+is slower for it, its crossover at ss_cold 1.34 MHz instead of 1.96 MHz. The CLK inverter
 (6/0.25 and 3/0.15) is three times its first width, because CLK is also the multiplier's phase
 input and its edge sets when the multiplier's routes swap.
 
 ## Layout
 
-mult and integ are drawn by `layout/mult.tcl` and `layout/integ.tcl`, which `make layout` runs in
-Magic. The devices come from the kit's own generator, one cell per size with gate contacts at both
-ends, and every wire is placed by the script. Metal1 stays at the devices, metal2 drops from each
-terminal to its track, metal3 tracks run in the channels between the device rows and metal4 trunks
-join the tracks of one net across channels. A drop never crosses another net on its own layer, so
-the wiring needs no routing beyond the track assignment. `signoff/core.toml` runs DRC (KLayout and
-Magic), LVS and extraction on both cells; `make layout-png` draws `doc/mult_layout.png` and
-`doc/integ_layout.png` from the GDS.
+Every cell is drawn by a Magic Tcl script of its own (`layout/CELL.tcl`), and the top cell by
+`layout/sentry_ramp.tcl`, which `make layout` runs in Magic after the cells. The devices come from
+the kit's own generator, one cell per size with gate contacts at both ends, and every wire is
+placed by the script. Metal1 stays at the devices, metal2 drops from each terminal to its track,
+metal3 tracks run in the channels between the device rows and metal4 trunks join the tracks of one
+net across channels. A drop never crosses another net on its own layer, so the wiring needs no
+routing beyond the track assignment. The primitives that the scripts share (vias with their
+landings, the generator's devices, drops, tracks, trunks, taps, rings and ports) are in
+`layout/draw.tcl`. Guard rings and taps keep every device within the latch-up distance of a tap.
+No cell uses metal5. `signoff/core.toml` runs DRC (KLayout and Magic), LVS and extraction on every
+cell and the top, and `make layout-png` draws `doc/CELL_layout.png` from each GDS.
 
 ![mult](mult_layout.png)
 
@@ -410,6 +422,67 @@ and its upper end is the RAMP port on metal3. The generator's guard ring, tied t
 sheet, is the cell's only substrate tap. The body length is one variable of the script.
 
 ![integ](integ_layout.png)
+
+comp (`layout/comp.tcl`) is one nmos row and one pmos row, each in its own tap ring, with six
+routing heights between them, 32.4 x 21.0 um. The input pair M1, M2 is two single 4 um fingers,
+so it cannot be interdigitated without changing nf in the schematic. The two devices sit side by
+side on the cell's axis, mirrored with their drains inside, with a tied 4/0.25 lvt dummy at each
+end of the row, and INP and INN leave the gates at mirrored points and run in metal4 to pads at
+the same height on opposite sides. The diode loads MD1, MD2 sit directly above M1, M2 in the same
+orientation, so any source and drain asymmetry is common to both, with a tied dummy at each end.
+M3, M4 and MD3, MD4 are drawn the same way left of the input pair, so C and D drop straight down,
+and the tails MT1, MT2 sit side by side under the pair. M5, M6 are mirrored with their drains
+inside over their pull-downs M7, M8, with a dummy at each end. OUT crosses the cell above the pmos
+row and no moving net runs beside X, Y or OUT, and INP and INN run in metal4 over the nmos source
+drops, which do not move.
+
+![comp](comp_layout.png)
+
+driver (`layout/driver.tcl`, 174.9 x 209.7 um) is a 5 x 4 array of cap_mim_m3_1 units at a 34 um
+pitch over a resistor band, an nmos row and a pmos row. The two level buffers are translated
+copies of one arrangement, three cap pitches apart, each under its own capacitors, and their nets
+use the same track heights, so both levels see the same neighbours, wiring and gradient. Within
+each buffer the input pair M1A, M1B and the loads M3A, M3B are split into two equal units placed
+A B B A with a tied dummy at each end. The resistors RF, RG and RS are series segments of 10 or
+10.5 um with a dummy segment at each end of each group. XP and XN run on adjacent metal3 tracks of
+the same span below the nmos row, with a VSS track on the outer side of each, and rise on two
+metal4 trunks at the same distance either side of the switch axis to adjacent pads. The SQ
+switches MSHP, MSLP and MSHN, MSLN sit 3 um either side of that axis in their rows, with the SQ
+trunk on the axis, and the X switches are mirrored about it. The ten CXF units have their bottom
+plates on XL, because the schematic names XH first and LVS takes the top plate first, so XL carries
+about 143 fF more plate capacitance to VSS than XH, against 5.4 pF of CXH and CXL on each line.
+
+![driver](driver_layout.png)
+
+bias (`layout/bias.tcl`, 91.1 x 15.4 um) is a pmos row over an nmos row. M3, M4 and the three
+outputs are one 2/8 lvt unit, ten in a row: dummy, MOM, MOC, MOD, M3, M4, MOD, MOC, MOM, dummy.
+Each output has its two units mirrored about the middle, so a linear gradient cancels in every
+output and each output's centroid falls between M3 and M4. M1 and the four fingers of M2 are the
+same 4/4 unit, placed dummy, M2, M2, M1, M2, M2, dummy with the drains facing M1, so M1 sits on
+M2's centroid and the ratio of the beta multiplier holds under a gradient. R1 is three 19 um
+res_high_po_0p35 segments in series between two dummy segments on VSS, along the nmos row, so the
+outer segments see the same poly as the middle one. Split into units, M2 and the outputs simulate
+slightly differently from the schematic's multi-finger devices: the extracted cell gives 2%
+more output current than the schematic at tt (one ngspice run with the outputs at 0.9 V).
+
+![bias](bias_layout.png)
+
+The top cell (`layout/sentry_ramp.tcl`) reads the five cells' GDS and places them: mult at the
+origin, driver to its left across a channel of metal4 columns, integ 5 um above mult with its RAMP
+end over mult's output, comp left of integ with INN level with RAMP, and bias, turned by 180
+degrees so that its ports face the channel, above comp. The wiring between cells is metal5 rows
+and metal4 columns. Metal5 may run over a cell, since no cell draws it, and metal4 only in the
+channel and the free space above mult. Every port of a cell is a metal4 pad on its outline, and
+the top lands a via4 on it. XP and XN are two straight rows of equal length from the driver's pads
+to via pads beside mult's trunks, XP from the side of its trunk and XN from below the end of XP's.
+SQ's column is next to the driver, so that its row beside XP is short. The columns are ordered SQ,
+VDD, CLK, D, EN, VSS, IBD, IBM, IBC, so the supplies lie between the threshold, the logic and the
+bias lines. RAMP is one metal5 run from mult's output up to integ's Rz end, with comp's INN beside
+it. VSS reaches integ's bottom plate in metal3 below the cell, clear of its top plates. The eleven
+ports are labelled in the order of `netlist/sentry_ramp.spice`, and the nets between cells carry
+the netlist's names.
+
+![sentry_ramp](sentry_ramp_layout.png)
 
 ### Extracted figures
 
@@ -512,6 +585,16 @@ widened three times for that reason (see the failures below).
 | benches | at ff_cold and Vset 0.3 V, one period in 42 gave two CLK edges (extracted, and on the schematic), with SQ 37 to 49 mV the wrong way at that edge and at most 2 mV in every other period | trapezoidal integration rang on SQ's switching edges; with gear the same decks give one edge a period and SQ's excursion stays within 2.2 mV (review of the change, and one run at ff_cold) | the oscillator benches (through the harness) and the model bench's transistor runs integrate with gear; clk_edges covers Vset 0.3 V as well. The double edge on the schematic at ff_cold, open since the CLK inverter was widened, was most likely the same artifact |
 | jitter | Rz's noise counted twice in the jitter estimate of commit c03f4d8 | res_high_po was checked for noise with the kit's other model file, which builds it from voltage-dependent resistors that ngspice keeps silent; the models that the benches load make its 4kTR | the bench keeps the device's own noise and prints the 4kTR share apart |
 | measure | the planted XN fault on VCM gave no frequency at all | the CLK edge count, new in osc, failed on a stalled loop and took the whole post down with it | the figures of whole periods are left out with a message, so only their own rows fail for want of a value |
+| layout | driver: the header ME's gate shorted to its sources (ENB on VDD) | `device` placed every multi-finger device under 0.26 um at a 0.48 um pitch, and the generator draws 0.25 um fingers at 0.54 um, so the gate loop landed on the source strips | the pitch is the larger of 0.48 um and L + 0.29 um |
+| layout | driver, bias, comp: metal1 spacing between the via pads of a 0.42/0.15 device | its two strips are 0.44 um apart, too close for two full via1 pads | `slim` lands such a drop on a pad of the via's width; bias takes its source out sideways |
+| layout | driver: MIM spacing rules (capm.11, capm.2b) | a track of the resistor channel ran within 1.2 um of a bottom plate | the array moved up 1 um |
+| layout | bias: the VSS and EN pads missed the outline | the p-tap ring's implant reaches 0.125 um past the ring and sets the outline | pads aligned with that edge |
+| layout | comp: a double output edge, a tt offset of 176 mV read by the bench | OUT ran beside D for 15 um (1.6 fF), and its fall kicked D down by 0.12 V | OUT crosses the cell above the pmos row, and C and D are apart |
+| layout | comp: kick on RAMP up to 0.317 mV at 5 of 13 crossings, extracted | INN's track crossed the drops of X, Y and OUT | INP and INN in metal4 over the nmos source drops: 0.252 mV at worst |
+| layout | top: every net between cells open in the first LVS of the top | via4 was painted at its 0.8 um cut, and Magic places the cut 0.19 um inside the drawn contact, so no cut was written | via4 drawn as its 1.2 um landing |
+| layout | top: metal3 area at the supply stacks | the stacked via2 and via3 landings are 0.12 and 0.16 um2 | a 0.6 um metal3 landing in the stack |
+| layout | top: integ's capacitors over mult's, once Rz grew | integ was placed by a fixed RAMP height | integ is placed 5 um above mult's outline, and RAMP's height follows |
+| driver | stability 50.3 deg at ss_cold and under 60 deg at four of the five corners once the driver was drawn (lines in phase) | the pole of RG with GH's capacitance: the drawn wiring adds 24 fF to GH, and the drawn RG reads 9% high | M2H, M2L 6/0.5 and RG 210 um: 66.0 deg or more extracted; CZ's bottom plate moved to ZH gave nothing, a larger CZ does not fit the array's pitch, and M2 12/0.35 lost its gain at ff_hot |
 
 ## Unmet rows and their attempts
 
