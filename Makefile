@@ -140,12 +140,23 @@ test:
 	tclsh tests/all.tcl
 
 # everything that CI runs
+# The configurations run at once, each free to use every core, so that the long runs at the end
+# of one overlap the others; their logs are printed in turn.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: netlist layout model test
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "pending:"; sed 's/^/  /' signoff/pending
+	@mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/check/$$name.log; \
+	  test "$$(cat build/check/$$name.status)" = 0 || status=1; \
+	done; \
+	echo "pending:"; sed 's/^/  /' signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -26,22 +26,25 @@ characteristics and typical curves, and how to connect the cell.
 
 ## Status
 
-The whole oscillator runs at transistor level at the five locked corners and over the fixed-seed
-mismatch run, with the core (mult and integ) drawn in Magic, DRC and LVS clean, and simulated from
-its extraction. It is not yet signed off: the last line of `signoff run signoff/sentry_ramp.toml`
-is SIGNOFF OPEN, and every open row, with its figure and reason, is in `signoff/pending`. Every
-binding row of the specification is met with the core extracted. A lead resistor Rz in series
-with the MIM cancels the loop's crossing-to-peak delay, so the triangle is 0.3048 to 0.3076 V at
-Vset 0.3 V and meets the stretch band of 4% at every corner, and the linearity is 3.89% at worst
-(ss_cold). The multiplier keeps its fold currents constant across each edge: its drain pairs, its
-folds and its nmos mirror are exchanged at every CLK edge, so the duty over 30 samples is 48.95
-to 52.27%. Its own offset and reversal rows and the row on the offset that changes sign with X
-(mult_e) stay open against budgets that this topology does not reach, and start-up over mismatch
-at ss_hot is recorded outside CI (see `doc/design_notes.md`). `signoff/core.toml` (DRC, LVS and
-extraction of the core), `signoff/headroom.toml` and the block benches at the twelve crossings
-(`signoff/crossings.toml`) give SIGNOFF PASS. The Verilog-A model (`model/sentry_ramp.va`,
-described in `doc/model.md`) takes its parameters from block benches at each corner, Rz and the
-split of the ramp node included, and agrees with the transistors within 1.18% at every corner.
+The whole oscillator is drawn in Magic, every cell and the top cell DRC and LVS clean, and it runs
+at transistor level from the flat extraction of the top, the wiring between blocks included, at
+the five locked corners and over the fixed-seed mismatch run. It is not yet signed off: the last
+line of `signoff run signoff/sentry_ramp.toml` is SIGNOFF OPEN, and every open row, with its
+figure and reason, is in `signoff/pending`. Every binding row of the specification is met with
+the whole oscillator extracted. A lead resistor Rz in series with the MIM cancels the loop's
+crossing-to-peak delay, which the drawn comparator and driver lengthened, so Rz went from 9 to
+14 um once they were drawn: the triangle is 0.3070 to 0.3136 V at Vset 0.3 V and the linearity
+5.02% at worst (ss_cold). The multiplier keeps its fold currents constant across each edge, so the
+duty over 30 samples is 48.08 to 52.65%. Its own offset and reversal rows and the row on the
+offset that changes sign with X (mult_e) stay open against budgets that this topology does not
+reach, the driver's SQ settling misses its 3 ns budget once drawn, and start-up over mismatch at
+ss_hot is recorded outside CI (see `doc/design_notes.md`). `signoff/core.toml` (DRC, LVS and
+extraction of every cell and the top, and the row of each cell alone) is SIGNOFF OPEN on the
+driver's SQ settling, and `signoff/headroom.toml` and the block benches at the twelve crossings
+(`signoff/crossings.toml`, on the schematic) give SIGNOFF PASS. The Verilog-A model
+(`model/sentry_ramp.va`, described in `doc/model.md`) takes its parameters from block benches at
+each corner, Rz and the split of the ramp node included, and agrees with the extracted transistors
+within 1.35% at every corner.
 
 ## Block diagram
 
@@ -86,81 +89,113 @@ failure met so far are in `doc/design_notes.md`; the reviews are in `doc/design_
 
 ## Results
 
-The extracted figures below come from `make check` on commit 31e55e1, whose `signoff run
-signoff/sentry_ramp.toml` simulates mult and integ from their extraction (C only) and bias, comp
-and driver from their schematics, at the five locked corners, with 30 fixed-seed mismatch samples
-at tt for duty, start-up at 0.02 V and the multiplier offsets, and at ss_hot for mult_e. The wire
-loads between blocks in `netlist/sentry_ramp.spice` are still estimates and stay until the top
-level is drawn. The schematic figures come from `make schematic-figures` on commit eb60863, whose
-circuits and benches are those of 31e55e1, which runs the same benches with every block from its
-schematic. Every oscillator bench integrates with gear. "Worst" is the worst corner or sample.
+The extracted figures below come from `signoff run signoff/sentry_ramp.toml` on commit 2709dcc,
+which simulates the flat extraction of the drawn top cell (C only, every block and the wiring
+between them), at the five locked corners, with 30 fixed-seed mismatch samples at tt for duty,
+start-up at 0.02 V and the multiplier offsets, and at ss_hot for mult_e. The schematic figures come
+from `make schematic-figures` on the same commit, which runs the same benches with every block
+from its schematic and the wiring between blocks as estimated before the top was drawn
+(`netlist/wire_estimate.spice`). Every oscillator bench integrates with gear. "Worst" is the worst
+corner or sample.
 
-Each cell gives the schematic figure, then the extracted one.
+Each cell gives the schematic figure, then the extracted one. Every row is met.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.84 / 4.51 MHz | 5.97 / 5.55 MHz | 2.46 / 2.31 MHz | 8.57 / 7.90 MHz | 3.41 / 3.17 MHz | met |
-| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.3035 / 0.3048 V | 0.3054 / 0.3073 V | 0.3041 / 0.3054 V | 0.3037 / 0.3051 V | 0.3044 / 0.3076 V | met |
-| linearity (0.06 to 0.3 V) | 6% | 1.02 / 1.23% | 3.33 / 3.89% | 0.10 / 0.15% | 2.61 / 2.95% | 0.72 / 0.86% | met |
-| supply_sens (Vset 0.15 V) | 4% | 1.09 / 1.10% | 2.87 / 3.16% | 1.31 / 1.34% | 1.87 / 1.92% | 1.06 / 1.21% | met |
-| startup (Vset 0.02 V) | 30 us | 9.9 / 10.4 us | 8.9 / 9.4 us | 19.5 / 20.5 us | 5.6 / 6.0 us | 13.3 / 13.9 us | met |
-| startup (Vset 0.3 V) | 30 us | 0.96 / 1.05 us | 1.44 / 1.34 us | 1.72 / 1.80 us | 0.61 / 0.70 us | 1.01 / 1.12 us | met |
-| clk_edges (Vset 0.02 V) | exactly 1 a period | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
-| clk_edges (Vset 0.3 V) | exactly 1 a period | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| freq_min (Vset 0.3 V) | 2.2 MHz min | 4.94 / 4.50 MHz | 6.18 / 5.46 MHz | 2.50 / 2.33 MHz | 8.78 / 7.85 MHz | 3.47 / 3.19 MHz |
+| tri_pp (Vset 0.3 V) | 0.27 to 0.33 V | 0.2959 / 0.3077 V | 0.2937 / 0.3136 V | 0.2988 / 0.3070 V | 0.2938 / 0.3093 V | 0.3013 / 0.3086 V |
+| linearity (0.06 to 0.3 V) | 6% | 0.15 / 1.92% | 2.06 / 5.02% | 0.76 / 0.46% | 1.79 / 3.56% | 0.10 / 1.36% |
+| supply_sens (Vset 0.15 V) | 4% | 1.08 / 1.48% | 2.79 / 3.72% | 1.40 / 1.57% | 1.76 / 2.46% | 1.26 / 1.73% |
+| startup (Vset 0.02 V) | 30 us | 9.7 / 10.1 us | 8.9 / 9.4 us | 19.5 / 20.4 us | 5.7 / 5.7 us | 13.2 / 13.3 us |
+| startup (Vset 0.3 V) | 30 us | 0.96 / 1.66 us | 1.25 / 1.89 us | 2.05 / 2.61 us | 0.60 / 0.83 us | 0.99 / 1.04 us |
+| clk_edges (Vset 0.02 V) | exactly 1 a period | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| clk_edges (Vset 0.3 V) | exactly 1 a period | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 
-Before Rz (commit 2a2c754) the extracted triangle reached 0.3284 V and the linearity 5.95% at
-ss_cold. The double CLK edge that the schematic gave at ff_cold came from trapezoidal integration,
-which the benches no longer use.
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| duty (tt, Vset 0.15 V, 30 samples) | 45 to 55% | 48.60 to 52.56% (sigma 1.14%) | 48.08 to 52.65% (sigma 1.06%) |
 
-| Row | Limit | Schematic | Extracted | Status |
-|---|---|---|---|---|
-| duty (tt, Vset 0.15 V, 30 samples) | 45 to 55% | 48.57 to 52.59% (sigma 1.14%) | 48.95 to 52.27% (sigma 0.86%) | met |
+The extraction slows the loop. With every block drawn, the delay from a crossing to the
+reversal of the current at Vset 0.3 V is 4.65 to 8.10 ns (model bench), 1.1 to 2.1 ns more than
+with the core alone drawn (commit 31e55e1), mostly from the wiring on the comparator's inner nodes
+and on the driver's SQ and references. So the frequency falls by 7 to 12% against the schematic
+and the triangle rises by 7 to 20 mV, which Rz at 14 um leaves inside the band. The schematic runs take that Rz against their shorter delay, so their triangle sits
+below 0.3 V. Linearity and supply sensitivity at ss_cold follow the same delay, whose share of the
+period grows with frequency. The wiring between blocks is smaller than estimated on RAMP, TRI and
+the X lines and larger on SQ, D, CLK and the bias lines (table below), 178 fF in all against
+160 fF.
 
-The other rows, with mult and integ extracted:
+The other rows, every block extracted:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| idd (Vset 0.3 V) | 150 uA | 129.0 uA |  | tt only | met |
-| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.29 MHz |  | tt only | met |
-| function (Vset 0.15 V) | 1.1 MHz min | 2.29 MHz | 1.16 MHz | ss_hot | met |
-| stability | 60 deg min | 68.3 deg | 64.6 deg | ss_cold | met |
+| idd (Vset 0.3 V) | 150 uA | 142.0 uA |  | tt only | met |
+| function_tt (Vset 0.15 V) | 1.1 MHz min | 2.30 MHz |  | tt only | met |
+| function (Vset 0.15 V) | 1.1 MHz min | 2.30 MHz | 1.17 MHz | ss_hot | met |
+| stability | 60 deg min | 69.3 deg | 66.0 deg | ss_cold | met |
 | bias_loop | 0.8 | 0.48 | 0.49 | ff_hot | met |
-| bias_start (1 and 100 us ramps) | 10 us | 0.55 us | 0.69 us | ss_cold | met |
-| model_agreement (0.06, 0.15 and 0.3 V) | 3% | 0.78% | 1.18% | ss_hot | met |
-| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.3048 V | 0.3076 V | ff_hot | met at every corner |
-| jitter (stretch, .noise estimate) | 0.1% | 0.22% | 0.28% | ff_hot | missed, gates nothing |
+| bias_start (1 and 100 us ramps) | 10 us | 0.74 us | 0.89 us | ss_cold | met |
+| model_agreement (0.06, 0.15 and 0.3 V) | 3% | 0.97% | 1.35% | ss_hot | met |
+| tri_pp_stretch (stretch) | 0.288 to 0.312 V | 0.3077 V | 0.3136 V | ss_cold | missed at ss_cold, gates nothing |
+| jitter (stretch, .noise estimate) | 0.1% | 0.19% | 0.24% | ff_hot | missed, gates nothing |
 
 The project's own rows:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| restart_en | 30 us | 1.69 us | 2.06 us | ss_hot | met |
-| restart_vset (-20 mV to 0.02 V) | 30 us | 10.9 us | 19.0 us | ss_hot | met |
+| restart_en | 30 us | 2.16 us | 2.53 us | ss_hot | met |
+| restart_vset (-20 mV to 0.02 V) | 30 us | 10.8 us | 18.8 us | ss_hot | met |
 | idd_off (EN low) | 1 uA | 0.22 uA | 0.28 uA | ff_hot | met |
-| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 19.4 us | sample 18 | met |
+| startup_mismatch (Vset 0.02 V, 30 samples) | 30 us |  | 16.6 us | sample 12 | met |
 | mult_ios (30 samples, offset that keeps its sign) | 70 nA |  | 113 nA | sample 23 | missed |
 | mult_yos (30 samples) | 3 mV |  | 7.0 mV | sample 8 | missed |
 | mult_e (30 samples at ss_hot, offset that changes sign) | 80 nA |  | 96 nA | sample 8 | missed |
 | mult_headroom (schematic, `signoff/headroom.toml`) | 50 mV min | 88 mV | 60 mV | ss_cold | met |
 | mult_cx | 300 fF | 267 fF | 273 fF | ff_cold | met |
-| mult_reversal (10 to 90%) | 1.4 ns | 8.1 ns | 10.9 ns | ss_hot | missed |
+| mult_reversal (10 to 90%) | 1.4 ns | 8.3 ns | 11.1 ns | ff_hot | missed |
 
-Drawn cells, from `signoff run signoff/core.toml` in the same run (DRC clean in KLayout and Magic,
-LVS matched, SIGNOFF PASS):
+Drawn cells, from `signoff run signoff/core.toml` in `make check` on commit 2709dcc (DRC clean in
+KLayout and Magic, LVS matched), each with its row on the cell alone:
 
-| Cell | Area | Wiring capacitance | Block row |
-|---|---|---|---|
-| mult | 21252 um2 | 2065 fF (XP 33.5, XN 33.1 fF) | output current at Vset 0.3 V, 3.39 to 9.11 uA (limit 3.0 to 10 uA) |
-| integ | 1468 um2 | 94 fF (TRI 92.3, RAMP 2.0 fF) | capacitance 1.61 to 2.04 pF (limit 1.55 to 2.15 pF) |
+| Cell | Area | Wiring capacitance | Block row | tt | Worst |
+|---|---|---|---|---|---|
+| bias | 1,400 um2 | 220 fF | bias_start, 10 us | 0.74 us | 0.89 us (ss_cold) |
+| mult | 21,252 um2 | 2,065 fF (XP 33.5, XN 33.1 fF) | output current at Vset 0.3 V, 3.0 to 10 uA | 5.73 uA | 3.39 uA (ss_hot), 9.11 uA (ff_cold) |
+| integ | 1,556 um2 | 94 fF | capacitance, 1.55 to 2.15 pF | 1.82 pF | 1.61 pF (ff), 2.04 pF (ss) |
+| comp | 679 um2 | 120 fF | comp_delay, 4 ns | 2.74 / 2.46 ns | 3.98 ns (ss_cold, falling) |
+| driver | 36,682 um2 | 2,817 fF (XP 47.7, XN 47.9 fF) | driver_sq_settle, 3 ns | 4.18 ns | 5.48 ns (ss_cold), missed |
+| sentry_ramp | 85,340 um2 (359.3 x 237.5 um) | 5,554 fF with every cell, 238 fF more than the cells alone | the oscillator rows above | | |
 
-`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot, mult and integ extracted) is a recorded
-run outside CI; its last record is in `signoff/pending` and `doc/design_notes.md`.
+The wiring capacitance is signoff's figure for each cell (`CELL.wiring_fF`, with the two named
+nets summed from the same extraction). The wiring between blocks, from `make wiring` on the same
+commit (each net's capacitance in the top's extraction less what each cell's own extraction gives
+its port there), against the estimate that the schematic runs use:
 
-At tt the oscillator runs at 2.29 MHz and 4.51 MHz for Vset of 0.15 and 0.3 V (extracted), with a
-triangle of 0.305 V at 0.3 V. The block benches at the twelve crossings (`signoff/crossings.toml`),
-among them the whole oscillator's triangle at the six crossings of the passives against the
-transistors, all pass on the schematic; their table is in `doc/design_notes.md`. The CI time is
-given with the final run in `doc/design_notes.md`.
+| Net | Drawn | Estimated |
+|---|---|---|
+| xp | 15.1 fF | 20 fF |
+| xn | 14.6 fF | 20 fF |
+| ramp | 11.8 fF | 20 fF |
+| TRI | 6.5 fF | 30 fF |
+| SQ | 26.8 fF | 10 fF |
+| CLK | 28.6 fF | 10 fF |
+| d | 22.0 fF | 5 fF |
+| ibm | 19.9 fF | 15 fF |
+| ibc | 10.3 fF | 15 fF |
+| ibd | 22.3 fF | 15 fF |
+
+SQ, D and CLK are long because comp sits above mult at RAMP, which keeps the ramp node short,
+while the driver's ports face mult at its bottom. The planted layout fault
+`tests/faults/xp_xn_crossed.patch`, which gives the two X rows each other's trunk at mult, is
+caught by LVS of the top (`lvs:sentry_ramp` in `signoff/core.toml`).
+
+`make startup-ss-hot` (Vset 0.02 V, 30 seeds at ss_hot) is a recorded run outside CI; its last
+record predates the drawn top and is in `signoff/pending` and `doc/design_notes.md`.
+
+The block benches at the twelve crossings (`signoff/crossings.toml`), among them the whole
+oscillator's triangle at the six crossings of the passives against the transistors, all pass on
+the schematic (`make crossings` on commit 2709dcc); their table is in `doc/design_notes.md`. The
+CI time is given with the final run in `doc/design_notes.md`.
 
 The unmet rows have their reasons in `signoff/pending` and their causes and attempts in
 `doc/design_notes.md`.
@@ -169,8 +204,9 @@ The unmet rows have their reasons in `signoff/pending` and their causes and atte
 
     make sim                # frequency, duty and swing at typical, Vset = 0.02 and 0.3 V
     make check              # the test command: netlists, layout, unit tests, signoff run on each configuration
-    make layout             # GDS of mult and integ from layout/*.tcl, in build/layout
-    make layout-png         # doc/mult_layout.png and doc/integ_layout.png from the GDS
+    make layout             # GDS of every cell and the top from layout/*.tcl, in build/layout
+    make layout-png         # doc/CELL_layout.png for every cell and the top, from the GDS
+    make wiring             # wiring capacitance of the nets between blocks against the estimate
     make crossings          # block benches at the crossings, tabled in doc/design_notes.md
     make schematic-figures  # the rows of the results table on the schematic, every corner
     make startup-ss-hot     # start-up at Vset 0.02 V over 30 seeds at ss_hot

@@ -59,22 +59,31 @@ Trigger").
 |---|---|
 | bias | beta-multiplier constant-gm reference on res_high_po, with start-up |
 | mult | cross-coupled nfet_01v8_lvt quad with flipped-follower Y inputs and a wide-swing folded pmos output; its drain pairs, folds and nmos mirror are exchanged at each CLK edge, so the folds carry a constant current |
-| integ | lead resistor Rz (res_high_po, 0.98 to 1.40 kOhm) from RAMP to four cap_mim_m3_1 units of 1.6 to 2.0 pF on TRI |
+| integ | lead resistor Rz (res_high_po, 1.45 to 2.08 kOhm) from RAMP to four cap_mim_m3_1 units of 1.6 to 2.0 pF on TRI |
 | comp | two-stage continuous-time comparator with no hysteresis of its own |
 | driver | transmission gates from VREFH and VREFL to SQ, and buffered X levels 0.25 V above them |
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| EN | input | high runs; low powers every block down |
-| VSETP, VSETN | input | control voltage Vset = VSETP - VSETN about VCM |
-| VCM | input | 0.9 V common-mode reference |
-| VREFH, VREFL | input | the square's levels, VCM ± VSQ with VSQ = 0.15 V |
-| TRI | output | triangle between VREFL and VREFH, the MIM's top plate |
-| SQ | output | square at VREFH while TRI rises and VREFL while it falls |
-| CLK | output | SQ at rail levels |
+Positions are the centres of the pin labels in um from the lower left corner of the layout, which
+is 359.3 x 237.5 um (85,340 um2), as `layout/sentry_ramp.tcl` draws it.
+
+| Pin | Direction | Function | Layer, side | Position |
+|---|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | metal4, left | 1.0, 234.5 |
+| VSS | supply | ground | metal5, bottom | 61.6, 0.5 |
+| EN | input | high runs; low powers every block down | metal4, top | 189.4, 237.0 |
+| VSETP | input | control voltage Vset = VSETP - VSETN about VCM | metal5, bottom | 267.8, 0.5 |
+| VSETN | input | | metal5, bottom | 296.6, 0.5 |
+| VCM | input | 0.9 V common-mode reference | metal4, left | 1.0, 33.8 |
+| VREFH | input | the square's high level, VCM + VSQ with VSQ = 0.15 V | metal4, left | 1.0, 41.8 |
+| VREFL | input | the square's low level, VCM - VSQ | metal4, left | 1.0, 37.8 |
+| TRI | output | triangle between VREFL and VREFH, the MIM's top plate | metal5, right | 358.0, 160.2 |
+| SQ | output | square at VREFH while TRI rises and VREFL while it falls | metal4, top | 177.4, 237.0 |
+| CLK | output | SQ at rail levels | metal4, top | 183.4, 237.0 |
+
+Every pin is a pad of at least 2 x 2 um on its side of the outline. The layout uses metal1 to
+metal5, and metal5 only for the wiring between the blocks.
 
 ## Operating conditions
 
@@ -97,33 +106,33 @@ values and the fast corners low ones. The mismatch run is 30 fixed-seed samples 
 ## Electrical characteristics
 
 Min and max are over the five corners, or over the 30 mismatch samples where the conditions say
-so. Typ is tt. Unless a row says otherwise the figures come from `make check` on commit 31e55e1,
-whose `signoff run signoff/sentry_ramp.toml` simulates mult and integ from their extracted layout
-(C only) and bias, comp and driver from their schematics. Rows marked model come from `make
-sweep`, whose record ([the sweep record](sweep.md)) names the commit that it ran on.
+so. Typ is tt. Unless a row says otherwise the figures come from `signoff run
+signoff/sentry_ramp.toml` on commit 2709dcc, which simulates the flat extraction of the drawn top
+cell (C only), every block and the wiring between them. Rows marked model come from `make sweep`,
+whose record ([the sweep record](sweep.md)) names the commit that it ran on.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Frequency | Vset = 0.3 V | 2.31 | 4.51 | 7.90 | MHz | 2.2 min |
-| Frequency | Vset = 0.15 V | 1.16 | 2.29 | 4.09 | MHz | |
-| Frequency | Vset = 0.06 V | 0.467 | 0.927 | 1.67 | MHz | |
-| Frequency gain | straight-line fit, Vset 0.06 to 0.3 V | 7.69 | 14.93 | 25.99 | MHz/V | |
-| Fit error | same fit, % of reading | 0.15 | 1.23 | 3.89 | % | 6 max |
-| Triangle peak-to-peak | Vset = 0.3 V | 0.3048 | 0.3048 | 0.3076 | V | 0.27 to 0.33 |
-| Triangle peak-to-peak | Vset = 0.15 V | 0.3051 | 0.3051 | 0.3073 | V | |
+| Frequency | Vset = 0.3 V | 2.33 | 4.50 | 7.85 | MHz | 2.2 min |
+| Frequency | Vset = 0.15 V | 1.17 | 2.30 | 4.10 | MHz | |
+| Frequency | Vset = 0.06 V | 0.474 | 0.937 | 1.68 | MHz | |
+| Frequency gain | straight-line fit, Vset 0.06 to 0.3 V | 7.73 | 14.86 | 25.69 | MHz/V | |
+| Fit error | same fit, % of reading | 0.46 | 1.92 | 5.02 | % | 6 max |
+| Triangle peak-to-peak | Vset = 0.3 V | 0.3070 | 0.3077 | 0.3136 | V | 0.27 to 0.33 |
+| Triangle peak-to-peak | Vset = 0.15 V | 0.3063 | 0.3067 | 0.3109 | V | |
 | Triangle peak-to-peak | Vset 0.01 to 0.35 V, model | 0.2996 | | 0.3044 | V | |
 | CLK edges a period | Vset = 0.02 and 0.3 V | 1 | 1 | 1 | | exactly 1 |
-| Duty cycle | Vset = 0.15 V, 30 mismatch samples (sigma 0.86%) | 48.95 | 50.67 | 52.27 | % | 45 to 55 |
-| Supply sensitivity | Vset = 0.15 V, (max - min) / mean over 1.62, 1.8, 1.98 V | 1.10 | 1.10 | 3.16 | % | 4 max |
-| Start-up | from a 1 us supply ramp, Vset = 0.02 V | 5.99 | 10.4 | 20.5 | us | 30 max |
-| Start-up | from a 1 us supply ramp, Vset = 0.3 V | 0.70 | 1.05 | 1.80 | us | 30 max |
-| Start-up | Vset = 0.02 V, 30 mismatch samples | 6.7 | | 19.4 | us | 30 max |
-| Restart | EN high again mid-ramp, Vset = 0.3 V | 1.13 | 1.69 | 2.06 | us | |
-| Restart | Vset from -20 mV to 0.02 V | 6.8 | 10.9 | 19.0 | us | |
-| Supply current | enabled, Vset = 0.3 V | 107.9 | 129.0 | 167.9 | uA | 150 max at tt |
-| Supply current | enabled, Vset = 0.15 V | 91.1 | 113.6 | 154.1 | uA | |
+| Duty cycle | Vset = 0.15 V, 30 mismatch samples (sigma 1.06%) | 48.08 | 50.82 | 52.65 | % | 45 to 55 |
+| Supply sensitivity | Vset = 0.15 V, (max - min) / mean over 1.62, 1.8, 1.98 V | 1.48 | 1.48 | 3.72 | % | 4 max |
+| Start-up | from a 1 us supply ramp, Vset = 0.02 V | 5.66 | 10.1 | 20.4 | us | 30 max |
+| Start-up | from a 1 us supply ramp, Vset = 0.3 V | 0.83 | 1.66 | 2.61 | us | 30 max |
+| Start-up | Vset = 0.02 V, 30 mismatch samples | 7.4 | | 16.6 | us | 30 max |
+| Restart | EN high again mid-ramp, Vset = 0.3 V | 1.17 | 2.16 | 2.53 | us | |
+| Restart | Vset from -20 mV to 0.02 V | 6.7 | 10.8 | 18.8 | us | |
+| Supply current | enabled, Vset = 0.3 V | 113.0 | 142.0 | 192.0 | uA | 150 max at tt |
+| Supply current | enabled, Vset = 0.15 V | 95.2 | 125.4 | 177.0 | uA | |
 | Supply current | EN low | 0.19 | 0.22 | 0.28 | uA | |
-| Period jitter | rms, about 2 MHz, estimate from .noise | 0.18 | 0.22 | 0.28 | % | 0.1 max (stretch) |
+| Period jitter | rms, about 2 MHz, estimate from .noise | 0.16 | 0.19 | 0.24 | % | 0.1 max (stretch) |
 
 The start-up time runs from the supply at 90% to the end of the second period within 10% of the
 final frequency and 20% of the final swing. The jitter is an estimate: ngspice has no periodic
@@ -135,15 +144,15 @@ Internal figures from the model bench in the same run, at each corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| k, multiplier gain | 63.7 | 88.8 | 36.0 | 101.3 | 40.3 | uA/V2 |
-| Rz, integ's lead resistor | 1168 | 1289 | 1397 | 977 | 1058 | ohm |
-| c_tri, TRI side of the cell | 1.841 | 2.064 | 2.064 | 1.632 | 1.632 | pF |
-| c_ramp, RAMP node | 140 | 126 | 138 | 137 | 131 | fF |
-| c_sw, route switch charge per volt of RAMP - v_sw | 119 | 105 | 114 | 114 | 109 | fF |
-| Loop delay at Vset = 0.3 V | 4.68 | 5.77 | 6.01 | 3.57 | 4.50 | ns |
-| of which RAMP crossing to SQ | 2.11 | 3.25 | 2.87 | 1.58 | 1.78 | ns |
+| k, multiplier gain | 63.7 | 88.7 | 36.0 | 101.5 | 40.4 | uA/V2 |
+| Rz, integ's lead resistor | 1738 | 1917 | 2082 | 1450 | 1575 | ohm |
+| c_tri, TRI side of the cell | 1.818 | 2.040 | 2.040 | 1.608 | 1.608 | pF |
+| c_ramp, RAMP node | 129 | 123 | 129 | 125 | 127 | fF |
+| c_sw, route switch charge per volt of RAMP - v_sw | 96 | 96 | 104 | 78 | 82 | fF |
+| Loop delay at Vset = 0.3 V | 6.15 | 7.88 | 8.10 | 4.65 | 5.64 | ns |
+| of which RAMP crossing to SQ | 3.93 | 5.90 | 5.33 | 2.95 | 3.28 | ns |
 
-The lead Rz C_T (C_T being c_tri and the 100 fF load) is 2.27, 2.79, 3.03, 1.69 and 1.84 ns at
+The lead Rz C_T (C_T being c_tri and the 100 fF load) is 3.33, 4.10, 4.46, 2.48 and 2.69 ns at
 the same corners, so the loop delay that remains in each period is 4 (td - Rz C_T).
 
 ## Typical curves
@@ -219,8 +228,9 @@ and each stands in `signoff/pending` with its reason:
 
 - The multiplier's own rows, which this topology does not reach: output offset that keeps its
   sign 113 nA against 70 nA, Y offset 7.0 mV against 3 mV, offset that changes sign 96 nA at
-  ss_hot against 80 nA, and current reversal 5.9 to 10.9 ns against 1.4 ns.
+  ss_hot against 80 nA, and current reversal 6.1 to 11.1 ns against 1.4 ns.
+- The driver's SQ settling, 3.8 to 5.5 ns against its 3 ns budget once drawn.
 - Start-up over mismatch at ss_hot and Vset = 0.02 V, recorded outside CI by
   `make startup-ss-hot` (see `signoff/pending`).
 - The jitter stretch row (below 0.1%) is missed and gates nothing. The stretch triangle row
-  (within 4%) is met at every corner.
+  (within 4%) is met at four corners and missed at ss_cold (0.3136 V).

@@ -332,6 +332,25 @@ CLK gives a double edge at every top turnover: at ff_cold and Vset 0.06 V the os
 vset=0.06`, schematic). A 5 kOhm resistor in series with INP left 2.20 MHz. A large input pair
 with a cascode, whose kick stays under about 0.3 mV, is what remains to be tried.
 
+Drawn, the comparator was twice as slow as its schematic: each internal node (X, Y, E, A to D)
+carries 3 to 5 fF of wiring, about as much as its device load, and comp_delay read 4.80 ns rising
+at ss_hot and 4.98 ns falling at ss_cold (extracted) against 4 ns. Zeroing each net's wiring in the
+extracted netlist at ss_cold gave back 1.0 ns on X, 0.58 ns on Y, 0.33 ns on C and D, 0.24 ns on
+A and B and 0.18 ns on E, and with no internal wiring at all the floor was 3.05 ns. So the
+push-pull M5, M6 went to 4/0.35 in two fingers (16 uA into X, with the drain between the fingers
+so that X's drain area does not grow), M7, M8 to 2 and 1.7 um in two fingers of the old widths,
+which keeps X's balance over the corners, the second tail MT2 to 12 uA with M3, M4, MD3, MD4 at
+1.5 um, and the diode loads MD1, MD2 to 0.42/0.35, which raises the first stage's gain at no extra
+current. The layout reverses the output inverter and gate so that X no longer crosses Y nor Y
+OUT. comp_delay is then 2.74 / 2.46 ns at tt and 3.98 ns at worst (ss_cold falling), extracted,
+for 19 uA more (idd at tt 142.3 uA against 150 uA), with the kick at 0.1 mV/ns 0.150 mV on the
+schematic at the crossings and the offset sigma 10.6 mV over 30 seeds at tt (extracted, a run
+outside signoff of the comp_offset deck). Single runs on the extracted netlist at ss_cold that did
+not help: longer diode loads (6.5 and 10.3 ns, the tail runs out of headroom), the push-pull at 1.5
+or 3 times with unmatched fingers (X's balance broke on the model bins, 3 to 7 mV of offset), the
+whole second stage at twice its current (4.93 ns), the first tail at 1.5 or 2 times (4.76 ns),
+and other inverter sizes (4.76 to 5.18 ns).
+
 ## driver
 
 The level buffers are unchanged in principle. An enable header of pfet_01v8 (64/0.25) sits over
@@ -486,13 +505,17 @@ the netlist's names.
 
 ### Extracted figures
 
-From `signoff run signoff/core.toml` in `make check` on commit 2a2c754, and for integ on commit
-31e55e1 (mult unchanged):
+From `signoff run signoff/core.toml` on commit 2709dcc (areas in `make check`, wiring from its pex
+with -v); mult's nets are from its extraction on commit 2a2c754, which is unchanged:
 
-| | mult | integ |
-|---|---|---|
-| area | 21,252 um2 | 1,468 um2 |
-| wiring capacitance, whole cell | 2,065 fF | 94 fF (TRI 92.3 fF, RAMP 2.0 fF) |
+| | bias | mult | integ | comp | driver | top |
+|---|---|---|---|---|---|---|
+| area | 1,400 um2 | 21,252 um2 | 1,556 um2 | 679 um2 | 36,682 um2 | 85,340 um2 |
+| wiring capacitance | 220 fF | 2,065 fF | 94 fF | 120 fF | 2,817 fF | 5,554 fF |
+
+The top's 5,554 fF hold every cell's own wiring and 238 fF of its own. `make wiring` gives each
+net between cells (README), 178 fF in all against the 160 fF estimated before the top was drawn.
+In the driver XP and XN carry 47.7 and 47.9 fF (`signoff extract`, summed over each net).
 
 | Net of mult | Wiring capacitance |
 |---|---|
@@ -595,6 +618,8 @@ widened three times for that reason (see the failures below).
 | layout | top: metal3 area at the supply stacks | the stacked via2 and via3 landings are 0.12 and 0.16 um2 | a 0.6 um metal3 landing in the stack |
 | layout | top: integ's capacitors over mult's, once Rz grew | integ was placed by a fixed RAMP height | integ is placed 5 um above mult's outline, and RAMP's height follows |
 | driver | stability 50.3 deg at ss_cold and under 60 deg at four of the five corners once the driver was drawn (lines in phase) | the pole of RG with GH's capacitance: the drawn wiring adds 24 fF to GH, and the drawn RG reads 9% high | M2H, M2L 6/0.5 and RG 210 um: 66.0 deg or more extracted; CZ's bottom plate moved to ZH gave nothing, a larger CZ does not fit the array's pitch, and M2 12/0.35 lost its gain at ff_hot |
+| comp | comp_delay 4.80 ns rising at ss_hot and 4.98 ns falling at ss_cold once drawn (limit 4 ns) | 3 to 5 fF of wiring on every internal node, about its device load; X alone cost 1.0 ns | push-pull at 16 uA in two-finger devices, MT2 12 uA, diode loads 0.42/0.35, output stage relaid: 3.98 ns at worst |
+| integ | extracted triangle 0.3299 V at ss_cold and linearity 6.24% with every block drawn | the drawn comparator and driver lengthened the crossing-to-peak delay by 1.7 to 2.5 ns, which the 9 um Rz no longer cancelled | Rz 14 um; 18 um gave 0.3063 to 0.3130 V but left the schematic at 0.275 V where fast devices meet high passives (tri_pp_rc) |
 
 ## Unmet rows and their attempts
 
@@ -641,10 +666,24 @@ on the schematic. It comes from the pmos sources, the nmos mirror and the Y offs
 | 2 | sources 40/10 (built) | 39.8 nA, extracted 44 nA sigma and 96 nA worst |
 | 3 | sources 40/10, mirror 3.5/5.6 | 33.6 nA, not kept: the mirror carries half of every step and grows slower with its area |
 
-Stretch rows. tri_pp_stretch (0.288 to 0.312 V) is missed at every corner with mult extracted,
-0.3153 V at ss_hot to 0.3284 V at ss_cold; before this change it was met at ss_hot and ff_hot. The
-switch charge at the top turnover and the longer reversal add a few millivolts at the hot corners.
-The jitter estimate (`jitter`, from .noise) is 0.18 to 0.28% (ff_hot) against 0.1%.
+driver_sq_settle (budget 3 ns, SQ within 1 mV of its level after each switch, 20 fF on SQ). With
+the driver drawn it reads 4.18 ns at tt and 3.81 to 5.48 ns over the corners (`make check` on
+commit 2709dcc), against 2.3 ns at ss_cold on the schematic. Each switch of SQ kicks VREFH and
+VREFL by up to 70 mV through the SQ switches, and they recover through the bench's 5 kOhm sources
+with a time constant of about 0.7 ns, while the drawn driver puts 37 fF of wiring on SQ and about
+39 fF on each reference. The oscillator's rows, which see SQ through the same sources, are met.
+
+| Attempt | Change | ss_cold, extracted |
+|---|---|---|
+| 1 | IB's track moved away from SQ's in the channel below the nmos row (9.8 fF of coupling) | 5.48 ns, unchanged |
+| 2 | level buffers recompensated, M2H, M2L 6/0.5 and RG 210 um (for stability) | 5.48 ns, unchanged |
+
+Shorter SQ and reference tracks in the driver, or a local decoupling of VREFH and VREFL, are what
+remains to be tried.
+
+Stretch rows. tri_pp_stretch (0.288 to 0.312 V) is met at four corners and missed at ss_cold
+(0.3136 V) with every block drawn and Rz at 14 um (signoff run of commit 2709dcc). The jitter
+estimate (`jitter`, from .noise) is 0.16 to 0.24% (ff_hot) against 0.1%.
 
 Rows met by this change. tri_pp at ss_cold was 0.3307 V (extracted, commit 8babb03) and is now
 0.3284 V against 0.33 V. Its earlier attempts were a YSN replica against fold starvation (0.3328
@@ -707,22 +746,22 @@ there, the least margin of the cell at any corner or crossing, and 52.0 mV with 
 half as wide again.
 
 <!-- crossings begin -->
-From the schematic, made by `make check` on commit 31e55e1 with no mismatch. Missed values are in bold.
+From the schematic, made by `make crossings` with no mismatch. Missed values are in bold.
 
 | Row | Figure | Limit | ff_1v62_cold | ff_1v62_hot | ss_1v98_cold | ss_1v98_hot | tt_cold | tt_hot | ss_rclow | ff_rchigh | ff_rchigh_cold | ff_rchigh_hot | ss_rclow_cold | ss_rclow_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| integ_cap | `integ_cap.c_pf` | printed | 1.51 | 1.51 | 1.94 | 1.94 | 1.72 | 1.72 | 1.51 | 1.94 | 1.94 | 1.94 | 1.51 | 1.51 |
-| integ_lead | `integ_cap.lead_ns` | printed | 1.60 | 1.74 | 2.67 | 2.90 | 2.11 | 2.28 | 1.63 | 2.77 | 2.69 | 2.92 | 1.59 | 1.72 |
+| integ_cap | `integ_cap.c_pf` | printed | 1.51 | 1.51 | 1.95 | 1.95 | 1.72 | 1.72 | 1.51 | 1.95 | 1.95 | 1.95 | 1.51 | 1.51 |
+| integ_lead | `integ_cap.lead_ns` | printed | 2.38 | 2.59 | 3.98 | 4.32 | 3.13 | 3.40 | 2.43 | 4.12 | 4.01 | 4.35 | 2.36 | 2.57 |
 | mult_headroom | `mult_headroom.margin_min_mv` | 50 mV min | 64.8 | 50.0 | 80.9 | 59.2 | 76.3 | 87.1 | 74.7 | 64.1 | 69.4 | 63.6 | 60.0 | 64.8 |
 | mult_cx | `mult_dc.cx_ff` | 300 fF max | 240 | 226 | 239 | 225 | 239 | 226 | 234 | 233 | 239 | 225 | 240 | 226 |
-| comp_delay_rise | `comp_delay.delay_rise_ns` | 4 ns max | 1.23 | 1.58 | 2.08 | 3.52 | 1.51 | 2.10 | 2.01 | 1.57 | 1.35 | 2.03 | 2.24 | 2.36 |
-| comp_delay_fall | `comp_delay.delay_fall_ns` | 4 ns max | 1.60 | 1.52 | 1.14 | 0.361 | 1.59 | 1.34 | 2.18 | 1.09 | 1.09 | 0.929 | 2.66 | 1.93 |
-| comp_kick, slope_mv_ns=0.1 | `comp_delay.kick_mv` | 0.3 mV max | 0.139 | 0.136 | 0.0364 | 0.0352 | 0.0796 | 0.0775 | 0.134 | 0.0371 | 0.0376 | 0.0360 | 0.136 | 0.133 |
+| comp_delay_rise | `comp_delay.delay_rise_ns` | 4 ns max | 1.09 | 1.35 | 1.96 | 3.23 | 1.36 | 1.85 | 1.96 | 1.35 | 1.16 | 1.71 | 2.20 | 2.29 |
+| comp_delay_fall | `comp_delay.delay_fall_ns` | 4 ns max | 1.50 | 1.47 | 0.900 | 0.185 | 1.41 | 1.21 | 1.83 | 1.06 | 1.04 | 0.955 | 2.23 | 1.54 |
+| comp_kick, slope_mv_ns=0.1 | `comp_delay.kick_mv` | 0.3 mV max | 0.146 | 0.142 | 0.0388 | 0.0375 | 0.0841 | 0.0816 | 0.143 | 0.0389 | 0.0395 | 0.0377 | 0.149 | 0.142 |
 | driver_sq_settle | `driver_settle.sq_settle_ns` | 3 ns max | 1.87 | 1.89 | 1.54 | 1.73 | 1.73 | 1.81 | 2.17 | 1.59 | 1.54 | 1.64 | 2.29 | 2.16 |
-| stability | `loops.pm_min_deg` | 60 deg min | 68.2 | 73.9 | 64.9 | 69.2 | 66.3 | 71.9 | 70.2 | 67.1 | 64.3 | 77.2 | 68.8 | 71.4 |
+| stability | `loops.pm_min_deg` | 60 deg min | 70.0 | 65.8 | 74.5 | 71.8 | 72.3 | 69.1 | 66.2 | 75.1 | 74.7 | 73.6 | 69.2 | 63.2 |
 | bias_start, tramp_us=1 | `bias_start.t_start_us` | 10 us max | 0.622 | 0.482 | 0.543 | 0.510 | 0.578 | 0.486 | 0.537 | 0.592 | 0.601 | 0.533 | 0.571 | 0.456 |
 | bias_start, tramp_us=100 | `bias_start.t_start_us` | 10 us max | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| tri_pp_rc, vset=0.3 | `osc.tri_pp_v` | 0.27 to 0.33 V | not run | not run | not run | not run | not run | not run | 0.310 | 0.299 | 0.295 | 0.301 | 0.313 | 0.309 |
-| peak_delay_top, vset=0.3 | `osc.peak_top_ns` | printed | not run | not run | not run | not run | not run | not run | 3.04 | 1.47 | 1.61 | 0.778 | 3.18 | 3.07 |
-| peak_delay_bottom, vset=0.3 | `osc.peak_bottom_ns` | printed | not run | not run | not run | not run | not run | not run | 2.07 | 2.21 | 1.94 | 2.86 | 2.32 | 1.83 |
+| tri_pp_rc, vset=0.3 | `osc.tri_pp_v` | 0.27 to 0.33 V | not run | not run | not run | not run | not run | not run | 0.304 | 0.289 | 0.283 | 0.294 | 0.304 | 0.305 |
+| peak_delay_top, vset=0.3 | `osc.peak_top_ns` | printed | not run | not run | not run | not run | not run | not run | 2.71 | 1.50 | 1.60 | 1.15 | 2.91 | 2.58 |
+| peak_delay_bottom, vset=0.3 | `osc.peak_bottom_ns` | printed | not run | not run | not run | not run | not run | not run | 2.06 | 1.74 | 1.67 | 2.06 | 2.25 | 1.99 |
 <!-- crossings end -->
