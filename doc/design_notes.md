@@ -228,6 +228,25 @@ also removes 4 Rz C_T from each period. The linearity at ss_cold went from 5.95%
 ff_cold from 4.71% to 2.95% (extracted, the same two runs), because the fixed time added to every
 period is now 4 (td - Rz C_T).
 
+With every block drawn the crossing-to-peak delay grew by 1.0 to 2.2 ns, mostly in the comparator
+and the driver (see the layout failures), and the 9 um Rz left 0.3299 V at ss_cold and a linearity
+of 6.24% there. Rz is now 14 um. From `signoff run` on commit 2709dcc, every block extracted,
+Vset 0.3 V (Rz C_T from integ_lead in signoff/core.toml, t_c from osc):
+
+| Corner | Rz C_T (ns) | t_c top / bottom (ns) | tri_pp (V) |
+|---|---|---|---|
+| tt | 3.38 | 4.11 / 3.77 | 0.3077 |
+| ss_cold | 4.16 | 6.27 / 5.50 | 0.3136 |
+| ss_hot | 4.52 | 5.49 / 5.12 | 0.3070 |
+| ff_cold | 2.52 | 3.10 / 2.86 | 0.3093 |
+| ff_hot | 2.73 | 3.10 / 3.39 | 0.3086 |
+
+The lead is still short of t_c, most at ss_cold, where the comparator is slowest. A longer Rz
+closes that gap on the extraction but overshoots on the schematic where fast transistors meet
+high passives: at 18 um the extracted triangle was 0.3063 to 0.3130 V, while tri_pp_rc at that
+crossing fell to 0.2751 V (single runs, with the comparator before its resize), so 14 um keeps
+both inside the band with margin.
+
 At the passive crossings the lead and the delay part most. From `signoff/crossings.toml` in
 `make check` on commit 31e55e1, on the schematic (Rz C_T from integ_lead, t_c from osc with Rz in
 place, Vset 0.3 V):
@@ -730,6 +749,12 @@ figures equal to those of `make check` on commit 2a2c754. With Rz, gear integrat
 crossings at -40 and 125 C, the oscillator at six crossings, the kick at the slowest ramp and
 clk_edges at Vset 0.02 V, the `.ci/run` of commit 7c8cde7 in a fresh clone, with an empty HOME,
 took 990 s on 8 cores and gave values equal to those of `make check` on commit 31e55e1.
+With every block drawn, the oscillator benches on the flat extraction of the top and the block
+rows of comp, driver and bias in `signoff/core.toml`, the four configurations run at once, each
+free to use every core, so that the long tail of one overlaps the others. The `.ci/run` of commit
+ddf9bea in a fresh clone, with an empty HOME, took 1543 s on 8 cores (sentry_ramp's spec 1496 s,
+core's 744 s, the crossings' 574 s, in parallel) and gave values equal to those of the runs on
+commit 2709dcc that the README and the datasheet quote.
 
 ## Crossings
 
