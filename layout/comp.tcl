@@ -25,13 +25,6 @@ proc lengthen {name side} {
     }
 }
 
-# via1 to via3 on one spot, for the supply pads
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-    via3 $x $y
-}
-
 # rows: nmos tails (n1) centred on yn1, nmos pairs and logic (n2) hanging from ytop, pmos
 # loads and logic (p) standing on ybot, so that every drain and gate meets pm at the same
 # height whatever its width

@@ -200,11 +200,23 @@ proc tie {name} {
     }
 }
 
-# a port: a label on metal at x y, in the order of the calls
-proc pin {name layer x y} {
+# a net's name: a label on metal at x y
+proc name {net layer x y} {
     box {*}[um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
-    label $name c $layer
+    label $net c $layer
+}
+
+# a port: a named label, in the order of the calls
+proc pin {net layer x y} {
+    name $net $layer $x $y
     port make
+}
+
+# via1 to via3 on one spot
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
 }
 
 # the cell saved, and written to build/layout as GDS; the scratch cell of the generator

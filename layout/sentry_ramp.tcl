@@ -46,11 +46,10 @@ proc row {y x1 x2} {
     rect metal5 [expr {min($x1, $x2) - 0.8}] [expr {$y - 0.8}] [expr {max($x1, $x2) + 0.8}] [expr {$y + 0.8}]
 }
 proc column {x y1 y2} { rect metal4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2 }
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
+# metal1 up to metal5, with a metal3 landing large enough for its area rule
+proc supply_stack {x y} {
+    stack $x $y
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    via3 $x $y
     via4 $x $y
 }
 
@@ -175,7 +174,7 @@ lassign [port_at driver VSS] vx vy
 lassign [port_at mult VSS] mx my
 via4 $vx $vy
 rect metal5 [expr {$vx - 0.8}] $bottom [expr {$vx + 0.8}] $vy
-stack $mx $my
+supply_stack $mx $my
 row $my $vx $mx
 via4 $col(VSS) $my
 lassign [port_at comp VSS] x y
@@ -206,7 +205,7 @@ via4 $dvx $dvy
 row $dvy $dvx $col(VDD)
 via4 $col(VDD) $dvy
 lassign [port_at mult VDD] x y
-stack $x $y
+supply_stack $x $y
 row $y $col(VDD) $x
 via4 $col(VDD) $y
 lassign [port_at comp VDD] x1 y1
@@ -220,10 +219,6 @@ via4 $col(VDD) $vdd_row
 rect metal4 [expr {$col(VDD) - 0.4}] $y [expr {$col(VDD) + 0.4}] $dvy
 
 # names of the nets between cells, as the top netlist has them
-proc name {net layer x y} {
-    box {*}[um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
-    label $net c $layer
-}
 foreach {net pin} {xp XP xn XN} {
     lassign [port_at driver $pin] x y
     name $net metal5 [expr {$x / 2.0 - 3.45}] $y
