@@ -13,7 +13,7 @@ it was built (S rows). The multiplier with constant folds was then reviewed from
 the specification, these documents and its netlists alone, at the worst corners,
 by simulation of the schematic (W rows). The lead resistor Rz was reviewed in the same way, from
 the specification, these documents and the new netlists alone, with runs at the worst corners
-(X rows). Rows named here
+(X rows). Y1 is a finding on the documents alone. Rows named here
 are in ``signoff/sentry_ramp.toml`` or in the locked limits it includes. Status
 is as of the last full ``signoff run`` recorded in the README.
 
@@ -513,3 +513,10 @@ Findings
        leaves out the switch charge (5.43 against 5.57 MHz at ss_cold).
      - Stated in the model manual; the model bench judges frequency only.
      - ``model_agreement``; open for the triangle.
+   * - Y1
+     - minor
+     - The datasheet implied ``freq_min`` and ``supply_sens`` over mismatch,
+       one rail for a negative Vset and no EN-low window, and quoted older
+       model figures.
+     - Stated in the datasheet and model manual.
+     - No row over mismatch (open).

@@ -105,11 +105,13 @@ values and the fast corners low ones. The mismatch run is 30 fixed-seed samples 
 
 ## Electrical characteristics
 
-Min and max are over the five corners, or over the 30 mismatch samples where the conditions say
-so. Typ is tt. Unless a row says otherwise the figures come from `signoff run
-signoff/sentry_ramp.toml` on commit 2709dcc, which simulates the flat extraction of the drawn top
-cell (C only), every block and the wiring between them. Rows marked model come from `make sweep`,
-whose record ([the sweep record](sweep.md)) names the commit that it ran on.
+Min and max are over the five corners, or over the 30 mismatch samples where the conditions say so.
+The other rows exclude mismatch. Over mismatch the frequency at Vset = 0.3 V was seen to fall below
+2.2 MHz in some samples at ss_hot, in more of them with 200 fF on TRI, and the supply sensitivity
+to exceed 4% in some samples at ss_cold. Typ is tt. Unless a row says otherwise the figures come
+from `signoff run signoff/sentry_ramp.toml` on commit 2709dcc, which simulates the flat extraction
+of the drawn top cell (C only), every block and the wiring between them. Rows marked model come
+from `make sweep`, whose record ([the sweep record](sweep.md)) names the commit that it ran on.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
@@ -131,7 +133,7 @@ whose record ([the sweep record](sweep.md)) names the commit that it ran on.
 | Restart | Vset from -20 mV to 0.02 V | 6.7 | 10.8 | 18.8 | us | |
 | Supply current | enabled, Vset = 0.3 V | 113.0 | 142.0 | 192.0 | uA | 150 max at tt |
 | Supply current | enabled, Vset = 0.15 V | 95.2 | 125.4 | 177.0 | uA | |
-| Supply current | EN low | 0.19 | 0.22 | 0.28 | uA | |
+| Supply current | EN low, the larger mean of 10 to 15 us from power-up and 16 to 21 us after EN falls | 0.19 | 0.22 | 0.28 | uA | |
 | Period jitter | rms, about 2 MHz, estimate from .noise | 0.16 | 0.19 | 0.24 | % | 0.1 max (stretch) |
 
 The start-up time runs from the supply at 90% to the end of the second period within 10% of the
@@ -192,31 +194,37 @@ directly from VREFH and VREFL, so each edge draws the charge of the SQ node from
 references were characterised with 5 kohm of source impedance. The triangle's levels are those
 of VREFH and VREFL, so any error or noise on them appears in the amplitude one for one.
 
-Vset is applied differentially about VCM. The frequency is proportional to Vset from 0.06 to
-0.3 V within the fit error above, and the oscillator runs down to 0.02 V, where it starts within
-the start-up limit. Below about 0.06 V the multiplier's offsets (up to 113 nA that keeps its sign
-with X and 131 nA that changes sign, the latter a Y offset of up to 7.0 mV, over mismatch at tt)
-become a visible share of the product current, so the duty cycle and the start-up time spread
-more. A negative Vset reverses the loop: the oscillator stops
-with TRI held near a rail (1.61 V at tt with Vset = -20 mV) and recovers once Vset is positive
-again (restart row above).
+Vset is applied differentially about VCM. The frequency is proportional to Vset from 0.06 to 0.3 V
+within the fit error above, and the oscillator runs down to 0.02 V, where it starts within the
+start-up limit. Below about 0.06 V the multiplier's offsets (up to 113 nA that keeps its sign with
+X and 131 nA that changes sign, the latter a Y offset of up to 7.0 mV, over mismatch at tt) become
+a visible share of the product current, so the duty cycle and the start-up time spread more. A
+negative Vset reverses the loop, and the oscillator stops with TRI held near a rail. TRI goes to
+the top rail when SQ was at VREFL as the loop reversed (1.61 V at tt with Vset = -20 mV) and to the
+bottom rail when SQ was at VREFH, where a supply ramp brings it up. From a running oscillator
+either rail can occur, by the phase, and the PWM comparator reads the two as opposite duty
+extremes. The oscillator recovers once Vset is positive again (restart row above).
 
-Any load on TRI adds to the ramp node and lowers the frequency in proportion, and it lengthens
-the lead of Rz by about 0.1 ns for each 100 fF. The figures above include 100 fF. From 0 to
-200 fF every row holds: at ss_hot and Vset 0.3 V the frequency is 2.42 MHz with no load and
-2.22 MHz with 200 fF, and the triangle stays within 0.3022 to 0.3083 V at the corners that bind
-(`make tri-load` on commit eb60863). With 300 fF the frequency at ss_hot falls to 2.14 MHz, below
-the 2.2 MHz minimum. CLK is a logic-level copy of SQ for the controller's latch.
+Any load on TRI adds to the ramp node and lowers the frequency in proportion, and it lengthens the
+lead of Rz by about 0.1 ns for each 100 fF. The figures above include 100 fF. From 0 to 200 fF
+every row holds at the five corners without mismatch: at ss_hot and Vset 0.3 V the frequency is
+2.42 MHz with no load and 2.22 MHz with 200 fF, and the triangle stays within 0.3022 to 0.3083 V at
+the corners that bind (`make tri-load` on commit eb60863). With 300 fF the frequency at ss_hot
+falls to 2.14 MHz, below the 2.2 MHz minimum. CLK is a logic-level copy of SQ for the controller's
+latch.
 
-With EN low every block is powered down and the cell draws under 0.3 uA. SQ rests at VREFL and
-CLK is low; TRI is no longer driven and falls to about 0.71 V at tt. When EN rises the
-oscillator resumes with SQ high and is running again within 2.6 us.
+With EN low every block is powered down, and the cell draws under 0.3 uA, averaged 10 to 15 us from
+power-up and 16 to 21 us after EN falls. Just after EN falls from a running oscillator the current
+is well above that, while the multiplier, which has no EN input, discharges its bias nodes. SQ
+rests at VREFL and CLK is low; TRI is no longer driven and falls to about 0.71 V at tt. When EN
+rises the oscillator resumes with SQ high and is running again within 2.6 us.
 
 ## Model
 
 `model/sentry_ramp.va` is a Verilog-A model for OpenVAF with the same ports. Its parameters are
 taken from block benches at each corner, and its frequency agrees with the transistors within
-0.78% at tt and 1.18% at worst (ss_hot) at Vset of 0.06, 0.15 and 0.3 V, against a limit of 3%.
+0.97% at tt and 1.35% at worst (ss_hot) at Vset of 0.06, 0.15 and 0.3 V in the run of commit
+2709dcc above, against a limit of 3%.
 Its equations, parameters and limits are in [the model manual](model.md), and its sweep over
 Vset and its response to the Vset steps of a frequency-lock loop are in
 [the sweep record](sweep.md). Those sweep figures come from the model alone.

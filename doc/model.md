@@ -57,8 +57,8 @@ two lags.
 ## Parameters
 
 The first eleven are set by the model bench at each corner; tau and tau_m at each of the three
-Vset values. The defaults are those of `model/sentry_ramp.va`, and the bench's values at each
-corner are tabled under Agreement.
+Vset values. The defaults are those of `model/sentry_ramp.va`, and the bench prints its values at
+each corner (see Agreement).
 
 | Parameter | Unit | Default | Set by |
 |---|---|---|---|
@@ -84,8 +84,9 @@ corner are tabled under Agreement.
 ## Model bench
 
 `benches/model.tcl` is the command bench `model` of `signoff/sentry_ramp.toml`. At each corner it
-simulates the cells from `$SIGNOFF_NETLIST` (mult and integ extracted, the others from their
-schematics) with the corner's models from `$SIGNOFF_HEADER`, in this order:
+simulates the cells from `$SIGNOFF_NETLIST` (integ and mult alone from their own extractions, the
+whole oscillator from the flat extraction of the top cell) with the corner's models from
+`$SIGNOFF_HEADER`, in this order:
 
 | Run | Circuit | Gives |
 |---|---|---|
@@ -122,8 +123,16 @@ which the row model_agreement holds to 3%.
 
 ## Agreement
 
-From `make check` on commit 31e55e1 (mult and integ extracted, bias, comp and driver from their
-schematics, every run integrated with gear). Frequencies in MHz, transistors against model.
+The tables below come from `make check` on commit 31e55e1 (mult and integ extracted, bias, comp
+and driver from their schematics, every run integrated with gear). That was before Rz went from 9
+to 14 um and before bias, comp, driver and the top were drawn, so they describe the earlier
+circuit. The bench prints the current parameters and frequencies at each corner as the `model.`
+figures of `signoff run signoff/sentry_ramp.toml -v`, which `build/signoff/sentry_ramp/report.json`
+also holds. In the run of commit 2709dcc, with the whole top extracted, the model agrees within
+0.97% at tt and 1.35% at worst (ss_hot), and the datasheet gives k, rz, c_tri, c_ramp and c_sw at
+each corner from that run.
+
+Frequencies in MHz, transistors against model.
 
 | Corner | 0.06 V | 0.15 V | 0.3 V | Worst error |
 |---|---|---|---|---|
