@@ -127,9 +127,9 @@ The tables below come from `make check` on commit 31e55e1 (mult and integ extrac
 driver from their schematics, every run integrated with gear). That was before Rz went from 9 to
 14 um and before bias, comp, driver and the top were drawn, so they describe the earlier circuit. In
 `signoff run signoff/sentry_ramp.toml` the bench prints the current parameters and frequencies at
-each corner into `build/signoff/sentry_ramp/spec/model/CORNER/command.log`. In the run of commit
-2709dcc, with the whole top extracted, the model agrees within 0.97% at tt and 1.35% at worst
-(ss_hot), and the datasheet gives k, rz, c_tri, c_ramp and c_sw at each corner from that run.
+each corner into `build/signoff/sentry_ramp/spec/model/CORNER/command.log`. The datasheet gives the
+agreement, and k, rz, c_tri, c_ramp and c_sw at each corner, from the run of commit 2709dcc with
+the whole top extracted.
 
 Frequencies in MHz, transistors against model.
 
